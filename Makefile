@@ -1,0 +1,32 @@
+CONFIG := signoff/bacora.toml
+PYTHON ?= python3
+
+.PHONY: all setup typical checks unit signoff pending test clean
+
+all: test
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+# the whole circuit at typical: clock, supply current and start-up
+typical:
+	signoff sim $(CONFIG) clock current startup --corner tt
+
+# design checks that no row holds: cells, bank steps, growth from a small start, block benches
+checks:
+	signoff sim $(CONFIG) cell bank growth comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+from bacora.errors import MeasurementError
+
+__all__ = ["MeasurementError"]

@@ -1,0 +1,85 @@
+import os
+import sys
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from bacora import measure  # noqa: E402
+from bacora.waveform import read_wrdata  # noqa: E402
+
+CYCLES = 10
+T_ENABLE = 5e-6
+T_REENABLE = 406e-6
+
+
+def record(name, columns):
+    return read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], name), columns)
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def clock():
+    run = record("clock.txt", ["clk"])
+    say("freq_khz", measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES) / 1e3)
+
+
+def current():
+    run = record("current.txt", ["clk", "i_vdd"])
+    measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES)
+    average = measure.cycle_average(run["time"], -run["i_vdd"], run["clk"], supply() / 2, CYCLES)
+    say("idd_ua", average * 1e6)
+
+
+def duty():
+    run = record("duty.txt", ["clk"])
+    measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES)
+    say("duty_pct", measure.duty(run["time"], run["clk"], supply() / 2, CYCLES))
+
+
+def trim_range():
+    low = record("range_2.txt", ["clk"])
+    high = record("range_61.txt", ["clk"])
+    f_low = measure.clock_frequency(low["time"], low["clk"], supply(), CYCLES)
+    f_high = measure.clock_frequency(high["time"], high["clk"], supply(), CYCLES)
+    say("freq_code2_khz", f_low / 1e3)
+    say("freq_code61_khz", f_high / 1e3)
+    say("spare_pct", min(100e3 - f_low, f_high - 100e3) / 100e3 * 100)
+
+
+def growth():
+    run = record("growth.txt", ["v2", "vg"])
+    ground = measure.late_mean(run["time"], run["vg"])
+    ends, amplitudes = measure.cycle_amplitudes(run["time"], run["v2"], centre=ground)
+    early, late = 2, min(len(amplitudes) - 1, 8)
+    rate = numpy.log(amplitudes[late] / amplitudes[early]) / (ends[late] - ends[early])
+    say("growth_per_ms", rate / 1e3)
+    say("amplitude_start_mv", amplitudes[early] * 1e3)
+
+
+def startup():
+    names = ["clk", "v2", "v1", "x3", "n1", "x2", "vg"]
+    run = record("startup.txt", names)
+    time = run["time"]
+    for start, stop in ((T_ENABLE, T_REENABLE - 1.01e-6), (T_REENABLE, time[-1])):
+        window = (time >= start - 1e-6) & (time <= stop)
+        part = {name: run[name][window] for name in ["time"] + names}
+        ground = measure.late_mean(part["time"], part["vg"])
+        settle = measure.settle_time(part["time"], part["clk"], part["v2"], supply(), start)
+        _, amplitudes = measure.cycle_amplitudes(part["time"], part["v2"], centre=ground)
+        say("settle_us", settle * 1e6)
+        say("envelope_spread_pct", measure.envelope_spread_pct(amplitudes, CYCLES))
+        say("amplitude_mv", amplitudes[-CYCLES:].mean() * 1e3)
+    lowest = min(run[name][time > T_ENABLE + 40e-6].min() for name in ["v1", "v2", "x3", "n1", "x2"])
+    say("lowest_signal_v", lowest)
+
+
+if __name__ == "__main__":
+    {"clock": clock, "current": current, "duty": duty, "range": trim_range, "startup": startup,
+     "growth": growth}[sys.argv[1]]()

@@ -1,0 +1,30 @@
+.subckt comp INP INN CLK EN IB VDD VSS
+* bias from the 100 nA sink at IB
+XMPB IB IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 $ diode for 100 nA, long L for matching
+XMPE IB EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ pulls IB to VDD when disabled
+XMPM NBIAS IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 $ 1:1 copy into the NMOS diode
+XMNB NBIAS NBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ NMOS diode, 100 nA
+XMNE NBIAS ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds the tail off when disabled
+XMNT TAIL NBIAS TAIL_SWITCH VSS sg13_lv_nmos w=2u l=4u ng=2 $ 2x: 200 nA tail
+XMNS TAIL_SWITCH EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ short L: cuts the tail's leakage when disabled
+* input pair and hysteretic load
+XM1 LOAD_P INP TAIL VSS sg13_lv_nmos w=4u l=4u ng=1 $ 16 um2: 1.4 mV pair sigma, weak inversion
+XM2 LOAD_N INN TAIL VSS sg13_lv_nmos w=4u l=4u ng=1 $ matched to XM1
+XM3 LOAD_P LOAD_P VDD VDD sg13_lv_pmos w=0.6u l=4u ng=3 $ diode load, three units
+XM4 LOAD_N LOAD_N VDD VDD sg13_lv_pmos w=0.6u l=4u ng=3 $ diode load, three units
+XM6 LOAD_P LOAD_N VDD VDD sg13_lv_pmos w=0.8u l=4u ng=4 $ four units: ratio 4/3 sets the hysteresis
+XM7 LOAD_N LOAD_P VDD VDD sg13_lv_pmos w=0.8u l=4u ng=4 $ four units: ratio 4/3 sets the hysteresis
+* differential to single ended
+XM5 OUT LOAD_P VDD VDD sg13_lv_pmos w=0.6u l=4u ng=3 $ copies the INP-side current to OUT
+XM8 MIRROR LOAD_N VDD VDD sg13_lv_pmos w=0.6u l=4u ng=3 $ copies the INN-side current to the NMOS mirror
+XM10 MIRROR MIRROR VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ small mirror: little delay
+XM11 OUT MIRROR VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ matched to XM10
+XMNO OUT ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds OUT low when disabled
+* buffer
+XMI1P BUFFER OUT VDD VDD sg13_lv_pmos w=0.45u l=0.5u ng=1 $ longer L limits crowbar on the slow OUT edge
+XMI1N BUFFER OUT VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 $ threshold near mid-rail
+XMI2P CLK BUFFER VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives 20 fF
+XMI2N CLK BUFFER VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives 20 fF
+XMEP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ enable inverter
+XMEN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ enable inverter
+.ends

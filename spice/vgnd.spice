@@ -1,0 +1,75 @@
+.subckt vgnd VG SHIFT GATE EN IB VDD VSS
+XPI ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  $ enable inverter, static cmos
+XNI ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ short: least leakage when off
+* local bias: pmos diode at IB (100 nA), two units
+XPB0 IB IB VDD VDD sg13_lv_pmos w=4u l=20u ng=1  $ pmos unit: long L, 50 nA, matching
+XPB1 IB IB VDD VDD sg13_lv_pmos w=4u l=20u ng=1
+XPU0 IB EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  $ off: pmos gate line to vdd
+XPN NB IB VDD VDD sg13_lv_pmos w=4u l=20u ng=1  $ one unit into the nmos diode
+XND NS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ nmos unit, bottom: long L, 50 nA
+XNDC NB NB NS VSS sg13_lv_nmos w=10u l=2u ng=1  $ nmos unit, top: self-cascode, as in bias
+XPD0 NB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ off: nmos gate line to vss
+* divider: two equal pmos diodes, each with bulk at its own source, so VM = VDD/2
+XSD DT ENB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1  $ off switch; its drop is well under 1 mV
+XP1 VM VM DT DT sg13_lv_pmos w=1u l=60u ng=1  $ long: about 50 nA at tt, enough conductance that the replica's current errors move VM little
+XP2 VSS VSS VM VM sg13_lv_pmos w=1u l=60u ng=1  $ as XP1, in its own n-well at VM
+* replica level shift: VI = VM + VGS of a quarter of M1 at a quarter of its current
+XPR VI IB VDD VDD sg13_lv_pmos w=4u l=20u ng=1  $ one unit, 50 nA
+XMR VI VI VM VSS sg13_lv_nmos w=2u l=4u ng=1  $ replica unit of M1
+XNR NRS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ takes the replica's current back out of VM
+XNRC VM NB NRS VSS sg13_lv_nmos w=10u l=2u ng=1
+* follower M1 (source at VG); its drain current is folded through a pmos common-gate level shifter
+* (XPC, XNX) to M2's gate, which sits at VDD - VSG2 while M1's drain F sits near VDD - 0.2 V
+* the shifter's output SHIFT and M2's gate GATE are separate ports, joined at the top level: the loop bench breaks the loop there
+XPX0 F IB VDD VDD sg13_lv_pmos w=1u l=5u ng=1  $ six units of the diode's W/L, 300 nA: 200 nA for M1, 100 nA folded; short, so a quarter of the drain area at F
+XPX1 F IB VDD VDD sg13_lv_pmos w=1u l=5u ng=1
+XPX2 F IB VDD VDD sg13_lv_pmos w=1u l=5u ng=1
+XPX3 F IB VDD VDD sg13_lv_pmos w=1u l=5u ng=1
+XPX4 F IB VDD VDD sg13_lv_pmos w=1u l=5u ng=1
+XPX5 F IB VDD VDD sg13_lv_pmos w=1u l=5u ng=1
+XM1A F VI VG VSS sg13_lv_nmos w=2u l=4u ng=1  $ M1: four replica units
+XM1B F VI VG VSS sg13_lv_nmos w=2u l=4u ng=1
+XM1C F VI VG VSS sg13_lv_nmos w=2u l=4u ng=1
+XM1D F VI VG VSS sg13_lv_nmos w=2u l=4u ng=1
+XPC F VCP SHIFT VDD sg13_lv_pmos w=4u l=1u ng=1  $ common gate, 100 nA: small, its pole at F sits above the crossover
+* GATE swings a thousand times VG and couples into the gates of its sink: they get their own diode,
+* so that this does not reach VM through XNR
+XPN2 NB2 IB VDD VDD sg13_lv_pmos w=4u l=20u ng=1  $ one unit into the second nmos diode
+XND2 NS2 NB2 VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ as XND
+XNDC2 NB2 NB2 NS2 VSS sg13_lv_nmos w=10u l=2u ng=1
+XPD2 NB2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ off: to vss
+XNX NXS NB2 VSS VSS sg13_lv_nmos w=2u l=20u ng=1  $ self-cascode, 100 nA: high resistance at SHIFT
+XNXC SHIFT NB2 NXS VSS sg13_lv_nmos w=10u l=1u ng=1  $ top at the unit's W/L ratio to its bottom, half the width of two units: less drain area at SHIFT
+XPU1 GATE EN VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  $ off: M2 held off
+* common-gate bias: a dense pmos diode sits about 0.2 V deeper than XPC, so F stays near VDD - 0.2 V
+XPCB VCP VCP VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1  $ narrow, long: strong inversion
+XNCB NCS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ one self-cascode unit, 50 nA
+XNCBC VCP NB NCS VSS sg13_lv_nmos w=10u l=2u ng=1
+* shunt device M2 and the sink: VG sources through M2 without limit and sinks up to the sink's current less M1's
+XM2 VG GATE VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  $ M2: small, moderate inversion: VSG 0.37 V even at ff_hot keeps XPC saturated; tiny gate
+XNS0 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ sink bottom: eighteen units, 0.9 uA, so M2 keeps 0.65 uA and VG sinks 0.5 uA
+XNS1 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS2 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS3 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS4 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS5 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS6 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS7 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS8 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS9 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS10 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS11 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS12 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS13 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS14 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS15 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS16 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNS17 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XNSC VG NB NSS VSS sg13_lv_nmos w=25u l=1u ng=1  $ one shared top: a quarter of the units' W/L ratio, small drain at VG
+* compensation
+XCX GATE CXR cap_cmim w=5u l=5u  $ about 38 fF at M2's gate: sets Zout at 100 kHz, which grows with it
+XRX CXR VDD VSS rhigh w=0.5u l=400u b=0  $ about 1.1 Mohm: zero near 4 MHz, lead against the pole of VG's load
+XCI VI VSS cap_cmim w=16u l=16u  $ about 0.4 pF, six times M1's gate: VI stays put near the crossover; larger slows the start
+XCD VG CD cap_cmim w=73u l=73u  $ decoupling, about 8 pF: with XRD it is resistive at the crossover
+XRD CD VSS VSS rppd w=0.5u l=45u b=0  $ about 24 kohm: damps VG above 1 MHz; carries no dc
+.ends vgnd

@@ -1,0 +1,149 @@
+# Design failures
+
+Each entry says what failed, in which run, its cause and its fix. All runs are schematic runs of the
+named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless it says otherwise.
+
+## iccii_n: 200 nA of Z offset from the nmos mirrors
+- Failed: the first cell gave Iz + Ix = 213 nA at tt with X at VG (cell bench, 0.6 uA class-A branches).
+- Cause: the kit's nmos loses about 4% of drain current for every 0.1 V of Vds, even at L = 6 to 20 um,
+  while its pmos loses 0.2%. The X sink's diode sat at 0.24 V and the sink at VG.
+- Fix: every precision nmos mirror is a stacked-diode cascode, and the output device and its copy have
+  pmos cascodes from one bias, so both see the same Vds. Iz + Ix is now 3 nA (tt) to 10 nA (ff_hot).
+
+## iccii_n: the output device in triode
+- Failed: with the first pmos cascode bias (8x the cascodes' density), Vx/Vy fell to -0.954 and swung
+  from -0.85 to -1.04 over +-150 mV.
+- Cause: the output pmos kept 88 mV of Vds and lost most of its gm, so the X loop's gain fell to about 20.
+- Fix: a denser cascode bias diode (0.3/24 um at 50 nA), which leaves about 0.2 V on the output device.
+
+## iccii_n: node name of the new sense port
+- Failed: after X was split into a force port X and a sense port XS, the cell's Z offset rose to 95 nA,
+  and the core's dc point moved to V1 = VG + 60 mV, V2 = VG - 39 mV.
+- Cause: the X sink's cascode node was also called XS, so the sense port shorted it to X.
+- Fix: the internal node is XN. The core's dc point is within 2 mV of VG again.
+
+## ampctl: squegging
+- Failed: the first loops settled at 185 mV or squegged between 45 and 265 mV with a period of about
+  200 us (scratch runs of the core with the bias block and a bench signal ground, tt).
+- Cause: three at once. A one-sided detector read the dc shift of V2 as amplitude. The 2 pF of the
+  bootstrap capacitors on Mp's gate, behind 3 Mohm, took the detector's current in place of the 10 pF
+  integrator, so the loop was an almost pure double integrator. And the detector saturated at the
+  overshoot, so the loop slewed.
+- Fix: a full-wave detector (V2 and X3 each against VG), no bootstrap, 100 kohm in series with Mp,
+  detector tails of about 40 nA and a 12 Mohm zero resistor. The envelope spread is now 0.04 to 0.09%
+  at tt (startup bench).
+
+## ampctl: gate preset floating while disabled
+- Failed: Mp's gate was preset from a replica while EN was low, but the replica had no current then,
+  so the gate sat near VG and had about 0.3 V to travel before Mp conducted. The start overshot to 0.4 V
+  and the conveyors clipped.
+- Cause: the bias block is off while EN is low.
+- Fix: the preset switch is driven by the start block's HOLD, which is high for the release delay,
+  when the bias is on.
+
+## core: no start at ss_cold with R3 = R4
+- Failed: with R3 = R4 the core started at tt and ff_hot but not at ss_cold.
+- Cause: the conveyors' lag, which adds excess gain, is smallest at ss_cold. At tt the core still
+  oscillates with R3 = 0.84 R4.
+- Fix: R3 = 1.3 R4, split into 250 and 400 kohm, and Mp with 100 kohm across the 400 kohm part.
+
+## core: 90.9 kHz at the reset code
+- Failed: with 4.0 pF capacitors and 398 kohm at code 36 the clock ran at 90.9 kHz at tt.
+- Cause: the conveyors' voltage gain is 0.97, the kick capacitor is 0.3 pF and stays on V1, and the
+  nodes carry the banks' and devices' capacitance.
+- Fix: C2 = 3.64 pF and C1 = 3.34 pF plus the kick capacitor. The clock bench gives 101.0 kHz at tt.
+
+## iccii_n: phase margin of the X3 loop
+- Failed: 41.4 deg at tt and 40.2 deg at ff_hot (loops bench), against 45 deg.
+- Cause: X3 carries R4, CC2's Y, the comparator's input and the detector, which bring its pole down to
+  the loop's crossing.
+- Fix: more capacitance at O (now 165 fF of cmim plus the output devices' gates), which moves the
+  crossing from about 2.3 to 1.3 MHz. The conveyors' lag at 100 kHz grows with it, and the amplitude
+  loop takes it up.
+
+## iccii_n: duty cycle spread with mismatch
+- Failed: duty ran from 40.9 to 53.7% at ss_cold and 41.3 to 51.3% at ff_hot over ten seeds (duty
+  bench), a sigma of 3.4 to 4.1%.
+- Cause: dc offsets of the core reach the comparator, which sees V2 against X3. The DDA's load mirror
+  (0.6/3 um) is divided by the degenerated pairs' small gm, and the output device and its copy
+  (1.8/3 um) set the Z offset.
+- Fix: the output device and its copy at 2.7/4.5 um, and the load mirror as one finger of the output
+  device (0.9/4.5 um). Duty is now 47.1 to 54.7% over ten seeds at each corner. The load mirror was
+  also tried at 2.4/12 um: its gates put a pole at D near 2 MHz and the X loops lost 15 deg. Tails of
+  2/12 um in place of 1/6 um carried more current than the 1/6 um diode (long channels have the lower
+  threshold), so D and O parted and the cell gained 2.5 mV of systematic X offset. The tails are back
+  at the diode's size.
+
+## rbank: steps that went the wrong way at ff_hot
+- Failed: with 10 mV across the bank, the step from code 31 to 32 was -0.97% at ff_hot.
+- Cause: the closed switches' gate leakage, about 2 nA at 1.32 V and 85 C, flows through the lower
+  segments to VG and reads as resistance at a 26 nA test current.
+- Fix: the bank bench drives +-50 mV and takes the difference. Steps are now 0.56 to 0.90% at every
+  corner. The leakage is real: it is a dc current into the X node of CC1 and CC2.
+
+## bench: timestep too small at node iref
+- Failed: 9 of 60 mismatch runs of the range and duty benches stopped with 'timestep too small,
+  trouble with node iref', at random times, also in steady oscillation.
+- Cause: the reference was an ideal 1 uA source with 100 Mohm across it, into the bias block's diode.
+  Option changes (gmin, abstol, trtol, an added capacitor) moved the failures but did not remove them.
+- Fix: the reference is a 10 V source behind 9.7 Mohm, a 1 uA source of finite output resistance with
+  no ideal current source in it. The failed runs then finished, and 20 mismatch runs of the duty bench
+  gave no failure. The options keep cshunt = 2 fF on every node as an estimate of wire load.
+
+## vgnd: phase margin in the macro
+- Failed: the signal ground's loop had 59 to 65 deg with resistor loads, but 45.2, 48.4 and 39.4 deg
+  at tt, ss_cold and ff_hot in the whole macro (loops bench).
+- Cause: the macro puts about 1.85 pF and 10.6 uS on VG at 3.2 MHz, which with the decoupling resistor
+  makes a pole near 6 MHz, less than twice the crossing. Moving the crossing alone did not help. A
+  larger decoupling capacitor (48.4 deg) and a Miller capacitor from M2's gate to VG (39.2 deg) did not
+  either.
+- Fix: the capacitor at M2's gate in series with 1.1 Mohm of rhigh, a zero near 4 MHz against that
+  pole, and 24 kohm in series with the decoupling capacitor. The ground loop now has 50 to 60 deg.
+
+## ampctl: start-up at ff_hot over 200 us
+- Failed: 205 to 207 us from enable to a settled amplitude at ff_hot (startup bench).
+- Cause: the signal ground is still settling when the core is released at ff_hot, the start overshoots,
+  and the integrator took over 100 us to bring the envelope back within 2%.
+- Fix: twice the detector's tails and pull-downs (about 80 nA). The startup bench gives 78, 65 and
+  121 us at tt, ss_cold and ff_hot, with an envelope spread of 0.04 to 0.17%. The amplitude is now
+  119 to 145 mV, above the plan's 100 mV.
+
+## start: timestep too small at the release
+- Failed: with the reference fixed, a start-up run at tt still stopped at the release with 'timestep
+  too small'.
+- Cause: the trip detector's feedback pmos, which snapped the ramp to VDD, made a regenerative loop
+  that Newton could not follow at the trip.
+- Fix: no feedback device. The ramp goes on to VDD from its 20 nA source after the trip, and the
+  long-L inverter's crowbar current flows only during the delay.
+
+## vgnd: units merged into fingers
+- Failed: with its repeated unit devices merged into multi-finger devices (to save simulation time),
+  the signal ground's loop gave no crossing in the loops bench and the core's amplitude at ss_cold rose
+  to 255 mV.
+- Cause: not found; the merged block was not equivalent to the units.
+- Fix: the units are kept as separate instances.
+
+## comp: disabled current at ff_hot
+- Failed: with EN low the comparator drew 24 nA at ff_hot.
+- Cause: the long-L tail leaks about 5 nA at Vgs = 0 and 85 C.
+- Fix: a short-L switch in series with the tail's source. 9.7 nA remains, from the inverters' leakage.
+
+## start: release delay under 10 us at ff_hot
+- Failed: a 0.6 pF delay capacitor at 20 nA released at 9.8 us at ff_hot.
+- Cause: the detector inverter trips near 0.4 V, lower at ff and 85 C.
+- Fix: 0.9 pF. The release comes at 12.6 to 23.2 us over the box.
+
+## start: kick before the hold switches opened
+- Failed: the kick switch closed 0.6 ns after HOLD fell.
+- Cause: the delay stages drove only a gate.
+- Fix: L = 10 um in both delay stages, 30 to 38 ns of gap.
+
+## start: crowbar current during the delay
+- Failed: 0.27 uA at tt during the release delay, against 0.11 uA settled.
+- Cause: the slow ramp keeps both devices of the detector inverter on.
+- Fix: L = 8 um in the detector inverter and a feedback pmos that snaps the ramp at the trip.
+
+## start: kick under 30 mV with 0.2 pF
+- Failed: 28.7, 25.8 and 31.6 mV at tt, ss_cold and ff_hot.
+- Cause: charge sharing gives VG Ck / (C1 + Ck), and VG is 0.54 V at ss_cold.
+- Fix: 0.3 pF, 37 to 46 mV. It stays on V1 after the release and is counted in C1.
