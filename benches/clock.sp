@@ -2,7 +2,7 @@ Bacora clock at the reset code
 .include benches/macro.inc
 .control
 save v(CLK)
-tran 0.2u 320u 0 0.2u
+tran 0.1u 280u 0 0.1u
 wrdata clock.txt v(CLK)
 .endc
 .end

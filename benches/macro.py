@@ -11,7 +11,7 @@ from bacora.waveform import read_wrdata  # noqa: E402
 
 TARGET_HZ = 100e3
 CYCLES = 10
-STOP = "320u"
+STOP = "280u"
 MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -55,7 +55,7 @@ def frequency(code, temp, vdd, tag):
 {_fixture(code)}
 .control
 save v(CLK)
-tran 0.2u {STOP} 0 0.2u
+tran 0.1u {STOP} 0 0.1u
 wrdata clock.txt v(CLK)
 .endc
 .end

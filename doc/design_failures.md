@@ -86,9 +86,13 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   trouble with node iref', at random times, also in steady oscillation.
 - Cause: the reference was an ideal 1 uA source with 100 Mohm across it, into the bias block's diode.
   Option changes (gmin, abstol, trtol, an added capacitor) moved the failures but did not remove them.
-- Fix: the reference is a 10 V source behind 9.7 Mohm, a 1 uA source of finite output resistance with
-  no ideal current source in it. The failed runs then finished, and 20 mismatch runs of the duty bench
-  gave no failure. The options keep cshunt = 2 fF on every node as an estimate of wire load.
+- Fix, partial: the reference is a 10 V source behind 9.7 Mohm, a 1 uA source of finite output
+  resistance with no ideal current source in it. The failed runs then finished, and 20 mismatch runs of
+  the duty bench gave no failure. The options keep cshunt = 2 fF on every node as an estimate of wire
+  load. A full sign-off run still lost 6 of about 60 command-bench runs the same way, some in steady
+  oscillation after the simulator had been taking its largest step. With the largest step cut from 0.2
+  to 0.1 us the two failing runs that were tried finished. Every transient bench now takes at most
+  0.1 us steps.
 
 ## vgnd: phase margin in the macro
 - Failed: the signal ground's loop had 59 to 65 deg with resistor loads, but 45.2, 48.4 and 39.4 deg
@@ -122,6 +126,16 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   to 255 mV.
 - Cause: not found; the merged block was not equivalent to the units.
 - Fix: the units are kept as separate instances.
+
+## core: frequency flat at the high codes
+- Failed: the frequency stops rising with the code. At ss_cold (27 C, 1.2 V) codes 56 to 63 gave 90.7
+  down to 87.9 kHz (trim bench), and at tt code 61 gave 103.5 kHz against about 124 kHz that the bank's
+  ratio predicts (range bench, no mismatch). With mismatch code 61 gave 99 to 112 kHz at tt. The range
+  row misses at ss_cold (spare -5 to -16%) and the trim search finds no code at ss_cold.
+- Cause: not found yet. The bank alone steps correctly (bank bench, 0.56 to 0.90% a step). A lower
+  amplitude (detector ratio 0.88 to 0.95) and twice the signal ground's sink current did not change
+  f(61) by more than 1%, so neither amplitude clipping nor the signal ground's sink limit is the cause.
+- Fix: none yet. The range, trim and drift rows stay pending with their figures.
 
 ## comp: disabled current at ff_hot
 - Failed: with EN low the comparator drew 24 nA at ff_hot.
