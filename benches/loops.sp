@@ -20,6 +20,8 @@ XVGND VG SHIFT GATE EN IB4 VDD 0 vgnd
 XCORE V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD 0 core
 XAMP V2 X3 T3 VG HOLD IB5 VDD 0 ampctl
 XSTART V1 V2 VG EN HOLD IB6 VDD 0 start
+* a first guess at the quiescent point: the core has no other, but the solver may wander off it
+.nodeset v(V1)={vdd/2} v(V2)={vdd/2} v(N1)={vdd/2} v(X2)={vdd/2} v(X3)={vdd/2} v(VG)={vdd/2} v(T3)={vdd/2}
 XCOMP V2 X3 CLK EN IB7 VDD 0 comp
 C_clk CLK 0 20f
 V_t1 N1S N1 0 ac 0
@@ -55,7 +57,7 @@ foreach loop 1 2 3
   end
   let magnitude = mag(gain)
   let margin = 180 + cph(gain) * 180 / pi
-  meas ac crossing when magnitude=1 fall=1
+  meas ac crossing when magnitude=1 fall=last
   meas ac pm find margin at=crossing
   * the oscillator's own resonance can wind the phase by a turn below the crossing
   let pm = pm - 360 * floor((pm + 180) / 360)
@@ -82,7 +84,7 @@ let ti = current_i / (1 - current_i)
 let ground_gain = (tv * ti - 1) / (tv + ti + 2)
 let ground_magnitude = mag(ground_gain)
 let ground_margin = 180 + cph(ground_gain) * 180 / pi
-meas ac ground_crossing when ground_magnitude=1 fall=1
+meas ac ground_crossing when ground_magnitude=1 fall=last
 meas ac ground_pm find ground_margin at=ground_crossing
 let ground_pm = ground_pm - 360 * floor((ground_pm + 180) / 360)
 let ground_mhz = ground_crossing / 1e6

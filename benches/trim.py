@@ -15,11 +15,13 @@ def search():
         return found[code]
 
     code = predicted_code(TEMP, VDD)
-    for _ in range(8):
+    for _ in range(12):
         best = min((c for c in (code - 1, code, code + 1) if 0 <= c <= 63), key=lambda c: abs(error_pct(at(c))))
         if best == code:
             break
         code = best
+    else:
+        raise MeasurementError(f"the search moved for 12 steps without a best code, last at {code}")
     if not 0 < code < 63:
         raise MeasurementError(f"best code {code} is an end code: it has no neighbour on one side")
     return code, found

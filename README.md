@@ -35,7 +35,32 @@ identical resistor banks trims the frequency.
 
 ## Results
 
-RESULTS
+All figures are from the schematic (the core is not drawn yet), from `signoff run signoff/bacora.toml`
+run by `.ci/run` on a clean clone of commit eff36ac (36 minutes on 8 cores). The loop margins come from
+the loops bench as changed after that run (`signoff sim signoff/bacora.toml loops --corner
+tt,ss_cold,ff_hot`), and the trim figures at tt and ff_hot from the same run's trim bench. A pending row
+is listed in `signoff/pending` with its reason.
+
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| clock_typ: clock at the reset code | 75 to 130 kHz | 99.26 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 85.25 kHz | ss_cold | met |
+| supply_current | at most 12 uA | 10.12 uA | tt | met |
+| startup_time | at most 200 us | 120.3 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.046% | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 54.61% | ss_cold, seed 9 | met |
+| trim_error | -0.8 to 0.8% | no code found | ss_cold | pending (tt -0.244%, ff_hot -0.142%) |
+| trim_neighbours | at least 0% | no value | ss_cold | pending (tt 0.015%, ff_hot 0.205%) |
+| untrimmed_range, 10 seeds a corner | at least 0% | -15.7% | ss_cold, seed 3 | pending |
+| drift | -4 to 4% | -4.98% | ss_cold, 85 C, 1.08 V | pending |
+| loop_phase_margin | at least 45 deg | no crossing of the CC1 loop | ss_cold | pending (50.9 deg at ff_hot, 59.4 deg at tt) |
+| model_freq, model_code | -1 to 1% and -1 to 1 code | not built | | pending |
+| logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, at least 0 ns | not built | | pending |
+| jitter (stretch) | at most 0.1% | not built | | gates nothing |
+
+The frequency stops rising with the code at the high codes, which costs the range and the trim at
+ss_cold; `doc/design_failures.md` records what was found so far. The design review and its covering runs
+are in `doc/design_review.rst`.
 
 ## Use
 

@@ -137,6 +137,16 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   f(61) by more than 1%, so neither amplitude clipping nor the signal ground's sink limit is the cause.
 - Fix: none yet. The range, trim and drift rows stay pending with their figures.
 
+## loops: no crossing at ss_cold
+- Failed: in the full sign-off run the loops bench gave no unity crossing of the CC1 loop at ss_cold,
+  after the start block's feedback device was removed. Its notes say that the whole macro's operating
+  point converged only through ngspice's transient fallback.
+- Cause: the oscillator has no stable operating point, and the solver's fallback can leave it away from
+  the quiescent one. Holding V1 and V2 at VG through the start block gave a crossing, but it changes the
+  signal ground's load, whose loop then read 40.5 deg at ff_hot.
+- Fix, partial: a nodeset at VDD/2 on the core's nodes and the last falling crossing. tt and ff_hot now
+  measure (59.4 and 50.9 deg at worst); ss_cold stays pending.
+
 ## comp: disabled current at ff_hot
 - Failed: with EN low the comparator drew 24 nA at ff_hot.
 - Cause: the long-L tail leaks about 5 nA at Vgs = 0 and 85 C.
