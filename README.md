@@ -58,8 +58,9 @@ is listed in `signoff/pending` with its reason.
 | logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, at least 0 ns | not built | | pending |
 | jitter (stretch) | at most 0.1% | not built | | gates nothing |
 
-The frequency stops rising with the code at the high codes, which costs the range and the trim at
-ss_cold; `doc/design_failures.md` records what was found so far. The design review and its covering runs
+The frequency stops rising with the code at the high codes, because the amplitude loop runs out of
+reach there and the conveyors clip; this costs the range and the trim at ss_cold. `doc/design_failures.md`
+records the cause and the variant that was tried. The design review and its covering runs
 are in `doc/design_review.rst`.
 
 ## Use

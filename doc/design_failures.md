@@ -132,9 +132,13 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   down to 87.9 kHz (trim bench), and at tt code 61 gave 103.5 kHz against about 124 kHz that the bank's
   ratio predicts (range bench, no mismatch). With mismatch code 61 gave 99 to 112 kHz at tt. The range
   row misses at ss_cold (spare -5 to -16%) and the trim search finds no code at ss_cold.
-- Cause: not found yet. The bank alone steps correctly (bank bench, 0.56 to 0.90% a step). A lower
-  amplitude (detector ratio 0.88 to 0.95) and twice the signal ground's sink current did not change
-  f(61) by more than 1%, so neither amplitude clipping nor the signal ground's sink limit is the cause.
+- Cause: the amplitude loop runs out of reach. The conveyors' lag adds excess gain in proportion to
+  1/R, so at the high codes Mp needs more conductance than it has with 100 kohm in series, and the
+  amplitude grows until the conveyors clip. The bank alone steps correctly (bank bench, 0.56 to 0.90% a
+  step), and a lower detector set point or twice the signal ground's sink current moved f(61) by under
+  1%. With the series resistor removed, f(61) rose from 103.5 to 117.7 kHz at tt (range bench, no
+  mismatch), but the trim search at ff_hot then stopped at code 0 (100.23 kHz), so the banks would need
+  recentring with it. That variant was run once in a clean clone and not kept.
 - Fix: none yet. The range, trim and drift rows stay pending with their figures.
 
 ## loops: no crossing at ss_cold
