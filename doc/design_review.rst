@@ -106,8 +106,10 @@ Second review
      - serious
      - Conveyor lag acts as negative damping that Mp across 0.35 R4 cannot cancel. The amplitude
        then grows until the conveyors clip.
-     - Measured on transistors at tt, the core oscillates with R3 down to 0.84 R4. R3 is split
-       into 0.5 R4 and 0.8 R4, so Mp with 100 kohm in series reaches 0.66 R4.
+     - Measured on transistors at tt, the core oscillates with R3 down to 0.84 R4 at the reset code.
+       R3 is split into 0.5 R4 and 0.8 R4, so Mp with 100 kohm in series reaches 0.66 R4. That holds
+       the amplitude at the reset code, but at the high codes the lag grows with 1/R and Mp runs out of
+       reach, so the case still holds there and stays open.
      - ``startup`` (amplitude_mv, envelope_spread_pct), ``loops`` (crossing of each X loop)
    * - R3
      - serious
