@@ -3,14 +3,20 @@ V_vdd VDD 0 {vdd}
 V_ground VG 0 {vdd/2}
 V_sense A VG 50m
 XBANK A VG T0 T1 T2 T3 T4 T5 VDD 0 rbank
-* the code as a swept voltage, decoded into cmos levels on the trim inputs
+* the code as a swept voltage, decoded into cmos levels, through 1 kohm into the trim inputs
 V_code CODE 0 0
-B_t0 T0 0 V = {vdd} * (floor(v(CODE) + 0.5) - 2 * floor((v(CODE) + 0.5) / 2))
-B_t1 T1 0 V = {vdd} * (floor((v(CODE) + 0.5) / 2) - 2 * floor((v(CODE) + 0.5) / 4))
-B_t2 T2 0 V = {vdd} * (floor((v(CODE) + 0.5) / 4) - 2 * floor((v(CODE) + 0.5) / 8))
-B_t3 T3 0 V = {vdd} * (floor((v(CODE) + 0.5) / 8) - 2 * floor((v(CODE) + 0.5) / 16))
-B_t4 T4 0 V = {vdd} * (floor((v(CODE) + 0.5) / 16) - 2 * floor((v(CODE) + 0.5) / 32))
-B_t5 T5 0 V = {vdd} * (floor((v(CODE) + 0.5) / 32) - 2 * floor((v(CODE) + 0.5) / 64))
+R_t0 T0_s T0 1k
+B_t0 T0_s 0 V = {vdd} * (floor(v(CODE) + 0.5) - 2 * floor((v(CODE) + 0.5) / 2))
+R_t1 T1_s T1 1k
+B_t1 T1_s 0 V = {vdd} * (floor((v(CODE) + 0.5) / 2) - 2 * floor((v(CODE) + 0.5) / 4))
+R_t2 T2_s T2 1k
+B_t2 T2_s 0 V = {vdd} * (floor((v(CODE) + 0.5) / 4) - 2 * floor((v(CODE) + 0.5) / 8))
+R_t3 T3_s T3 1k
+B_t3 T3_s 0 V = {vdd} * (floor((v(CODE) + 0.5) / 8) - 2 * floor((v(CODE) + 0.5) / 16))
+R_t4 T4_s T4 1k
+B_t4 T4_s 0 V = {vdd} * (floor((v(CODE) + 0.5) / 16) - 2 * floor((v(CODE) + 0.5) / 32))
+R_t5 T5_s T5 1k
+B_t5 T5_s 0 V = {vdd} * (floor((v(CODE) + 0.5) / 32) - 2 * floor((v(CODE) + 0.5) / 64))
 .control
 * two drives of opposite sign: the switches' gate leakage into the chain cancels
 dc V_code 0 63 1

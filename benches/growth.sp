@@ -29,7 +29,7 @@ R_ib6 IB6 VDD 10meg
 
 .control
 save v(V2) v(VG)
-tran 0.1u 100u 0 0.1u
+tran 0.1u 150u 0 0.1u
 wrdata growth.txt v(V2) v(VG)
 .endc
 .end

@@ -9,10 +9,11 @@ V_trim2 trim2_s 0 {vdd}
 R_trim2 trim2_s TRIM2 1k
 V_trim5 trim5_s 0 {vdd}
 R_trim5 trim5_s TRIM5 1k
-V_trim0 TRIM0 0 0
-V_trim1 TRIM1 0 0
-V_trim3 TRIM3 0 0
-V_trim4 TRIM4 0 0
+V_low low_s 0 0
+R_trim0 low_s TRIM0 1k
+R_trim1 low_s TRIM1 1k
+R_trim3 low_s TRIM3 1k
+R_trim4 low_s TRIM4 1k
 
 * bacora_top at the reset code, each loop opened at its sense pin for an injection
 XBIAS IREF EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD 0 bias

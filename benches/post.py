@@ -57,7 +57,9 @@ def growth():
     run = record("growth.txt", ["v2", "vg"])
     ground = measure.late_mean(run["time"], run["vg"])
     ends, amplitudes = measure.cycle_amplitudes(run["time"], run["v2"], centre=ground)
-    early, late = 2, min(len(amplitudes) - 1, 8)
+    early, late = 2, 8
+    if len(amplitudes) <= late:
+        raise measure.MeasurementError(f"{len(amplitudes)} cycles in the growth run, need {late + 1}")
     rate = numpy.log(amplitudes[late] / amplitudes[early]) / (ends[late] - ends[early])
     say("growth_per_ms", rate / 1e3)
     say("amplitude_start_mv", amplitudes[early] * 1e3)
