@@ -10,17 +10,66 @@ XR2 X2 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS rbank
 
 * cc3: y = v2, x = x3, z -> n1
 XCC3 V2 X3 X3S N1 VG IB3 VDD VSS iccii_n
-XR4 X3 VG VSS rppd w=0.5u l=38.68u b=24
-* r4 500 kohm
 
-* r3 = 1.3 r4, tapped for the amplitude device
-XR3A V2 T3 VSS rppd w=0.5u l=30.07u b=15
-XR3B T3 VG VSS rppd w=0.5u l=38.68u b=19
-* r3a 250 kohm, r3b 400 kohm: r3 = 1.3 r4 starts it where the conveyors lag least, mp takes r3 down to 0.66 r4
+* r3 and r4 from one 50.6 kohm rppd unit, so that the oscillation condition holds across the corners
+XR4_1 X3 R4_N1 VSS rppd w=0.5u l=98.2u b=0  $ r4: ten units, 506 kohm
+XR4_2 R4_N1 R4_N2 VSS rppd w=0.5u l=98.2u b=0
+XR4_3 R4_N2 R4_N3 VSS rppd w=0.5u l=98.2u b=0
+XR4_4 R4_N3 R4_N4 VSS rppd w=0.5u l=98.2u b=0
+XR4_5 R4_N4 R4_N5 VSS rppd w=0.5u l=98.2u b=0
+XR4_6 R4_N5 R4_N6 VSS rppd w=0.5u l=98.2u b=0
+XR4_7 R4_N6 R4_N7 VSS rppd w=0.5u l=98.2u b=0
+XR4_8 R4_N7 R4_N8 VSS rppd w=0.5u l=98.2u b=0
+XR4_9 R4_N8 R4_N9 VSS rppd w=0.5u l=98.2u b=0
+XR4_10 R4_N9 VG VSS rppd w=0.5u l=98.2u b=0
+XR3A_1 V2 R3A_N1 VSS rppd w=0.5u l=98.2u b=0  $ r3a: five units
+XR3A_2 R3A_N1 R3A_N2 VSS rppd w=0.5u l=98.2u b=0
+XR3A_3 R3A_N2 R3A_N3 VSS rppd w=0.5u l=98.2u b=0
+XR3A_4 R3A_N3 R3A_N4 VSS rppd w=0.5u l=98.2u b=0
+XR3A_5 R3A_N4 T3 VSS rppd w=0.5u l=98.2u b=0
+XR3B_1 T3 R3B_N1 VSS rppd w=0.5u l=98.2u b=0  $ r3b: eight units
+XR3B_2 R3B_N1 R3B_N2 VSS rppd w=0.5u l=98.2u b=0
+XR3B_3 R3B_N2 R3B_N3 VSS rppd w=0.5u l=98.2u b=0
+XR3B_4 R3B_N3 R3B_N4 VSS rppd w=0.5u l=98.2u b=0
+XR3B_5 R3B_N4 R3B_N5 VSS rppd w=0.5u l=98.2u b=0
+XR3B_6 R3B_N5 R3B_N6 VSS rppd w=0.5u l=98.2u b=0
+XR3B_7 R3B_N6 R3B_N7 VSS rppd w=0.5u l=98.2u b=0
+XR3B_8 R3B_N7 VG VSS rppd w=0.5u l=98.2u b=0
+* r3 = 1.3 r4 starts it where the conveyors lag least; mp takes r3b down as the amplitude grows
 
-* integrating capacitors
-XC1 V1 VSS cap_cmim w=46.8u l=46.8u
-* 3.29 pF: with the 0.3 pF kick capacitor of the start block, 3.58 pF
-XC2 V2 VSS cap_cmim w=48.9u l=48.9u
-* 3.58 pF: 100 kHz at code 36 with the conveyors' gain and node capacitance
+* integrating capacitors from one 12 um cmim unit, 0.22 pF each
+* the lead resistors cancel the conveyors' lag: omega rc c equals rc / r at the oscillation, so the lead tracks the code
+XRC1 V1 P1 VSS rppd w=0.5u l=31.6u b=1  $ 33 kohm lead, about the measured lag over 2 omega c
+XRC2 V2 P2 VSS rppd w=0.5u l=31.6u b=1  $ as XRC1
+XC1_1 P1 VSS cap_cmim w=12u l=12u  $ c1: fifteen units, 3.3 pF with the kick capacitor's 0.3 pF on V1
+XC1_2 P1 VSS cap_cmim w=12u l=12u
+XC1_3 P1 VSS cap_cmim w=12u l=12u
+XC1_4 P1 VSS cap_cmim w=12u l=12u
+XC1_5 P1 VSS cap_cmim w=12u l=12u
+XC1_6 P1 VSS cap_cmim w=12u l=12u
+XC1_7 P1 VSS cap_cmim w=12u l=12u
+XC1_8 P1 VSS cap_cmim w=12u l=12u
+XC1_9 P1 VSS cap_cmim w=12u l=12u
+XC1_10 P1 VSS cap_cmim w=12u l=12u
+XC1_11 P1 VSS cap_cmim w=12u l=12u
+XC1_12 P1 VSS cap_cmim w=12u l=12u
+XC1_13 P1 VSS cap_cmim w=12u l=12u
+XC1_14 P1 VSS cap_cmim w=12u l=12u
+XC1_15 P1 VSS cap_cmim w=12u l=12u
+XC2_1 P2 VSS cap_cmim w=12u l=12u  $ c2: sixteen units, 3.5 pF: 100 kHz at code 36 with the conveyors' gain and node capacitance
+XC2_2 P2 VSS cap_cmim w=12u l=12u
+XC2_3 P2 VSS cap_cmim w=12u l=12u
+XC2_4 P2 VSS cap_cmim w=12u l=12u
+XC2_5 P2 VSS cap_cmim w=12u l=12u
+XC2_6 P2 VSS cap_cmim w=12u l=12u
+XC2_7 P2 VSS cap_cmim w=12u l=12u
+XC2_8 P2 VSS cap_cmim w=12u l=12u
+XC2_9 P2 VSS cap_cmim w=12u l=12u
+XC2_10 P2 VSS cap_cmim w=12u l=12u
+XC2_11 P2 VSS cap_cmim w=12u l=12u
+XC2_12 P2 VSS cap_cmim w=12u l=12u
+XC2_13 P2 VSS cap_cmim w=12u l=12u
+XC2_14 P2 VSS cap_cmim w=12u l=12u
+XC2_15 P2 VSS cap_cmim w=12u l=12u
+XC2_16 P2 VSS cap_cmim w=12u l=12u
 .ends core
