@@ -1,6 +1,6 @@
 import sys
 
-from macro import SimulationError, corner, error_pct, frequency, predicted_code
+from macro import SimulationError, corner, error_pct, frequency, production_search
 from bacora import MeasurementError
 
 TEMP, VDD = 27.0, 1.2
@@ -9,8 +9,8 @@ TEMP, VDD = 27.0, 1.2
 def main():
     temp, vdd = corner()
     try:
-        code = predicted_code(TEMP, VDD)
-        reference = frequency(code, TEMP, VDD, f"confirm_{code}")
+        code, found = production_search(TEMP, VDD)
+        reference = found[code]
         point = frequency(code, temp, vdd, f"box_{code}")
     except (SimulationError, MeasurementError) as failure:
         print(f"drift run failed: {failure}", file=sys.stderr)

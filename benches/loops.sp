@@ -20,9 +20,11 @@ XBIAS IREF EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD 0 bias
 XVGND VG SHIFT GATE EN IB4 VDD 0 vgnd
 XCORE V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD 0 core
 XAMP V2 X3 T3 VG HOLD IB5 VDD 0 ampctl
-XSTART V1 V2 VG EN HOLD IB6 VDD 0 start
-* a first guess at the quiescent point: the core has no other, but the solver may wander off it
-.nodeset v(V1)={vdd/2} v(V2)={vdd/2} v(N1)={vdd/2} v(X2)={vdd/2} v(X3)={vdd/2} v(VG)={vdd/2} v(T3)={vdd/2}
+* the start block is kept in its hold state, as during the release delay: V1 and V2 sit at VG, so the
+* oscillator has one operating point and the solver needs no transient fallback
+V_hold_en hold_en_s 0 0
+R_hold_en hold_en_s HOLD_EN 1k
+XSTART V1 V2 VG HOLD_EN HOLD IB6 VDD 0 start
 XCOMP V2 X3 CLK EN IB7 VDD 0 comp
 C_clk CLK 0 20f
 V_t1 N1S N1 0 ac 0

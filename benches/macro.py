@@ -29,10 +29,16 @@ def _header():
     return "\n".join(line for line in lines if not re.match(r"\s*\.(temp|param\s+vdd)\b", line, re.I))
 
 
-def _fixture(code):
+def _fixture(code, netlist):
+    # a level that signoff hands over in the netlist (a drawn core, say) is not included again
+    listed = set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
+
+    def include(match):
+        name = os.path.splitext(os.path.basename(match.group(1)))[0]
+        return "" if name in listed else f".include {os.path.join(ROOT, match.group(1))}"
+
     text = open(os.path.join(ROOT, "benches", "macro.inc")).read()
-    text = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {os.path.join(ROOT, m.group(1))}", text,
-                  flags=re.M)
+    text = re.sub(r"^\.include\s+(\S+)", include, text, flags=re.M)
     return text.replace(".param code=36", f".param code={code}")
 
 
@@ -43,16 +49,17 @@ def _spiceinit(folder):
         init.write("\n".join(lines) + "\n")
 
 
-def frequency(code, temp, vdd, tag):
+def frequency(code, temp, vdd, tag, netlist=None):
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
     os.makedirs(folder, exist_ok=True)
     _spiceinit(folder)
     deck = f"""Bacora clock frequency, code {code}, {temp} C, {vdd} V
 {_header()}
-.include {os.environ["SIGNOFF_NETLIST"]}
+.include {netlist}
 .temp {temp}
 .param vdd={vdd}
-{_fixture(code)}
+{_fixture(code, netlist)}
 .control
 save v(CLK)
 tran 0.1u {STOP} 0 0.1u
@@ -73,14 +80,23 @@ wrdata clock.txt v(CLK)
     return hertz
 
 
-def predicted_code(temp, vdd):
-    # r falls linearly with the code, so the period does too
-    low, high = 16, 56
-    period_low = 1 / frequency(low, temp, vdd, f"predict_{low}")
-    period_high = 1 / frequency(high, temp, vdd, f"predict_{high}")
-    slope = (period_high - period_low) / (high - low)
-    code = low + (1 / TARGET_HZ - period_low) / slope
-    return min(63, max(0, round(code)))
+def production_search(temp, vdd):
+    # msb first on the period: a bit stays set while the clock is no faster than the target
+    found = {}
+
+    def at(code):
+        if code not in found:
+            found[code] = frequency(code, temp, vdd, f"code_{code}")
+        return found[code]
+
+    code = 0
+    for bit in reversed(range(6)):
+        trial = code | 1 << bit
+        if at(trial) <= TARGET_HZ:
+            code = trial
+    if code < 63 and abs(error_pct(at(code + 1))) < abs(error_pct(at(code))):
+        code += 1
+    return code, found
 
 
 def error_pct(hertz):

@@ -1,29 +1,18 @@
 import sys
 
-from macro import SimulationError, error_pct, frequency, predicted_code
+from macro import SimulationError, error_pct, frequency, production_search
 from bacora import MeasurementError
 
 TEMP, VDD = 27.0, 1.2
 
 
 def search():
-    found = {}
-
-    def at(code):
-        if code not in found:
-            found[code] = frequency(code, TEMP, VDD, f"code_{code}")
-        return found[code]
-
-    code = predicted_code(TEMP, VDD)
-    for _ in range(12):
-        best = min((c for c in (code - 1, code, code + 1) if 0 <= c <= 63), key=lambda c: abs(error_pct(at(c))))
-        if best == code:
-            break
-        code = best
-    else:
-        raise MeasurementError(f"the search moved for 12 steps without a best code, last at {code}")
+    code, found = production_search(TEMP, VDD)
     if not 0 < code < 63:
-        raise MeasurementError(f"best code {code} is an end code: it has no neighbour on one side")
+        raise MeasurementError(f"the search ended at code {code}, an end code with no neighbour on one side")
+    for neighbour in (code - 1, code + 1):
+        if neighbour not in found:
+            found[neighbour] = frequency(neighbour, TEMP, VDD, f"code_{neighbour}")
     return code, found
 
 
