@@ -1,12 +1,12 @@
 CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
-.PHONY: all setup typical checks unit signoff pending test clean
+.PHONY: all setup typical checks unit layout latchup signoff pending test clean
 
 all: test
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
 # the whole circuit at typical: clock, supply current and start-up
 typical:
@@ -18,6 +18,10 @@ checks:
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b by its wording: every part of N+ within 20 um of a tie
+latchup: layout
+	$(PYTHON) layout/latchup.py build/layout/core.gds --top core
 
 signoff:
 	signoff run $(CONFIG)
