@@ -65,6 +65,30 @@ def growth():
     say("amplitude_start_mv", amplitudes[early] * 1e3)
 
 
+def amplitude_loop():
+    for code in (2, 36, 61):
+        run = record(f"amploop_{code}.txt", ["clk", "v2", "vg", "gate"])
+        time = run["time"]
+        ground = measure.late_mean(time, run["vg"])
+        ends, amplitudes = measure.cycle_amplitudes(time, run["v2"], centre=ground)
+        if amplitudes.size <= CYCLES:
+            raise measure.MeasurementError(f"{amplitudes.size} cycles at code {code}, need {CYCLES + 1}")
+        final = amplitudes[-CYCLES:].mean()
+        # the envelope's overshoot, over the cycles after the last one stretched by the hold at enable
+        periods = numpy.diff(ends)
+        stretched = numpy.flatnonzero(periods > 1.5 * numpy.median(periods[-CYCLES:]))
+        running = amplitudes[stretched[-1] + 2:] if stretched.size else amplitudes[1:]
+        steady = (time >= ends[-CYCLES - 1]) & (time <= ends[-1])
+        gate = run["gate"][steady]
+        settle = measure.settle_time(time, run["clk"], run["v2"], supply(), T_ENABLE)
+        say(f"ripple_mv_code{code}", (gate.max() - gate.min()) * 1e3)
+        say(f"amplitude_mv_code{code}", final * 1e3)
+        say(f"overshoot_pct_code{code}", (running.max() / final - 1) * 100)
+        say(f"settle_us_code{code}", settle * 1e6)
+        say(f"freq_khz_code{code}", measure.clock_frequency(time, run["clk"], supply(), CYCLES) / 1e3)
+        say(f"gate_v_code{code}", measure.late_mean(time, run["gate"]))
+
+
 def startup():
     names = ["clk", "v2", "v1", "x3", "n1", "x2", "vg"]
     run = record("startup.txt", names)
@@ -84,4 +108,5 @@ def startup():
 
 if __name__ == "__main__":
     {"clock": clock, "current": current, "duty": duty, "range": trim_range, "startup": startup,
+     "amploop": amplitude_loop,
      "growth": growth}[sys.argv[1]]()
