@@ -175,3 +175,28 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Failed: 28.7, 25.8 and 31.6 mV at tt, ss_cold and ff_hot.
 - Cause: charge sharing gives VG Ck / (C1 + Ck), and VG is 0.54 V at ss_cold.
 - Fix: 0.3 pF, 37 to 46 mV. It stays on V1 after the release and is counted in C1.
+
+## ampctl: four-phase square-law detector rippled at f
+- Failed: two matched square-law quads on one source (0.3/12 um nmos, 100 nA tail; V1, N1, V2 and X3
+  against VG + 70.7 mV twice and VG - 70.7 mV twice, from 100 nA in two 708 kohm rppd strings) left
+  114 mV peak-to-peak at Mp's gate, at f rather than 2f or 4f, with V2 at 88 mV and f at 97.5 kHz
+  against 101.6 kHz with the present ampctl (scratch runs of the amploop deck's circuit, tt, code 36).
+  Driven by ideal sines in quadrature (scratch deck, 0.15 um wide devices, 6 to 30 um long), such
+  quads settled within 0.5% of 1.41 vr at every corner, with under 0.5 nA of ripple.
+- Cause: V1 sits 11 to 13 mV above VG and N1 11 mV below it (11.3 mV with the present ampctl too), so
+  the squares' sum carries 4 d A sin(wt), about 25% of the sum, at f. The four phases cancel only the
+  2f and linear terms. Coupling each phase through 1 pF of cmim to a 19.6 Mohm rhigh at VG removed d
+  but loaded N1 and X3 in parallel with R1 and R4, and V1 and V2: f fell to 94.7 kHz, and ss_cold
+  code 61 ran at 153 mV with 198 mV of ripple.
+- Fix: none yet; ampctl stays as it was. Four phases need a quadrature pair free of V1's offset, or a
+  coupling network that loads the phases by well under 1% of R1.
+
+## ampctl: a second pole alone rings
+- Failed: the present ampctl with a 6.3 Mohm rhigh and a 1 pF pmos gate capacitor (25 kHz) between
+  G and Mp's gate rang: the envelope went 75, 86, 124, 116, 103, 116 mV at 40 us steps and had not
+  settled by 280 us, and Mp's gate still moved 120 mV over the last ten cycles (scratch run of the
+  amploop deck's circuit, tt, code 36).
+- Cause, not analysed further: the new pole sits beside the one that XCR and XRG already make near
+  26 kHz, so little phase is left at the envelope loop's crossing.
+- Fix: none; not kept. Filtering the 2f ripple by 25 times needs the crossing well below 25 kHz,
+  which costs settling time, so the detector's ripple has to fall first.
