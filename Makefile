@@ -1,7 +1,7 @@
 CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
-.PHONY: all setup typical checks unit layout latchup signoff pending test clean
+.PHONY: all setup typical checks crossings budget unit layout latchup signoff pending test clean
 
 all: test
 
@@ -15,6 +15,14 @@ typical:
 # design checks that no row holds: cells, bank steps, growth from a small start, block benches
 checks:
 	signoff sim $(CONFIG) cell bank growth comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+crossings:
+	signoff sim benches/crossings.toml cell bank loops comp_cell start_cell bias_cell clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
+
+# drift at the reset code by contributor, each group hot while the others are held at 27 C (outside CI)
+budget:
+	signoff sim $(CONFIG) drift_parts --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
