@@ -18,11 +18,11 @@ checks:
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings:
-	signoff sim benches/crossings.toml cell bank loops comp_cell start_cell bias_cell clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
+	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
 
 # drift at the reset code by contributor, each group hot while the others are held at 27 C (outside CI)
 budget:
-	signoff sim $(CONFIG) drift_parts --corner tt
+	signoff sim benches/design.toml drift_parts --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
