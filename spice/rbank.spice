@@ -1,7 +1,8 @@
 .subckt rbank A B T0 T1 T2 T3 T4 T5 VDD VSS
 * fixed part at the signal end, 320 kohm: the conveyors compress the span at the high codes, so the
 * step is 3.6 kohm, 1.13% of R at code 63 and 0.66% at code 0, for frequency steps under 0.9%
-XRF A N6 VSS rppd w=0.5u l=38.71u b=15  $ 320 kohm
+XRF A NH VSS rppd w=0.5u l=34.91u b=11  $ 220 kohm
+XRH NH N6 VSS rhigh w=0.5u l=31.8u b=0  $ 104 kohm of rhigh, a quarter of R at code 36: its -2300 ppm/K takes up part of the conveyors' drift
 * 0.5 um wide: least distributed capacitance at the conveyor's X node
 
 * binary segments at the vg end, each its weight of 3.6 kohm plus one switch's typical 144 ohm
