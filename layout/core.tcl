@@ -1,0 +1,365 @@
+# unit counts, as in spice/core.spice
+set n_r4 10
+set n_r3a 5
+set n_r3b 8
+set n_c1 15
+set n_c2 16
+# rows of c1 and c2 units, common centroid
+set c_pattern {C1 C2 C2 C1}
+
+# wiring, um
+set track_pitch 0.8
+set track_width 0.3
+set via_size 0.3
+set wire_width 0.2
+set channel_gap 1.5
+set spine_pitch 1.0
+
+set out build/layout
+file mkdir $out
+cd $out
+units microns
+drc off
+crashbackups stop
+
+# bent resistors: the kit's KLayout PCells, written by layout/pcells.py
+gds readonly true
+gds read pcells.gds
+set pcells [dict create]
+source pcells.tcl
+
+# ports and outline of a generated cell, read back from its .mag
+proc read_cell {cell} {
+    set f [open $cell.mag]
+    set text [read $f]
+    close $f
+    set scale 0.01
+    set section ""
+    set labels [dict create]
+    set fixed {}
+    set llx 1e9; set lly 1e9; set urx -1e9; set ury -1e9
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> section]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$section eq "checkpaint"} continue
+            set llx [expr {min($llx, $x1 * $scale)}]
+            set lly [expr {min($lly, $y1 * $scale)}]
+            set urx [expr {max($urx, $x2 * $scale)}]
+            set ury [expr {max($ury, $y2 * $scale)}]
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> x1 y1 x2 y2 name]} {
+            dict set labels $name [list [expr {($x1 + $x2) * $scale / 2}] [expr {($y1 + $y2) * $scale / 2}]]
+        } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set fixed [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    return [dict create labels $labels fixed $fixed bbox [list $llx $lly $urx $ury]]
+}
+
+# one generated device per parameter set
+set devices [dict create]
+proc device {gen args} {
+    global devices
+    set key [list $gen {*}$args]
+    if {[dict exists $devices $key]} {return [dict get $devices $key]}
+    set here [cellname list self]
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen probe {*}$args
+    set cell [instance list celldef probe]
+    select cell probe
+    delete
+    writeall force $cell
+    load $here
+    set info [read_cell $cell]
+    dict set info cell $cell
+    dict set info gen $gen
+    dict set info params $args
+    dict set devices $key $info
+    return $info
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc via {layer x y {size 0}} {
+    global via_size
+    if {$size == 0} {set size $via_size}
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# mos: source and drain columns up, gates down; columns alternate D S D S
+proc mos_terminals {info x y nets} {
+    set labels [dict get $info labels]
+    lassign $nets d g s nf
+    if {$nf == 1} {
+        lassign [dict get $labels D] xd ysd
+        set xs [lindex [dict get $labels S] 0]
+        set yg [lindex [dict get $labels G] 1]
+    } else {
+        lassign [dict get $labels D0] xd ysd
+        set xs [lindex [dict get $labels S1] 0]
+        set yg [lindex [dict get $labels G0] 1]
+    }
+    set pitch [expr {$xs - $xd}]
+    set terms {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend terms [list [expr {$k % 2 ? $s : $d}] [expr {$x + $xd + $k * $pitch}] [expr {$y + $ysd}] up metal2]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend terms [list $g [expr {$x + $xd + ($k + 0.5) * $pitch}] [expr {$y + $yg}] down metal2]
+    }
+    return $terms
+}
+
+proc item_terminals {kind info nets ox oy} {
+    set terms {}
+    switch $kind {
+        tap {
+            set terms [list [list [lindex $nets 0] $ox [expr {$oy - 1.0}] down metal2]]
+        }
+        cap {
+            # nets: top plate, bottom plate
+            lassign [dict get $info fixed] llx lly urx ury
+            lappend terms [list [lindex $nets 0] [expr {$ox + $llx - 2.2}] $oy up metal2]
+            lappend terms [list [lindex $nets 1] [expr {$ox + $urx + 1.9}] $oy up metal2]
+        }
+        mos {
+            set terms [mos_terminals $info $ox $oy $nets]
+        }
+        res {
+            # nets: the net of R1 and of R2
+            lassign [dict get $info bbox] llx lly urx ury
+            set cy [expr {($lly + $ury) / 2.0}]
+            foreach pin {R1 R2} net $nets {
+                lassign [dict get $info labels $pin] lx ly
+                lappend terms [list $net [expr {$ox + $lx}] [expr {$oy + $ly}] [expr {$ly > $cy ? "up" : "down"}] metal2]
+            }
+        }
+        cell {
+            # nets: direction and the nets of the cell's ports
+            lassign $nets dir map
+            dict for {port s} [dict get $info spines] {
+                lassign $s sx y1 y2
+                lappend terms [list [dict get $map $port] [expr {$ox + $sx}] [expr {$oy + ($dir eq "up" ? $y2 : $y1)}] $dir metal4]
+            }
+        }
+    }
+    return $terms
+}
+
+# top plate through a TopMetal1 tab and TopVia1 on the left, bottom plate
+# through a Metal5 tab on the right, both down to metal2
+proc cap_contacts {info ox oy} {
+    lassign [dict get $info fixed] llx lly urx ury
+    set xt [expr {$ox + $llx - 2.2}]
+    rect metal6 [expr {$ox + $llx - 3.0}] [expr {$oy - 0.9}] $ox [expr {$oy + 0.9}]
+    via via5 $xt $oy 0.7
+    rect metal5 [expr {$xt - 0.5}] [expr {$oy - 0.5}] [expr {$xt + 0.5}] [expr {$oy + 0.5}]
+    foreach v {via4 via3 via2} {via $v $xt $oy 0.4}
+    set xb [expr {$ox + $urx + 1.9}]
+    rect metal5 [expr {$ox + $urx - 0.1}] [expr {$oy - 0.5}] [expr {$xb + 0.5}] [expr {$oy + 0.5}]
+    foreach v {via4 via3 via2} {via $v $xb $oy 0.4}
+}
+
+# a cell of rows of devices or cells: each terminal drops in metal2 (metal4 from a
+# cell) to its net's metal3 track in the channel above or below its row; nets in
+# more than one channel, and ports, join on metal4 spines at the right
+# row item: {kind what nets}, kind tap, mos, res, cap or cell
+proc build_cell {name rows ports} {
+    global track_pitch track_width wire_width channel_gap spine_pitch cells
+    load $name
+    set y 0
+    set xmax 0
+    set channels {}
+    foreach row $rows {
+        set placed {}
+        set x 2.0
+        set top -1e9; set bottom 1e9
+        foreach item $row {
+            lassign $item kind what nets
+            if {$kind eq "cell"} {
+                set info [dict get $cells $what]
+            } elseif {$kind eq "tap"} {
+                set info [dict create bbox {0 -1.4 0 0}]
+            } else {
+                set info $what
+            }
+            lassign [dict get $info bbox] llx lly urx ury
+            if {$kind eq "cap"} {
+                set llx [expr {$llx - 4.0}]
+                set urx [expr {$urx + 4.0}]
+            }
+            # bottoms aligned
+            if {[llength $placed] > 0} {set x [expr {$x + 1.2}]}
+            set ox [expr {$x - $llx}]
+            set dy [expr {$kind eq "tap" ? 0 : -$lly}]
+            set x [expr {$ox + $urx}]
+            lappend placed [list $kind $info $nets $ox $dy]
+            set top [expr {max($top, $ury + $dy)}]
+            set bottom [expr {min($bottom, $lly + $dy)}]
+        }
+        set rowend $x
+        # nets of the channels below and above
+        set down {}
+        set up {}
+        foreach p $placed {
+            lassign $p kind info nets ox dy
+            foreach t [item_terminals $kind $info $nets $ox $dy] {
+                set net [lindex $t 0]
+                if {[lindex $t 3] eq "up"} {
+                    if {$net ni $up} {lappend up $net}
+                } elseif {$net ni $down} {lappend down $net}
+            }
+        }
+        set oy [expr {$y + 2 * $channel_gap + [llength $down] * $track_pitch - $bottom}]
+        set ch_down [dict create]
+        set k 0
+        foreach net $down {
+            dict set ch_down $net [expr {$y + $channel_gap + ($k + 0.5) * $track_pitch}]
+            incr k
+        }
+        set ch_up [dict create]
+        set k 0
+        foreach net $up {
+            dict set ch_up $net [expr {$oy + $top + $channel_gap + ($k + 0.5) * $track_pitch}]
+            incr k
+        }
+        set y [expr {$oy + $top + $channel_gap + [llength $up] * $track_pitch}]
+        # the row
+        foreach p $placed {
+            lassign $p kind info nets ox dy
+            set cy [expr {$oy + $dy}]
+            if {$kind eq "tap"} {
+                # substrate or well tie along the row, below it
+                set well [lindex $nets 1]
+                set ty [expr {$oy - 1.0}]
+                rect ${well}subdiff [expr {$ox + 0.3}] [expr {$ty - 0.18}] $rowend [expr {$ty + 0.18}]
+                rect ${well}subdiffcont [expr {$ox + 0.4}] [expr {$ty - 0.08}] [expr {$rowend - 0.1}] [expr {$ty + 0.08}]
+                rect metal1 [expr {$ox - 0.15}] [expr {$ty - 0.15}] [expr {$ox + 0.8}] [expr {$ty + 0.15}]
+                via via1 $ox $ty
+                if {$well eq "n"} {
+                    rect nwell [expr {$ox - 0.2}] [expr {$oy + $bottom - 0.5}] [expr {$rowend + 0.5}] [expr {$oy + $top + 0.5}]
+                }
+                continue
+            }
+            box values $ox $cy $ox $cy
+            getcell [dict get $info cell] child 0 0 parent $ox $cy
+            if {$kind eq "cap"} {cap_contacts $info $ox $cy}
+            if {$kind eq "res" && [dict exists $info pads]} {
+                foreach pin {R1 R2} {
+                    lassign [dict get $info labels $pin] lx ly
+                    via via1 [expr {$ox + $lx}] [expr {$cy + $ly}]
+                }
+            }
+            if {$kind eq "mos" && [dict get [dict get $info params] w] < 0.5} {
+                # narrow fingers: more metal1 for its minimum area
+                foreach t [item_terminals $kind $info $nets $ox $cy] {
+                    lassign $t net tx ty dir
+                    if {$dir eq "up"} {rect metal1 [expr {$tx - 0.1}] [expr {$ty - 0.1}] [expr {$tx + 0.1}] [expr {$ty + 0.4}]}
+                }
+            }
+        }
+        set xmax [expr {max($xmax, $rowend)}]
+        # drops
+        set upx [dict create]
+        set downx [dict create]
+        foreach p $placed {
+            lassign $p kind info nets ox dy
+            foreach t [item_terminals $kind $info $nets $ox [expr {$oy + $dy}]] {
+                lassign $t net tx ty dir layer
+                set ty2 [expr {$dir eq "up" ? [dict get $ch_up $net] : [dict get $ch_down $net]}]
+                set hw [expr {$layer eq "metal2" ? $wire_width / 2.0 : $track_width / 2.0}]
+                rect $layer [expr {$tx - $hw}] $ty [expr {$tx + $hw}] $ty2
+                via [expr {$layer eq "metal2" ? "via2" : "via3"}] $tx $ty2
+                if {$dir eq "up"} {dict lappend upx $net $tx} else {dict lappend downx $net $tx}
+            }
+        }
+        lappend channels [list $ch_down $downx] [list $ch_up $upx]
+    }
+    # spines
+    set count [dict create]
+    foreach ch $channels {
+        foreach net [dict keys [lindex $ch 0]] {dict incr count $net}
+    }
+    set spine_nets {}
+    foreach net $ports {if {[dict exists $count $net]} {lappend spine_nets $net}}
+    dict for {net n} $count {
+        if {$n > 1 && $net ni $spine_nets} {lappend spine_nets $net}
+    }
+    set spines [dict create]
+    set k 0
+    foreach net $spine_nets {
+        dict set spines $net [expr {$xmax + 2.0 + $k * $spine_pitch}]
+        incr k
+    }
+    set hw [expr {$track_width / 2.0}]
+    set spine_y [dict create]
+    foreach ch $channels {
+        lassign $ch tracks xs
+        dict for {net ty} $tracks {
+            set x1 [tcl::mathfunc::min {*}[dict get $xs $net]]
+            set x2 [tcl::mathfunc::max {*}[dict get $xs $net]]
+            if {[dict exists $spines $net]} {
+                set x2 [dict get $spines $net]
+                via via3 $x2 $ty
+                dict lappend spine_y $net $ty
+            }
+            set x2 [expr {max($x2, $x1 + 0.7)}]
+            rect metal3 [expr {$x1 - $hw}] [expr {$ty - $hw}] [expr {$x2 + $hw}] [expr {$ty + $hw}]
+        }
+    }
+    set info [dict create cell $name spines {}]
+    foreach net $spine_nets {
+        set sx [dict get $spines $net]
+        set ys [dict get $spine_y $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.7)}]
+        rect metal4 [expr {$sx - $hw}] [expr {$y1 - $hw}] [expr {$sx + $hw}] [expr {$y2 + $hw}]
+        dict set info spines $net [list $sx $y1 $y2]
+        if {$net in $ports} {
+            box values [expr {$sx - $hw}] [expr {$y2 - $hw}] [expr {$sx + $hw}] [expr {$y2 + $hw}]
+            label $net c metal4
+            port make
+        }
+    }
+    dict set info bbox [list 0 0 [expr {$xmax + 2.0 + [llength $spine_nets] * $spine_pitch}] $y]
+    save $name
+    return $info
+}
+
+proc mos {type d g s w l {nf 1}} {
+    # w is the total width, the generator's w that of one finger
+    set w1 [expr {double($w) / $nf}]
+    return [list mos [device $type w $w1 l $l nf $nf guard 0 topc 0 botc 1] [list $d $g $s $nf]]
+}
+proc n {args} {return [mos sg13_lv_nmos {*}$args]}
+proc p {args} {return [mos sg13_lv_pmos {*}$args]}
+proc rppd {a b l} {return [list res [device rppd w 0.5 l $l bar 0 guard 0] [list $a $b]]}
+proc bent {a b kind l bends} {
+    global pcells
+    set info [dict get $pcells [list $kind 0.5 $l $bends]]
+    dict set info pads metal1
+    return [list res $info [list $a $b]]
+}
+
+set cells [dict create]
+
+# conveyor
+set nmos [list {tap {} {VSS p}}]
+lappend nmos [n NB NB NBS 1 6] [n NBS NBS VSS 1 6] [n VCP NBS VSS 0.5 6]
+lappend nmos [n SA1 NBS VSS 1 6] [n SA2 NBS VSS 1 6] [n D Y SA1 2 2] [n O VG SA2 2 2]
+lappend nmos [n D XS SB1 2 2] [n O VG SB2 2 2] [n SB1 NBS VSS 1 6] [n SB2 NBS VSS 1 6]
+lappend nmos [n X NB XN 6 6 6] [n XN NBS VSS 6 6 6] [n C C CS 6 6 6] [n CS CS VSS 6 6 6]
+lappend nmos [n ZS CS VSS 6 6 6] [n Z C ZS 6 6 6]
+set pmos [list {tap {} {VDD n}}]
+lappend pmos [p IB IB VDD 1 6] [p NB IB VDD 1 6] [p VCP VCP VDD 0.3 24]
+lappend pmos [p D D VDD 0.9 4.5] [p O D VDD 0.9 4.5] [p XO O VDD 2.7 4.5 3] [p X VCP XO 6 3 3]
+lappend pmos [p CO O VDD 2.7 4.5 3] [p C VCP CO 6 3 3] [p Z IB VDD 6 6 6]
+set passive [list [bent SA1 SA2 rhigh 180 1] [bent SB1 SB2 rhigh 180 1]]
+lappend passive [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
+dict set cells iccii_n [build_cell iccii_n [list $nmos $pmos $passive] {Y X XS Z VG IB VDD VSS}]
