@@ -106,6 +106,7 @@ proc mos_terminals {info x y nets} {
         set yg [lindex [dict get $labels G0] 1]
     }
     set pitch [expr {$xs - $xd}]
+    if {[dict exists $info gatevia]} {set yg [expr {$yg - 0.6}]}
     set terms {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend terms [list [expr {$k % 2 ? $s : $d}] [expr {$x + $xd + $k * $pitch}] [expr {$y + $ysd}] up metal2]
@@ -256,6 +257,15 @@ proc build_cell {name rows ports} {
                     via via1 [expr {$ox + $lx}] [expr {$cy + $ly}]
                 }
             }
+            if {$kind eq "mos" && [dict exists $info gatevia]} {
+                foreach t [item_terminals $kind $info $nets $ox $cy] {
+                    lassign $t net tx ty dir
+                    if {$dir eq "down"} {
+                        rect metal1 [expr {$tx - 0.1}] [expr {$ty - 0.15}] [expr {$tx + 0.1}] [expr {$ty + 0.6}]
+                        via via1 $tx $ty
+                    }
+                }
+            }
             if {$kind eq "mos" && [dict get [dict get $info params] w] < 0.5} {
                 # narrow fingers: more metal1 for its minimum area
                 foreach t [item_terminals $kind $info $nets $ox $cy] {
@@ -335,7 +345,14 @@ proc build_cell {name rows ports} {
 proc mos {type d g s w l {nf 1}} {
     # w is the total width, the generator's w that of one finger
     set w1 [expr {double($w) / $nf}]
-    return [list mos [device $type w $w1 l $l nf $nf guard 0 topc 0 botc 1] [list $d $g $s $nf]]
+    if {$l >= 0.5} {
+        return [list mos [device $type w $w1 l $l nf $nf guard 0 topc 0 botc 1] [list $d $g $s $nf]]
+    }
+    # short gates: the generator's gate via sits too close to the drain's, so the gate
+    # leaves on metal1 and rises below it
+    set info [device $type w $w1 l $l nf $nf guard 0 topc 0 botc 1 viagate 0]
+    dict set info gatevia 1
+    return [list mos $info [list $d $g $s $nf]]
 }
 proc n {args} {return [mos sg13_lv_nmos {*}$args]}
 proc p {args} {return [mos sg13_lv_pmos {*}$args]}
@@ -363,3 +380,17 @@ lappend pmos [p CO O VDD 2.7 4.5 3] [p C VCP CO 6 3 3] [p Z IB VDD 6 6 6]
 set passive [list [bent SA1 SA2 rhigh 180 1] [bent SB1 SB2 rhigh 180 1]]
 lappend passive [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
 dict set cells iccii_n [build_cell iccii_n [list $nmos $pmos $passive] {Y X XS Z VG IB VDD VSS}]
+
+# trim bank: the switch of bit k shunts the segment between N(k+1) and Nk, with N0 at B
+set nmos [list {tap {} {VSS p}}]
+set pmos [list {tap {} {VDD n}}]
+foreach k {5 4 3 2 1 0} {
+    set low [expr {$k ? "N$k" : "B"}]
+    lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
+    lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
+}
+set passive [list [bent A N6 rppd 38.71 15]]
+foreach k {5 4 3 2 1 0} l {180.6 90.03 45.16 22.58 11.30 5.65} {
+    lappend passive [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]
+}
+dict set cells rbank [build_cell rbank [list $nmos $pmos $passive] {A B T0 T1 T2 T3 T4 T5 VDD VSS}]
