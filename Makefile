@@ -1,7 +1,7 @@
 CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
-.PHONY: all setup typical checks unit signoff pending test clean
+.PHONY: all setup typical checks unit signoff pending test clean layout
 
 all: test
 
@@ -15,6 +15,16 @@ typical:
 # design checks that no row holds: cells, bank steps, growth from a small start, block benches
 checks:
 	signoff sim $(CONFIG) cell bank growth comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
+
+# the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	klayout -b -r layout/pcells.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	$(PYTHON) layout/fix_gds.py build/layout/core.gds
 
 unit:
 	$(PYTHON) -m pytest -q tests

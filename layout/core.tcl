@@ -145,6 +145,7 @@ proc item_terminals {kind info nets ox oy} {
             # nets: direction and the nets of the cell's ports
             lassign $nets dir map
             dict for {port s} [dict get $info spines] {
+                if {![dict exists $map $port]} continue
                 lassign $s sx y1 y2
                 lappend terms [list [dict get $map $port] [expr {$ox + $sx}] [expr {$oy + ($dir eq "up" ? $y2 : $y1)}] $dir metal4]
             }
@@ -394,3 +395,128 @@ foreach k {5 4 3 2 1 0} l {180.6 90.03 45.16 22.58 11.30 5.65} {
     lappend passive [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]
 }
 dict set cells rbank [build_cell rbank [list $nmos $pmos $passive] {A B T0 T1 T2 T3 T4 T5 VDD VSS}]
+
+# r4, r3a and r3b from one rppd unit: each string's units spread evenly over both
+# halves, mirrored about the centre, a dummy on VG at each end
+set strings [dict create R4 [list X3 VG $n_r4] R3A [list V2 T3 $n_r3a] R3B [list T3 VG $n_r3b]]
+set half {}
+set centre {}
+set total 0
+dict for {s def} $strings {
+    incr total [expr {[lindex $def 2] / 2}]
+    if {[lindex $def 2] % 2} {lappend centre $s}
+}
+set used [dict create R4 0 R3A 0 R3B 0]
+for {set k 0} {$k < $total} {incr k} {
+    set best ""
+    set lag -1e9
+    dict for {s def} $strings {
+        set h [expr {[lindex $def 2] / 2}]
+        set d [expr {($k + 1.0) * $h / $total - [dict get $used $s]}]
+        if {$d > $lag} {set lag $d; set best $s}
+    }
+    dict incr used $best
+    lappend half $best
+}
+set order [concat $half $centre [lreverse $half]]
+set unit 98.2
+set row [list [rppd VG VG $unit]]
+set next [dict create]
+foreach s $order {
+    lassign [dict get $strings $s] first last count
+    dict incr next $s
+    set i [dict get $next $s]
+    set nodes {}
+    foreach j [list [expr {$i - 1}] $i] {
+        lappend nodes [expr {$j == 0 ? $first : $j == $count ? $last : "${s}_N$j"}]
+    }
+    # even nodes above, odd below: each node in one channel
+    if {$i % 2} {set nodes [lreverse $nodes]}
+    lappend row [rppd {*}$nodes $unit]
+}
+lappend row [rppd VG VG $unit] [bent V1 P1 rppd 31.6 1] [bent V2 P2 rppd 31.6 1]
+dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
+
+# c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its
+# net's spine, c1's on the left and c2's on the right; the bottom plates one Metal5 comb
+proc build_carray {name counts pattern} {
+    load $name
+    set unit [device cap_cmim w 12 l 12]
+    lassign [dict get $unit fixed] fx1 fy1 fx2 fy2
+    set pitch 14.0
+    set plate [expr {$fx2 - 0.8}]
+    set rows [dict create]
+    foreach net $pattern {dict incr rows $net}
+    set ncol 0
+    dict for {net n} $counts {
+        set ncol [expr {max($ncol, int(ceil(double($n) / [dict get $rows $net])))}]
+    }
+    set xlast [expr {($ncol - 1) * $pitch}]
+    set ytop [expr {([llength $pattern] - 1) * $pitch}]
+    set left [dict create [lindex $pattern 0] [expr {$fx1 - 1.6}]]
+    set spine [dict create]
+    set k 0
+    dict for {net n} $counts {
+        dict set spine $net [expr {$k == 0 ? $fx1 - 2.8 : $xlast + $fx2 + 2.8}]
+        incr k
+    }
+    set done [dict create]
+    set r 0
+    foreach net $pattern {
+        set y [expr {$r * $pitch}]
+        set n [dict get $counts $net]
+        set nrows [dict get $rows $net]
+        dict incr done $net
+        set j [dict get $done $net]
+        # units of this row: the remainder goes to the first rows
+        set here [expr {$n / $nrows + ($j <= $n % $nrows)}]
+        set first [expr {$net eq [lindex [dict keys $counts] 0] ? 0 : $ncol - $here}]
+        for {set c $first} {$c < $first + $here} {incr c} {
+            set x [expr {$c * $pitch}]
+            box values $x $y $x $y
+            getcell [dict get $unit cell] child 0 0 parent $x $y
+        }
+        set sx [dict get $spine $net]
+        set x1 [expr {$first * $pitch - $plate}]
+        set x2 [expr {($first + $here - 1) * $pitch + $plate}]
+        rect metal6 [expr {min($x1, $sx)}] [expr {$y - 2.0}] [expr {max($x2, $sx)}] [expr {$y + 2.0}]
+        incr r
+    }
+    for {set c 0} {$c < $ncol} {incr c} {
+        set x [expr {$c * $pitch}]
+        rect metal5 [expr {$x + $fx1}] $fy1 [expr {$x + $fx2}] [expr {$ytop + $fy2}]
+    }
+    rect metal5 $fx1 [expr {$fy1 - 2.0}] [expr {$xlast + $fx2}] $fy1
+    set info [dict create cell $name spines {}]
+    set ys [expr {$fy1 - 5.4}]
+    dict for {net sx} $spine {
+        rect metal6 [expr {$sx - 1.2}] [expr {$ys - 1.0}] [expr {$sx + 1.2}] [expr {$ytop + 2.0}]
+        via via5 $sx $ys 0.7
+        rect metal5 [expr {$sx - 0.5}] [expr {$ys - 0.5}] [expr {$sx + 0.5}] [expr {$ys + 0.5}]
+        via via4 $sx $ys 0.4
+        dict set info spines $net [list $sx $ys $ys]
+    }
+    set xm [expr {$xlast / 2.0}]
+    set yv [expr {$fy1 - 1.0}]
+    via via4 $xm $yv 0.4
+    dict set info spines VSS [list $xm $yv $yv]
+    dict set info bbox [list [expr {$fx1 - 5.0}] [expr {$ys - 1.5}] [expr {$xlast + $fx2 + 5.0}] [expr {$ytop + $fy2 + 0.5}]]
+    save $name
+    return $info
+}
+dict set cells carray [build_carray carray [dict create C1 $n_c1 C2 $n_c2] $c_pattern]
+
+# the core
+proc conveyor {y x xs z ib} {
+    return [list cell iccii_n [list up [list Y $y X $x XS $xs Z $z VG VG IB $ib VDD VDD VSS VSS]]]
+}
+proc bank {a} {
+    return [list cell rbank [list up [list A $a B VG T0 TRIM0 T1 TRIM1 T2 TRIM2 T3 TRIM3 T4 TRIM4 T5 TRIM5 VDD VDD VSS VSS]]]
+}
+set low [list [conveyor V1 N1 N1S V2 IB1] [bank N1] [conveyor X3 X2 X2S V1 IB2] [bank X2] [conveyor V2 X3 X3S N1 IB3]]
+set high [list [list cell rarray {down {X3 X3 VG VG V2 V2 T3 T3 V1 V1 P1 P1 P2 P2}}] [list cell carray {down {C1 P1 C2 P2 VSS VSS}}]]
+set ports {V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD VSS}
+dict set cells core [build_cell core [list $low $high] $ports]
+load core
+gds write core.gds
+quit -noprompt
