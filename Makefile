@@ -1,7 +1,7 @@
 CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
-.PHONY: all setup typical checks unit signoff pending test clean layout
+.PHONY: all setup typical checks unit signoff pending test clean layout plot
 
 all: test
 
@@ -25,6 +25,10 @@ layout:
 	klayout -b -r layout/pcells.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	$(PYTHON) layout/fix_gds.py build/layout/core.gds
+
+# doc/core_layout.png, generated from build/layout/core.gds
+plot:
+	klayout -b -r layout/png.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -80,6 +80,21 @@ proc device {gen args} {
     return $info
 }
 
+# a device turned a quarter clockwise: (x, y) becomes (y, -x)
+proc turn {item} {
+    lassign $item kind info nets
+    lassign [dict get $info bbox] llx lly urx ury
+    dict set info bbox [list $lly [expr {-$urx}] $ury [expr {-$llx}]]
+    set labels [dict create]
+    dict for {name xy} [dict get $info labels] {
+        lassign $xy x y
+        dict set labels $name [list $y [expr {-$x}]]
+    }
+    dict set info labels $labels
+    dict set info orient 90
+    return [list $kind $info $nets]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
@@ -250,7 +265,8 @@ proc build_cell {name rows ports} {
                 continue
             }
             box values $ox $cy $ox $cy
-            getcell [dict get $info cell] child 0 0 parent $ox $cy
+            set orient [expr {[dict exists $info orient] ? [dict get $info orient] : 0}]
+            getcell [dict get $info cell] $orient child 0 0 parent $ox $cy
             if {$kind eq "cap"} {cap_contacts $info $ox $cy}
             if {$kind eq "res" && [dict exists $info pads]} {
                 foreach pin {R1 R2} {
@@ -372,15 +388,17 @@ set nmos [list {tap {} {VSS p}}]
 lappend nmos [n NB NB NBS 1 6] [n NBS NBS VSS 1 6] [n VCP NBS VSS 0.5 6]
 lappend nmos [n SA1 NBS VSS 1 6] [n SA2 NBS VSS 1 6] [n D Y SA1 2 2] [n O VG SA2 2 2]
 lappend nmos [n D XS SB1 2 2] [n O VG SB2 2 2] [n SB1 NBS VSS 1 6] [n SB2 NBS VSS 1 6]
-lappend nmos [n X NB XN 6 6 6] [n XN NBS VSS 6 6 6] [n C C CS 6 6 6] [n CS CS VSS 6 6 6]
-lappend nmos [n ZS CS VSS 6 6 6] [n Z C ZS 6 6 6]
+lappend nmos [n X NB XN 6 6 6] [n XN NBS VSS 6 6 6]
+set mirror [list {tap {} {VSS p}}]
+lappend mirror [n C C CS 6 6 6] [n CS CS VSS 6 6 6] [n ZS CS VSS 6 6 6] [n Z C ZS 6 6 6]
+lappend mirror [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
 set pmos [list {tap {} {VDD n}}]
 lappend pmos [p IB IB VDD 1 6] [p NB IB VDD 1 6] [p VCP VCP VDD 0.3 24]
 lappend pmos [p D D VDD 0.9 4.5] [p O D VDD 0.9 4.5] [p XO O VDD 2.7 4.5 3] [p X VCP XO 6 3 3]
 lappend pmos [p CO O VDD 2.7 4.5 3] [p C VCP CO 6 3 3] [p Z IB VDD 6 6 6]
-set passive [list [bent SA1 SA2 rhigh 180 1] [bent SB1 SB2 rhigh 180 1]]
-lappend passive [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
-dict set cells iccii_n [build_cell iccii_n [list $nmos $pmos $passive] {Y X XS Z VG IB VDD VSS}]
+set rows [list $nmos $mirror $pmos]
+lappend rows [list [turn [bent SA1 SA2 rhigh 180 1]]] [list [turn [bent SB1 SB2 rhigh 180 1]]]
+dict set cells iccii_n [build_cell iccii_n $rows {Y X XS Z VG IB VDD VSS}]
 
 # trim bank: the switch of bit k shunts the segment between N(k+1) and Nk, with N0 at B
 set nmos [list {tap {} {VSS p}}]
@@ -390,11 +408,14 @@ foreach k {5 4 3 2 1 0} {
     lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
     lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
 }
-set passive [list [bent A N6 rppd 38.71 15]]
+lappend nmos [turn [bent A N6 rppd 38.71 15]]
+set long {}
+set short {}
 foreach k {5 4 3 2 1 0} l {180.6 90.03 45.16 22.58 11.30 5.65} {
-    lappend passive [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]
+    set r [turn [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]]
+    if {$k == 5} {lappend long $r} else {lappend short $r}
 }
-dict set cells rbank [build_cell rbank [list $nmos $pmos $passive] {A B T0 T1 T2 T3 T4 T5 VDD VSS}]
+dict set cells rbank [build_cell rbank [list $nmos $pmos $long $short] {A B T0 T1 T2 T3 T4 T5 VDD VSS}]
 
 # r4, r3a and r3b from one rppd unit: each string's units spread evenly over both
 # halves, mirrored about the centre, a dummy on VG at each end
@@ -511,10 +532,10 @@ proc conveyor {y x xs z ib} {
     return [list cell iccii_n [list up [list Y $y X $x XS $xs Z $z VG VG IB $ib VDD VDD VSS VSS]]]
 }
 proc bank {a} {
-    return [list cell rbank [list up [list A $a B VG T0 TRIM0 T1 TRIM1 T2 TRIM2 T3 TRIM3 T4 TRIM4 T5 TRIM5 VDD VDD VSS VSS]]]
+    return [list cell rbank [list down [list A $a B VG T0 TRIM0 T1 TRIM1 T2 TRIM2 T3 TRIM3 T4 TRIM4 T5 TRIM5 VDD VDD VSS VSS]]]
 }
-set low [list [conveyor V1 N1 N1S V2 IB1] [bank N1] [conveyor X3 X2 X2S V1 IB2] [bank X2] [conveyor V2 X3 X3S N1 IB3]]
-set high [list [list cell rarray {down {X3 X3 VG VG V2 V2 T3 T3 V1 V1 P1 P1 P2 P2}}] [list cell carray {down {C1 P1 C2 P2 VSS VSS}}]]
+set low [list [conveyor V1 N1 N1S V2 IB1] [conveyor X3 X2 X2S V1 IB2] [conveyor V2 X3 X3S N1 IB3]]
+set high [list [bank N1] [bank X2] [list cell rarray {down {X3 X3 VG VG V2 V2 T3 T3 V1 V1 P1 P1 P2 P2}}] [list cell carray {down {C1 P1 C2 P2 VSS VSS}}]]
 set ports {V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD VSS}
 dict set cells core [build_cell core [list $low $high] $ports]
 load core
