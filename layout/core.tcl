@@ -258,6 +258,8 @@ proc build_cell {name rows ports} {
                 rect ${well}subdiff [expr {$ox + 0.3}] [expr {$ty - 0.18}] $rowend [expr {$ty + 0.18}]
                 rect ${well}subdiffcont [expr {$ox + 0.4}] [expr {$ty - 0.08}] [expr {$rowend - 0.1}] [expr {$ty + 0.08}]
                 rect metal1 [expr {$ox - 0.15}] [expr {$ty - 0.15}] [expr {$ox + 0.8}] [expr {$ty + 0.15}]
+                # metal1 past the last contact, for its end cap
+                rect metal1 [expr {$rowend - 0.5}] [expr {$ty - 0.08}] [expr {$rowend + 0.1}] [expr {$ty + 0.08}]
                 via via1 $ox $ty
                 if {$well eq "n"} {
                     rect nwell [expr {$ox - 0.2}] [expr {$oy + $bottom - 0.5}] [expr {$rowend + 0.5}] [expr {$oy + $top + 0.5}]
@@ -383,19 +385,27 @@ proc bent {a b kind l bends} {
 
 set cells [dict create]
 
-# conveyor
+# conveyor: pairs and mirrors as single units in common-centroid order, so
+# that the fingers of two devices alternate; the extraction joins the units again
+proc pattern {order args} {
+    set items {}
+    foreach k [split $order ""] {lappend items [lindex $args $k]}
+    return $items
+}
 set nmos [list {tap {} {VSS p}}]
-lappend nmos [n NB NB NBS 1 6] [n NBS NBS VSS 1 6] [n VCP NBS VSS 0.5 6]
-lappend nmos [n SA1 NBS VSS 1 6] [n SA2 NBS VSS 1 6] [n D Y SA1 2 2] [n O VG SA2 2 2]
-lappend nmos [n D XS SB1 2 2] [n O VG SB2 2 2] [n SB1 NBS VSS 1 6] [n SB2 NBS VSS 1 6]
-lappend nmos [n X NB XN 6 6 6] [n XN NBS VSS 6 6 6]
+lappend nmos [n NB NB NBS 1 6] [n NBS NBS VSS 1 6] [n VCP NBS VSS 0.5 6] [n SA1 NBS VSS 1 6] [n SA2 NBS VSS 1 6]
+lappend nmos {*}[pattern 0110 [n D Y SA1 1 2] [n O VG SA2 1 2]]
+lappend nmos {*}[pattern 0110 [n D XS SB1 1 2] [n O VG SB2 1 2]]
+lappend nmos [n SB1 NBS VSS 1 6] [n SB2 NBS VSS 1 6] [n X NB XN 6 6 6] [n XN NBS VSS 6 6 6]
+lappend nmos [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
 set mirror [list {tap {} {VSS p}}]
-lappend mirror [n C C CS 6 6 6] [n CS CS VSS 6 6 6] [n ZS CS VSS 6 6 6] [n Z C ZS 6 6 6]
-lappend mirror [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
+lappend mirror {*}[pattern 011001100110 [n CS CS VSS 1 6] [n ZS CS VSS 1 6]]
+lappend mirror {*}[pattern 011001100110 [n C C CS 1 6] [n Z C ZS 1 6]]
 set pmos [list {tap {} {VDD n}}]
-lappend pmos [p IB IB VDD 1 6] [p NB IB VDD 1 6] [p VCP VCP VDD 0.3 24]
-lappend pmos [p D D VDD 0.9 4.5] [p O D VDD 0.9 4.5] [p XO O VDD 2.7 4.5 3] [p X VCP XO 6 3 3]
-lappend pmos [p CO O VDD 2.7 4.5 3] [p C VCP CO 6 3 3] [p Z IB VDD 6 6 6]
+lappend pmos [p IB IB VDD 1 6] [p NB IB VDD 1 6] [p VCP VCP VDD 0.3 24] [p D D VDD 0.9 4.5] [p O D VDD 0.9 4.5]
+lappend pmos {*}[pattern 011001 [p XO O VDD 0.9 4.5] [p CO O VDD 0.9 4.5]]
+lappend pmos {*}[pattern 011001 [p X VCP XO 2 3] [p C VCP CO 2 3]]
+lappend pmos [p Z IB VDD 6 6 6]
 set rows [list $nmos $mirror $pmos]
 lappend rows [list [turn [bent SA1 SA2 rhigh 180 1]]] [list [turn [bent SB1 SB2 rhigh 180 1]]]
 dict set cells iccii_n [build_cell iccii_n $rows {Y X XS Z VG IB VDD VSS}]
