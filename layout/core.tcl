@@ -2,6 +2,7 @@
 set n_r4 10
 set n_r3a 5
 set n_r3b 8
+set r_unit 98.2
 set n_c1 15
 set n_c2 16
 # rows of c1 and c2 units, common centroid
@@ -187,9 +188,12 @@ proc cap_contacts {info ox oy} {
 # cell) to its net's metal3 track in the channel above or below its row; nets in
 # more than one channel, and ports, join on metal4 spines at the right
 # row item: {kind what nets}, kind tap, mos, res, cap or cell
-proc build_cell {name rows ports} {
-    global track_pitch track_width wire_width channel_gap spine_pitch cells
+proc build_cell {name rows ports {local 0} {pitch 0}} {
+    global track_width wire_width channel_gap spine_pitch cells
+    set track_pitch [expr {$pitch == 0 ? $::track_pitch : $pitch}]
+    set labels [dict create]
     load $name
+    set m4 {}
     set y 0
     set xmax 0
     set channels {}
@@ -304,6 +308,7 @@ proc build_cell {name rows ports} {
                 set ty2 [expr {$dir eq "up" ? [dict get $ch_up $net] : [dict get $ch_down $net]}]
                 set hw [expr {$layer eq "metal2" ? $wire_width / 2.0 : $track_width / 2.0}]
                 rect $layer [expr {$tx - $hw}] $ty [expr {$tx + $hw}] $ty2
+                if {$layer eq "metal4"} {lappend m4 [list $tx [expr {min($ty, $ty2)}] [expr {max($ty, $ty2)}]]}
                 via [expr {$layer eq "metal2" ? "via2" : "via3"}] $tx $ty2
                 if {$dir eq "up"} {dict lappend upx $net $tx} else {dict lappend downx $net $tx}
             }
@@ -316,15 +321,44 @@ proc build_cell {name rows ports} {
         foreach net [dict keys [lindex $ch 0]] {dict incr count $net}
     }
     set spine_nets {}
-    foreach net $ports {if {[dict exists $count $net]} {lappend spine_nets $net}}
+    if {!$local} {
+        foreach net $ports {if {[dict exists $count $net]} {lappend spine_nets $net}}
+    }
     dict for {net n} $count {
         if {$n > 1 && $net ni $spine_nets} {lappend spine_nets $net}
     }
     set spines [dict create]
     set k 0
     foreach net $spine_nets {
-        dict set spines $net [expr {$xmax + 2.0 + $k * $spine_pitch}]
-        incr k
+        if {!$local} {
+            dict set spines $net [expr {$xmax + 2.0 + $k * $spine_pitch}]
+            incr k
+            continue
+        }
+        # a spine near the net's drops, in the first column free of other metal4
+        set xs {}
+        set ys {}
+        foreach ch $channels {
+            lassign $ch tracks drops
+            if {[dict exists $tracks $net]} {
+                lappend xs {*}[dict get $drops $net]
+                lappend ys [dict get $tracks $net]
+            }
+        }
+        set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+        set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        set x0 [lindex [lsort -real $xs] [expr {[llength $xs] / 2}]]
+        for {set step 1} {$step < 2000} {incr step} {
+            set sx [expr {$x0 + ($step % 2 ? 1 : -1) * ($step / 2) * $spine_pitch + 0.5}]
+            set free 1
+            foreach seg $m4 {
+                lassign $seg mx my1 my2
+                if {abs($mx - $sx) < $spine_pitch && $my1 < $yb && $my2 > $ya} {set free 0; break}
+            }
+            if {$free} break
+        }
+        dict set spines $net $sx
+        lappend m4 [list $sx $ya $yb]
     }
     set hw [expr {$track_width / 2.0}]
     set spine_y [dict create]
@@ -334,9 +368,13 @@ proc build_cell {name rows ports} {
             set x1 [tcl::mathfunc::min {*}[dict get $xs $net]]
             set x2 [tcl::mathfunc::max {*}[dict get $xs $net]]
             if {[dict exists $spines $net]} {
-                set x2 [dict get $spines $net]
-                via via3 $x2 $ty
+                set sx [dict get $spines $net]
+                set x1 [expr {min($x1, $sx)}]
+                set x2 [expr {max($x2, $sx)}]
+                via via3 $sx $ty
                 dict lappend spine_y $net $ty
+            } elseif {$net in $ports} {
+                dict set labels $net [list metal3 [expr {$x1 - $hw}] [expr {$ty - $hw}] [expr {$x1 + $hw}] [expr {$ty + $hw}]]
             }
             set x2 [expr {max($x2, $x1 + 0.7)}]
             rect metal3 [expr {$x1 - $hw}] [expr {$ty - $hw}] [expr {$x2 + $hw}] [expr {$ty + $hw}]
@@ -351,12 +389,17 @@ proc build_cell {name rows ports} {
         rect metal4 [expr {$sx - $hw}] [expr {$y1 - $hw}] [expr {$sx + $hw}] [expr {$y2 + $hw}]
         dict set info spines $net [list $sx $y1 $y2]
         if {$net in $ports} {
-            box values [expr {$sx - $hw}] [expr {$y2 - $hw}] [expr {$sx + $hw}] [expr {$y2 + $hw}]
-            label $net c metal4
-            port make
+            dict set labels $net [list metal4 [expr {$sx - $hw}] [expr {$y2 - $hw}] [expr {$sx + $hw}] [expr {$y2 + $hw}]]
         }
     }
-    dict set info bbox [list 0 0 [expr {$xmax + 2.0 + [llength $spine_nets] * $spine_pitch}] $y]
+    foreach net $ports {
+        lassign [dict get $labels $net] layer x1 y1 x2 y2
+        box values $x1 $y1 $x2 $y2
+        label $net c $layer
+        port make
+    }
+    set right [expr {$local ? $xmax : $xmax + 2.0 + [llength $spine_nets] * $spine_pitch}]
+    dict set info bbox [list 0 0 $right $y]
     save $name
     return $info
 }
@@ -450,8 +493,7 @@ for {set k 0} {$k < $total} {incr k} {
     lappend half $best
 }
 set order [concat $half $centre [lreverse $half]]
-set unit 98.2
-set row [list [rppd VG VG $unit]]
+set row [list [rppd VG VG $r_unit]]
 set next [dict create]
 foreach s $order {
     lassign [dict get $strings $s] first last count
@@ -463,9 +505,9 @@ foreach s $order {
     }
     # even nodes above, odd below: each node in one channel
     if {$i % 2} {set nodes [lreverse $nodes]}
-    lappend row [rppd {*}$nodes $unit]
+    lappend row [rppd {*}$nodes $r_unit]
 }
-lappend row [rppd VG VG $unit] [bent V1 P1 rppd 31.6 1] [bent V2 P2 rppd 31.6 1]
+lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 31.6 1] [bent V2 P2 rppd 31.6 1]
 dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
 
 # c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its
@@ -547,7 +589,7 @@ proc bank {a} {
 set low [list [conveyor V1 N1 N1S V2 IB1] [conveyor X3 X2 X2S V1 IB2] [conveyor V2 X3 X3S N1 IB3]]
 set high [list [bank N1] [bank X2] [list cell rarray {down {X3 X3 VG VG V2 V2 T3 T3 V1 V1 P1 P1 P2 P2}}] [list cell carray {down {C1 P1 C2 P2 VSS VSS}}]]
 set ports {V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD VSS}
-dict set cells core [build_cell core [list $low $high] $ports]
+dict set cells core [build_cell core [list $low $high] $ports 1 1.2]
 load core
 gds write core.gds
 quit -noprompt
