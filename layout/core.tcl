@@ -186,7 +186,8 @@ proc cap_contacts {info ox oy} {
 
 # a cell of rows of devices or cells: each terminal drops in metal2 (metal4 from a
 # cell) to its net's metal3 track in the channel above or below its row; nets in
-# more than one channel, and ports, join on metal4 spines at the right
+# more than one channel, and ports, join on metal4 spines at the right; with local,
+# spines stand beside their nets' drops and ports are labelled where they are
 # row item: {kind what nets}, kind tap, mos, res, cap or cell
 proc build_cell {name rows ports {local 0} {pitch 0}} {
     global track_width wire_width channel_gap spine_pitch cells
