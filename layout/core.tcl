@@ -186,8 +186,8 @@ proc cap_contacts {info ox oy} {
 
 # a cell of rows of devices or cells: each terminal drops in metal2 (metal4 from a
 # cell) to its net's metal3 track in the channel above or below its row; nets in
-# more than one channel, and ports, join on metal4 spines at the right; with local,
-# spines stand beside their nets' drops and ports are labelled where they are
+# more than one channel join on metal4 spines beside their drops; ports of a cell
+# have their spines at its right, and the top cell's (local) are labelled where they are
 # row item: {kind what nets}, kind tap, mos, res, cap or cell
 proc build_cell {name rows ports {local 0} {pitch 0}} {
     global track_width wire_width channel_gap spine_pitch cells
@@ -274,7 +274,13 @@ proc build_cell {name rows ports {local 0} {pitch 0}} {
             box values $ox $cy $ox $cy
             set orient [expr {[dict exists $info orient] ? [dict get $info orient] : 0}]
             getcell [dict get $info cell] $orient child 0 0 parent $ox $cy
-            if {$kind eq "cap"} {cap_contacts $info $ox $cy}
+            if {$kind eq "cap"} {
+                cap_contacts $info $ox $cy
+                lassign [dict get $info fixed] fx1 fy1 fx2 fy2
+                foreach sx [list [expr {$ox + $fx1 - 2.2}] [expr {$ox + $fx2 + 1.9}]] {
+                    lappend m4 [list $sx [expr {$cy - 0.5}] [expr {$cy + 0.5}]]
+                }
+            }
             if {$kind eq "res" && [dict exists $info pads]} {
                 foreach pin {R1 R2} {
                     lassign [dict get $info labels $pin] lx ly
@@ -331,7 +337,7 @@ proc build_cell {name rows ports {local 0} {pitch 0}} {
     set spines [dict create]
     set k 0
     foreach net $spine_nets {
-        if {!$local} {
+        if {!$local && $net in $ports} {
             dict set spines $net [expr {$xmax + 2.0 + $k * $spine_pitch}]
             incr k
             continue
@@ -399,7 +405,7 @@ proc build_cell {name rows ports {local 0} {pitch 0}} {
         label $net c $layer
         port make
     }
-    set right [expr {$local ? $xmax : $xmax + 2.0 + [llength $spine_nets] * $spine_pitch}]
+    set right [expr {$local ? $xmax : $xmax + 2.0 + $k * $spine_pitch}]
     dict set info bbox [list 0 0 $right $y]
     save $name
     return $info
