@@ -3,7 +3,8 @@ import sys
 
 import pya
 
-# bent resistors from the kit's KLayout PCells: Magic's snake heads fail Rhi.a and Rppd.a
+# bent resistors from the kit's KLayout PCells: Magic's rhigh snake ends in a 0.3 um head
+# that fails Rhi.a, so every bent resistor comes from them
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
     ("rppd", "0.5u", "31.6u", 1),
@@ -16,7 +17,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 out = "build/layout"
 layout = pya.Layout()
-library = pya.Library.library_by_name("SG13_dev")
 metal1 = layout.layer(8, 0)
 lines = []
 for kind, w, l, bends in BENT:
