@@ -1,7 +1,7 @@
 CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
-.PHONY: all setup typical checks crossings budget unit layout latchup signoff pending test clean
+.PHONY: all setup typical checks crossings budget unit layout plot latchup signoff pending test clean
 
 all: test
 
@@ -23,6 +23,20 @@ crossings:
 # drift at the reset code by contributor, each group hot while the others are held at 27 C (outside CI)
 budget:
 	signoff sim benches/design.toml drift_parts --corner tt
+
+# the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	klayout -b -r layout/pcells.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	$(PYTHON) layout/fix_gds.py build/layout/core.gds
+
+# doc/core_layout.png, generated from build/layout/core.gds
+plot:
+	klayout -b -r layout/png.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
