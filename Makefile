@@ -22,7 +22,7 @@ crossings:
 
 # drift at the reset code by contributor, each group hot while the others are held at 27 C (outside CI)
 budget:
-	signoff sim benches/design.toml drift_parts --corner tt
+	signoff sim benches/design.toml drift_parts --corner tt --schematic
 
 # the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,4 +1,5 @@
 Bacora trim bank: resistance at every code, each step and the largest
+.include spice/rbank.spice
 V_vdd VDD 0 {vdd}
 V_ground VG 0 {vdd/2}
 V_sense A VG 50m

@@ -1,4 +1,5 @@
 Bacora conveyor cell: current and voltage transfer, offset
+.include spice/iccii_n.spice
 V_vdd VDD 0 {vdd}
 V_ref REF 0 10
 R_ref REF IREF 9.7meg

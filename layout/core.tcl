@@ -3,8 +3,9 @@ set n_r4 10
 set n_r3a 5
 set n_r3b 8
 set r_unit 98.2
-set n_c1 15
-set n_c2 16
+set n_c1 14
+set n_c2 15
+set c_unit 12.2
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 
@@ -468,10 +469,10 @@ foreach k {5 4 3 2 1 0} {
     lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
     lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
 }
-lappend nmos [turn [bent A N6 rppd 38.71 15]]
+lappend nmos [turn [bent A NH rppd 36.45 11]] [turn [bent NH N6 rhigh 25.5 0]]
 set long {}
 set short {}
-foreach k {5 4 3 2 1 0} l {180.6 90.03 45.16 22.58 11.30 5.65} {
+foreach k {5 4 3 2 1 0} l {252.0 126.0 63.01 31.50 15.75 7.88} {
     set r [turn [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]]
     if {$k == 5} {lappend long $r} else {lappend short $r}
 }
@@ -520,8 +521,9 @@ dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
 # c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its
 # net's spine, c1's on the left and c2's on the right; the bottom plates one Metal5 comb
 proc build_carray {name counts pattern} {
+    global c_unit
     load $name
-    set unit [device cap_cmim w 12 l 12]
+    set unit [device cap_cmim w $c_unit l $c_unit]
     lassign [dict get $unit fixed] fx1 fy1 fx2 fy2
     set pitch 14.0
     set plate [expr {$fx2 - 0.8}]

@@ -8,7 +8,8 @@ import pya
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
     ("rppd", "0.5u", "31.6u", 1),
-    ("rppd", "0.5u", "38.71u", 15),
+    ("rppd", "0.5u", "36.45u", 11),
+    ("rhigh", "0.5u", "25.5u", 0),
 ]
 
 base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
