@@ -3,9 +3,9 @@ set n_r4 10
 set n_r3a 5
 set n_r3b 8
 set r_unit 98.2
-set n_c1 14
-set n_c2 15
-set c_unit 12.2
+set n_c1 13
+set n_c2 14
+set c_unit 12.25
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 
@@ -515,7 +515,7 @@ foreach s $order {
     if {$i % 2} {set nodes [lreverse $nodes]}
     lappend row [rppd {*}$nodes $r_unit]
 }
-lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 31.6 1] [bent V2 P2 rppd 31.6 1]
+lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 41.3 1] [bent V2 P2 rppd 41.3 1]
 dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
 
 # c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its
