@@ -9,15 +9,15 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
 # the whole circuit at typical: clock, supply current and start-up
-typical:
+typical: layout
 	signoff sim $(CONFIG) clock current startup --corner tt
 
 # design checks that no row holds: cells, bank steps, growth from a small start, block benches
-checks:
+checks: layout
 	signoff sim $(CONFIG) cell bank growth comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
-crossings:
+crossings: layout
 	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
 
 # drift at the reset code by contributor, each group hot while the others are held at 27 C (outside CI)
@@ -45,14 +45,15 @@ unit:
 latchup: layout
 	$(PYTHON) layout/latchup.py build/layout/core.gds --top core
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run even when the first one fails
+signoff: layout
+	status=0; signoff run signoff/bacora_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit latchup signoff pending
 
 clean:
 	rm -rf build

@@ -101,20 +101,123 @@ Second review
      - Each input device has its own 100 nA tail, and the two sources of a pair are joined by
        1 Mohm of rhigh. The linear range is about +-170 mV. Over +-100 mV at Y the cell's
        incremental gain stays within 0.94 to 0.99 at the three corners.
-     - ``cell`` (vx_vy, vx_vy_peak, vx_vy_trough). Tail mismatch at full swing is not yet run.
+     - ``cell`` (vx_vy, vx_vy_peak, vx_vy_trough); ``duty`` (ten seeds at every corner). In the
+       ss_cold sample with the widest duty (sample 9, schematic core), V2 and X3 differ by 19.7 mV of
+       dc at the comparator, of which CC3's own X offset is -7.8 mV, with a 2A of 260 mV.
    * - R2
      - serious
      - Conveyor lag acts as negative damping that Mp across 0.35 R4 cannot cancel. The amplitude
        then grows until the conveyors clip.
      - Measured on transistors at tt, the core oscillates with R3 down to 0.84 R4 at the reset code.
-       R3 is split into 0.5 R4 and 0.8 R4, so Mp with 100 kohm in series reaches 0.66 R4. That holds
-       the amplitude at the reset code, but at the high codes the lag grows with 1/R and Mp runs out of
-       reach, so the case still holds there and stays open.
-     - ``startup`` (amplitude_mv, envelope_spread_pct), ``loops`` (crossing of each X loop)
+       R3 is split into 0.5 R4 and 0.8 R4, so Mp with 100 kohm in series reaches 0.66 R4. At the high
+       codes the lag grows with 1/R; rppd lead resistors in series with C1 and C2 (R2-1 below) cancel
+       it there, and the amplitude is held from code 2 to code 61.
+     - ``startup`` (amplitude_mv, envelope_spread_pct), ``loops`` (crossing of each X loop),
+       ``amploop`` (amplitude at codes 2, 36 and 61), ``range``
    * - R3
      - serious
      - Conveyor gain error can use up the trim range's spare. With R linear in code, codes 2 to 61
        span at most 1.52.
-     - Not changed. The cell bench gives Iz/Ix within 0.3% of -1. The MSB on C1 and C2 is not
-       built.
+     - The cell bench gives Iz/Ix within 0.3% of -1, so the spare goes to the conveyors' compression
+       at the high codes instead. The banks' step is 4.0 kohm, so R(2)/R(61) is 1.74. The MSB on C1
+       and C2 is not built.
      - ``range`` (spare_pct, ten seeds, every corner)
+
+Revision 2
+----------
+
+The first cut on transistors showed where the plan's budgets did not hold. Each item was reworked and
+is covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - blocker
+     - The resonator loop lags about 0.15 rad at 100 kHz. The damping that this needs grows as 1/R,
+       beyond Mp's reach at the high codes, and the frequency stops rising with the code.
+     - A 43 kohm rppd lead resistor in series with C1 and with C2, whose lead equals Rc/R at the
+       oscillation and so tracks the code and the passive corners.
+     - ``range``, ``trim``, ``amploop`` (amplitude at codes 2, 36, 61)
+   * - R2-2
+     - serious
+     - Mp's gate ripples 80 to 210 mV in every cycle, so Mp is switched at 2f.
+     - Not met. A four-phase square-law detector, a second pole, and a two-phase square-law
+       detector with a reference from IREF were tried and not kept (doc/design_failures.md).
+     - ``amploop`` (ripple and amplitude at codes 2, 36, 61), ``startup`` (envelope_spread_pct)
+   * - R2-3
+     - serious
+     - Vx/Vy is -0.974 at VG and -0.949 at -100 mV, a loop gain near 38.
+     - Not met. Three size variants were tried (doc/design_failures.md); a gain of 200 needs another
+       gain stage. Iz/Ix stays within 0.3% of -1.
+     - ``cell`` (vx_vy, vx_vy_peak, vx_vy_trough, iz_ix), ``loops``
+   * - R2-4
+     - serious
+     - The clock fell 4.2% from 27 to 85 C at tt, most of it not from the rppd.
+     - A drift budget by contributor, each group heated alone with the others held at 27 C. A series
+       rhigh section of a fifth of R at code 36 in R1 and R2 takes up most of the active drift.
+     - ``drift`` (the box at every corner, extracted core), ``drift_parts`` (make budget)
+   * - R2-5
+     - serious
+     - With EN low, and in the loops bench with EN high, the operating point converged only through
+       ngspice's transient fallback, and the CC1 loop gave no crossing at ss_cold.
+     - The loops bench keeps the start block in its hold state, which has one operating point. The
+       disabled state still converges only through the fallback at ss_cold.
+     - ``loops`` (every corner); the fallback with EN low stays listed in ``signoff/pending``
+   * - R2-6
+     - serious
+     - The trim and drift benches found their code by a prediction and a local descent, which stopped
+       on a local maximum at ss_cold.
+     - Both run the production search: MSB first on the period, then code + 1 and the nearer kept. The
+       trim bench then simulates both neighbours; the drift bench runs the box at the found code.
+     - ``trim``, ``drift``
+
+Review of Revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - One ripple pole at 5 kHz for 5 mV of ripple gives an envelope time constant near 114 us at
+       ss_cold.
+     - Four-phase rectification was tried and failed on V1's and N1's dc offsets; not met (R2-2).
+     - ``amploop``, ``startup``
+   * - V2
+     - blocker
+     - With the lead, f(61) is 99.6 kHz at ss and wcs passives, and f(61)/f(36) is 1.163 against the
+       bank's 1.219.
+     - Steps of 4.0 kohm, so the bank's span outgrows the compression; f(2) and f(61) simulated at
+       every corner before layout and again on the extracted core.
+     - ``range`` (ten seeds at every corner), ``trim``
+   * - V3
+     - serious
+     - A model from the corrected expressions alone misses the compression at the high codes by about
+       four codes.
+     - For the model (not built yet): f(code) from simulations at several codes, interpolated.
+     - ``model`` (listed in ``signoff/pending``)
+   * - V4
+     - serious
+     - A loop gain of 200 at VG still gives about 1% at -100 mV, and the class-A device keeps little
+       bias at the trough at code 61.
+     - Not met (R2-3).
+     - ``cell``
+   * - V5
+     - serious
+     - The amplitude is 138 mV at ss, and the detector's threshold grows 19% from 27 to 85 C.
+     - A reference from IREF and rppd with matched square-law detectors was tried and not kept
+       (R2-2). The threshold's drift is measured in the drift budget (amplitude loop -1.1% at 85 C).
+     - ``amploop``, ``drift_parts``

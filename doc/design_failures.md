@@ -139,7 +139,8 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   1%. With the series resistor removed, f(61) rose from 103.5 to 117.7 kHz at tt (range bench, no
   mismatch), but the trim search at ff_hot then stopped at code 0 (100.23 kHz), so the banks would need
   recentring with it. That variant was run once in a clean clone and not kept.
-- Fix: none yet. The range, trim and drift rows stay pending with their figures.
+- Fix: rppd lead resistors in series with C1 and C2 (the entry "core: lead resistors against the
+  conveyors' lag" below).
 
 ## loops: no crossing at ss_cold
 - Failed: in the full sign-off run the loops bench gave no unity crossing of the CC1 loop at ss_cold,
@@ -148,8 +149,10 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Cause: the oscillator has no stable operating point, and the solver's fallback can leave it away from
   the quiescent one. Holding V1 and V2 at VG through the start block gave a crossing, but it changes the
   signal ground's load, whose loop then read 40.5 deg at ff_hot.
-- Fix, partial: a nodeset at VDD/2 on the core's nodes and the last falling crossing. tt and ff_hot now
-  measure (59.4 and 50.9 deg at worst); ss_cold stays pending.
+- Fix: the loops bench keeps the start block in its hold state (its EN low through 1 kohm, every other
+  block enabled), as during the release delay, so V1 and V2 sit at VG and the macro has one operating
+  point. The operating point then converges without the transient fallback at every corner, and the
+  margins are 53.5 to 74.7 deg (loops bench, tt, ss_cold and ff_hot, schematic core).
 
 ## comp: disabled current at ff_hot
 - Failed: with EN low the comparator drew 24 nA at ff_hot.
@@ -200,3 +203,74 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   26 kHz, so little phase is left at the envelope loop's crossing.
 - Fix: none; not kept. Filtering the 2f ripple by 25 times needs the crossing well below 25 kHz,
   which costs settling time, so the detector's ripple has to fall first.
+
+## core: lead resistors against the conveyors' lag
+- Failed: the frequency stopped rising at the high codes (the entry "core: frequency flat at the high
+  codes" above).
+- Cause: the conveyors' X loops cross near 1.3 MHz, so the resonator loop lags about 0.15 rad at
+  100 kHz. The lag needs an extra damping conductance of about theta / R, which grows with the code.
+- Fix: an rppd lead resistor in series with C1 and with C2. Its lead, omega Rc C, equals Rc / R at the
+  oscillation, so it tracks the code and the passive corners as the lag does. With 33 kohm the range
+  bench gave f(61) = 117.2 kHz at tt against 103.5 kHz before, and 100.8 kHz at ss_cold (schematic,
+  no mismatch). The drawn core needed 43 kohm (the entry on the drawn core below).
+
+## rbank: span compressed by the conveyors
+- Failed: with the lead resistors, f(61) / f(2) was 1.41 at tt against the banks' 1.52, and the trim
+  bench found code 1 at ff_hot and code 60 at ss_cold. At the top codes a step of 0.88% in R moved the
+  frequency by 0.59% (range and trim benches, schematic).
+- Cause: at the high codes the class-A stages come near their trough (N1 carries the currents of R1
+  and of CC3's Z), and the residual lag grows as 1 / R, so the frequency follows R less than
+  inversely.
+- Fix: steps of 4.0 kohm in place of 2.866 kohm, with the fixed part at 313 kohm, so R(2) / R(61) is
+  1.74. The trim bench's steps near the best codes are 0.6 to 0.8% in frequency.
+
+## drift: conveyors and amplitude loop at 85 C
+- Failed: at tt the clock at code 36 fell 4.0% from 27 to 85 C, and 0.47% more at 1.08 V, so the
+  drift row was out of reach at 85 C and 1.08 V (drift_parts bench, schematic).
+- Cause: the budget bench heats one group at a time and holds the others at 27 C through their trise:
+  passives -0.83%, conveyors -2.12%, amplitude loop -1.11%, bank switches -0.03%, bias, signal
+  ground, start and comparator together -0.03%. The conveyors' loop gain falls with temperature,
+  and the detector's threshold, n UT ln 16, grows by 19%.
+- Fix: a series rhigh section in the fixed part of R1 and R2, whose -2300 ppm/K takes up most of
+  the active drift. A quarter of R at code 36 gave -1.29% at 85 C and +0.35% at 0 C, a fifth -1.56%
+  and +0.50% (drift_parts at tt, schematic). A fifth was kept, because the range runs that seemed to
+  show the wider corner spread of a quarter had run at the corners' own temperatures: `signoff sim
+  --samples 0` drops the row's 27 C, 1.2 V unless `--at` is given.
+
+## core: amplitude out of reach at code 61 with the drawn core
+- Failed: with the extracted core and C1, C2 recentred for its wiring, V2 reached 195 mV at code 61
+  at tt, Mp's gate sat at 0.10 V, and f(61) was 110.9 kHz, while f(2) was 80.2 kHz (range bench,
+  extracted core, 27 C, 1.2 V).
+- Cause: the wiring adds 90 to 115 fF at V1, V2, N1 and X3, and the smaller capacitors raise the
+  frequency for a given R, so the lag at the high codes outgrew the 33 kohm leads and Mp's reach.
+- Fix: 43 kohm leads. f(61) is 124.3 kHz at tt and the amplitude is held again.
+
+## ampctl: square-law detector on V2 and X3 with an IREF-derived reference
+- Failed: the square-law quads of the four-phase attempt (above) on V2 and X3 alone, referenced to 100 nA
+  in 708 kohm of rppd, held the amplitude at 94 to 101 mV at tt over codes 2 to 61, but at 20 mV at
+  ff_hot and 122 mV at ss_cold, and left 144 to 226 mV of ripple at Mp's gate (amploop and startup
+  benches, tt, ss_cold and ff_hot, scratch copy).
+- Cause: not found in the time given to it. The two phases leave the full 2f term of the squares.
+- Fix: none; not kept. The ripple and amplitude targets of the amplitude loop remain unmet after
+  three attempts (this and the two entries above), with the figures of the amploop bench in the
+  README.
+
+## iccii_n: X-loop gain of 38
+- Failed: Vx / Vy = -0.974 at VG and -0.949 at -100 mV (cell bench, tt), against -1 within 0.5%.
+- Cause: at the operating point (tt) the pairs have gm 3.1 uS and gds 0.105 uS, so the degenerated
+  pair's Gm is 0.61 uS and O sees about 20 Mohm, while the output device's gm of 7.1 uS works into
+  R: the loop gain is 12 times 3.2.
+- Tried: a cascode on the load mirror, -0.976 (so O's resistance is not the limit); pairs at
+  2/6 um with an output device four times wider, -0.988 but 5.2 mV and 15 nA of systematic offset;
+  pairs at 2/6 um alone, -0.980, loop gains 40 to 47; tails at 4/24 um, 1.7 to 4 mV of systematic
+  offset (long channels carry more current than the 1/6 um reference) and no less frequency spread
+  with mismatch (cell and range benches, scratch copies).
+- Fix: none kept. A gain of 200 needs another gain stage in the X loop.
+
+## start: disabled operating point
+- Failed: with EN low, the operating point at ss_cold converges only through ngspice's transient
+  fallback (clock, range and startup runs).
+- Cause: with every block off, most nodes are set by leakage alone.
+- Tried: an nmos that pulls VG to VSS while EN is low (scratch operating-point run): still the
+  fallback.
+- Fix: none yet. The loops bench measures in the hold state, which has a defined operating point.
