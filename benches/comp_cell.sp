@@ -9,8 +9,18 @@ C_vg VG 0 1p
 * enable through a source resistance, bias sink follows it
 V_en ens 0 PWL(0 0 1u 0 1.01u {vdd} 152u {vdd} 152.01u 0)
 R_en ens EN 1k
-I_ib IB 0 PWL(0 0 1u 0 1.01u 100n 152u 100n 152.01u 0)
-R_ib IB 0 100meg
+* bias from the bias block and its 1 uA reference, 9.7 Mohm of output resistance
+.include spice/bias.spice
+V_ref REF 0 10
+R_ref REF IREF 9.7meg
+XBIAS IREF EN IBX1 IBX2 IBX3 IBX4 IBX5 IBX6 IB VDD 0 bias
+* the other outputs into the pmos diodes of their blocks
+XLOAD1 IBX1 IBX1 VDD VDD sg13_lv_pmos w=1u l=6u
+XLOAD2 IBX2 IBX2 VDD VDD sg13_lv_pmos w=1u l=6u
+XLOAD3 IBX3 IBX3 VDD VDD sg13_lv_pmos w=1u l=6u
+XLOAD4 IBX4 IBX4 VDD VDD sg13_lv_pmos w=1u l=6u
+XLOAD5 IBX5 IBX5 VDD VDD sg13_lv_pmos w=1u l=6u
+XLOAD6 IBX6 IBX6 VDD VDD sg13_lv_pmos w=1u l=6u
 * inputs: differential ramp for the trip points, then a sine; the core's node impedance
 V_rp rp VG PWL(0 -20m 2u -20m 42u 20m 82u -20m 84u 0)
 V_sp sp rp SIN(0 {amp} 100k 90u)
@@ -60,14 +70,14 @@ let skew = tpr - tpf
 echo "tpd_rise_ns = $&tpr"
 echo "tpd_fall_ns = $&tpf"
 echo "delay_skew_ns = $&skew"
-* current: disabled, less the bench's 100 meg at IB, and running with the sine
+* current with the bias block: disabled, and running with the sine
 meas tran i_off avg idd from=0.2u to=0.9u
 meas tran i_run avg idd from=r1 to=r5
 meas tran clk_off max v(clk) from=154u to=160u
 meas tran i_dis avg idd from=156u to=160u
-let ioff = 1e9*(i_off - 0.01*v(vdd)[0]*1e-6)
+let ioff = 1e9*i_off
 let irun = 1e6*i_run
-let idis = 1e9*(i_dis - 0.01*v(vdd)[0]*1e-6)
+let idis = 1e9*i_dis
 let clkoff = 1000*clk_off
 echo "idd_ua = $&irun"
 echo "idd_off_na = $&ioff"
