@@ -1,0 +1,46 @@
+# Corner crossings
+
+The sign-off corners pair slow devices with slow passives at the cold, low-supply end and fast with fast
+at the hot, high-supply end. The crossings below are the other combinations that the specification's
+ranges allow. Each block's shortest bench ran once at each of them, outside CI, with the drawn core
+extracted wherever a bench uses the core.
+
+| crossing | MOS | passives | supply | temperature |
+|---|---|---|---|---|
+| ff_hot_low | ff | bcs | 1.08 V | 85 C |
+| ss_bcs_cold | ss | bcs | 1.08 V | 0 C |
+| ff_wcs_hot | ff | wcs | 1.32 V | 85 C |
+
+The corners are defined in `benches/design.toml`, which includes the sign-off configuration, so CI does
+not run them. Commands and commits:
+
+- `make crossings` (`signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell
+  clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`) on commit 54e7fa2.
+- The start block's bench failed there on a port list that no longer matched the block (it had not run
+  since the HOLD port was added). It was repaired, and with the comparator's bench now fed from the
+  bias block, `signoff sim benches/design.toml start_cell --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`
+  ran on commit 3a50e7c. The comparator's figures below are from the first run, with its bias from a
+  bench current source.
+
+## Results
+
+| bench | figure | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|
+| clock (extracted core) | clock at code 36, kHz | 117.58 | 120.87 | 82.07 |
+| loops | worst phase margin, deg | 53.7 | 57.6 | 55.5 |
+| loops | VG - VDD/2, mV | -3.9 | -1.4 | -0.5 |
+| loops | M1's Vds - Vdsat, mV | 199 | 257 | 315 |
+| cell | Vx/Vy at VG, +100 mV, -100 mV | -0.964, -0.987, -0.928 | -0.972, -1.017, -0.921 | -0.972, -0.980, -0.958 |
+| cell | Iz/Ix at VG | -1.0024 | -1.0005 | -1.0033 |
+| cell | Z offset, nA / X offset, mV | 6.8 / 0.70 | -3.4 / -0.27 | 9.2 / 0.95 |
+| bank | R(2) / R(61) | 1.799 | 1.760 | 1.746 |
+| bank | smallest and largest step of R, % | 0.74, 1.38 | 0.71, 1.31 | 0.72, 1.30 |
+| comp_cell | hysteresis, mV | 16.8 | 14.6 | 17.4 |
+| comp_cell | propagation delay rise / fall, ns | 473 / 464 | 451 / 447 | 477 / 463 |
+| start_cell | release after enable, us | 15.3 | 17.9 | 22.8 |
+| start_cell | kick at V1, mV | 49.2 | 49.2 | 59.9 |
+| bias_cell | output currents, nA | 101.3 | 100.2 | 101.4 |
+
+No block stopped working at a crossing, and the clock and the loops' margins hold their rows there.
+The conveyors' gain error is widest at ss_bcs_cold, where Vx/Vy runs from -1.017 to -0.921 over
++-100 mV; this is the conveyor accuracy that stays open in `signoff/pending`.
