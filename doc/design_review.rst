@@ -167,8 +167,9 @@ is covered as below.
      - serious
      - With EN low, and in the loops bench with EN high, the operating point converged only through
        ngspice's transient fallback, and the CC1 loop gave no crossing at ss_cold.
-     - The loops bench keeps the start block in its hold state, which has one operating point. The
-       disabled state still converges only through the fallback at ss_cold.
+     - The loops bench keeps the start block in its hold state, which has one operating point. VG is
+       pulled to VSS while EN is low, which defines the core's resistors; the disabled state still
+       converges only through the fallback.
      - ``loops`` (every corner); the fallback with EN low stays listed in ``signoff/pending``
    * - R2-6
      - serious

@@ -9,6 +9,7 @@ XPN NB IB VDD VDD sg13_lv_pmos w=4u l=20u ng=1  $ one unit into the nmos diode
 XND NS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ nmos unit, bottom: long L, 50 nA
 XNDC NB NB NS VSS sg13_lv_nmos w=10u l=2u ng=1  $ nmos unit, top: self-cascode, as in bias
 XPD0 NB ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ off: nmos gate line to vss
+XPDG VG ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ off: VG to vss, so that the core's resistors and held nodes are defined
 * divider: two equal pmos diodes, each with bulk at its own source, so VM = VDD/2
 XSD DT ENB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1  $ off switch; its drop is well under 1 mV
 XP1 VM VM DT DT sg13_lv_pmos w=1u l=60u ng=1  $ long: about 50 nA at tt, enough conductance that the replica's current errors move VM little

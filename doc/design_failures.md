@@ -269,8 +269,20 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 
 ## start: disabled operating point
 - Failed: with EN low, the operating point at ss_cold converges only through ngspice's transient
-  fallback (clock, range and startup runs).
-- Cause: with every block off, most nodes are set by leakage alone.
-- Tried: an nmos that pulls VG to VSS while EN is low (scratch operating-point run): still the
-  fallback.
-- Fix: none yet. The loops bench measures in the hold state, which has a defined operating point.
+  fallback (clock, range and startup runs), and at tt, 27 C and 1.32 V the fallback itself stopped
+  with "timestep too small" at a node inside R4 (drift_parts bench, schematic core).
+- Cause: with every block off, VG floats, and with it X3, X2, N1, V1 and V2 and every node of R1 to
+  R4; most other nodes are set by leakage alone.
+- Fix, partial: an nmos pulls VG to VSS while EN is low, which defines the core's resistors and the
+  held nodes. The failed run then completes (scratch operating point of the same deck). The fallback
+  is still taken, also with pmos pull-ups on the bias block's outputs, which were tried and not kept.
+  The loops bench measures in the hold state, which has a defined operating point.
+
+## bench: the start block's bench out of step with the block
+- Failed: the start_cell bench stopped with "too few parameters for subcircuit start" at every
+  crossing (`make crossings`).
+- Cause: the block gained its HOLD port after the bench was written, and no row runs the bench, so
+  the sign-off run never reached it.
+- Fix: HOLD is a bench node loaded by the amplitude loop's two preset switches, the core's nodes carry
+  the lead resistors and the present C1 and C2, and the bias comes from the bias block, as it does for
+  the comparator's bench.
