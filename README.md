@@ -42,7 +42,43 @@ conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Results
 
-RESULTS
+All figures come from `.ci/run` on a clean clone of commit 7820187 with an empty HOME (62 minutes on
+8 cores): `signoff run signoff/bacora_core.toml` ended SIGNOFF PASS and `signoff run
+signoff/bacora.toml` ended SIGNOFF FAIL, on the rows listed in `signoff/pending` below. The core is the
+extracted layout in every bench; the bias, signal ground, amplitude loop, start block and comparator
+are schematics. The commit after it adds only the pending rows and these documents.
+
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| clock_typ: clock at the reset code | 75 to 130 kHz | 99.57 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 81.97 kHz | ss_cold | met |
+| core_clock (drawn core's configuration) | 75 to 130 kHz | 81.97 kHz | ss_cold | met |
+| supply_current | at most 12 uA | 10.12 uA | tt | met |
+| startup_time | at most 200 us | 90.7 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.059% | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 52.2 deg | ff_hot | met |
+| trim_error | -0.8 to 0.8% | +0.380% (code 37) | tt | met (ss_cold +0.235% at code 59, ff_hot -0.059% at code 10) |
+| trim_neighbours | at least 0% | 0.050% | tt | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | -2.61% | ss_cold, seed 1 | pending |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 61.31% | ss_cold, seed 10 | pending |
+| drift | -4 to 4% | -5.02% | ss_cold, 85 C, 1.08 V | pending (tt -2.61%, ff_hot -2.83% at 85 C, 1.08 V) |
+| model_freq, model_code | -1 to 1% and -1 to 1 code | not built | | pending |
+| logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, at least 0 ns | not built | | pending |
+| jitter (stretch) | at most 0.1% | not built | | gates nothing |
+
+The drawn core is DRC clean and matches its schematic (220 devices, 21 ports); its area is
+175,070 um2 (reported only). The project's LU.b measure finds every part of N+ within 6.25 um of a
+substrate tie. Both planted faults are caught: the swapped replica sink in the amplitude loop by
+supply_current, the swapped trim bits of the drawn core by LVS.
+
+Design checks that no row holds, from the schematic core unless said otherwise: the drift at code 36
+at tt by contributor (before the rhigh section: passives -0.83%, conveyors -2.12%, amplitude loop
+-1.11%, switches and the rest -0.06% at 85 C; with a fifth of R as rhigh the total is -1.56% at 85 C
+and +0.50% at 0 C), Vx/Vy of -0.974 at VG and -0.949 at -100 mV at tt (cell bench), and the amplitude
+loop's ripple of 66 to 260 mV peak-to-peak at Mp's gate with amplitudes of 107 to 140 mV (amploop
+bench before the drawn core). The last two miss their targets and stand in `signoff/pending`;
+`doc/design_failures.md` records each failure, its cause and what was tried, `doc/crossings.md` the
+crossing runs, and `doc/design_review.rst` the review cases with the runs that cover them.
 
 ## Use
 

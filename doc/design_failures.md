@@ -286,3 +286,11 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Fix: HOLD is a bench node loaded by the amplitude loop's two preset switches, the core's nodes carry
   the lead resistors and the present C1 and C2, and the bias comes from the bias block, as it does for
   the comparator's bench.
+
+## drift: ss_cold at 85 C and 1.08 V
+- Failed: -5.02% from the trimmed 27 C, 1.2 V value at ss process, wcs passives, 85 C and 1.08 V,
+  against the specification's 4% (drift bench, extracted core, trimmed code 59). At 85 C and 1.32 V
+  the same corner gives -2.05%, and every other box point lies within -2.83 to +1.46%.
+- Cause: at slow process and 85 C the supply moves the clock by 3%, against 1% at tt; the rhigh
+  section cancels temperature drift, not this supply dependence. Not analysed further.
+- Fix: none yet; the row stays pending with its figure. The first cut gave -4.98% at the same point.
