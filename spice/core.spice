@@ -37,7 +37,7 @@ XR3B_7 R3B_N6 R3B_N7 VSS rppd w=0.5u l=98.2u b=0
 XR3B_8 R3B_N7 VG VSS rppd w=0.5u l=98.2u b=0
 * r3 = 1.3 r4 starts it where the conveyors lag least; mp takes r3b down as the amplitude grows
 
-* integrating capacitors from one 12.36 um cmim unit, 0.22 pF each
+* integrating capacitors from one 12.36 um cmim unit, 0.23 pF each
 * the lead resistors cancel the conveyors' lag: omega rc c equals rc / r at the oscillation, so the lead tracks the code
 XRC1 V1 P1 VSS rppd w=0.5u l=41.3u b=1  $ 43 kohm lead: the measured lag over 2 omega c, with the drawn core's node capacitance
 XRC2 V2 P2 VSS rppd w=0.5u l=41.3u b=1  $ as XRC1
