@@ -21,10 +21,10 @@ V_vg vgs 0 PWL(0 0 2u 0 4u {vdd/2} 60u {vdd/2} 62u 0)
 V_vg2 vgt vgs PWL(0 0 61u 0 63u {vdd/2})
 R_vg vgt VG 1k
 * the core's nodes: c1 and c2 behind their lead resistors
-XRC1 V1 P1 0 rppd w=0.5u l=41.3u b=1
-XC1 P1 0 cap_cmim w=44.6u l=44.6u
-XRC2 V2 P2 0 rppd w=0.5u l=41.3u b=1
-XC2 P2 0 cap_cmim w=46.2u l=46.2u
+XRC1 V1 P1 0 rppd w=0.5u l=41.3u b=1  $ the core's 43 kohm lead
+XC1 P1 0 cap_cmim w=44.6u l=44.6u  $ the area of the core's thirteen c1 units
+XRC2 V2 P2 0 rppd w=0.5u l=41.3u b=1  $ as XRC1
+XC2 P2 0 cap_cmim w=46.2u l=46.2u  $ the area of the core's fourteen c2 units
 XDUT V1 V2 VG EN HOLD IB VDD 0 start
 * hold drives the amplitude loop's two preset switches
 XLH1 0 HOLD 0 0 sg13_lv_nmos w=1u l=0.5u
