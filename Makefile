@@ -13,17 +13,20 @@ setup:
 typical: layout
 	signoff sim $(CONFIG) clock current startup --corner tt
 
-# design checks that no row holds: cells, bank steps, growth from a small start, block benches
+# design checks that no row holds: cells, bank steps, growth from a small start, the oscillation
+# condition against mp's reach, block benches
 checks: layout
-	signoff sim $(CONFIG) cell bank growth comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) cell bank growth oscillation comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings: layout
 	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
 
-# drift at the reset code by contributor, each group hot while the others are held at 27 C (outside CI)
-budget:
+# drift at the reset code by contributor, each group hot while the others are held at 27 C, and the
+# supply's share at ss and 85 C, each group on its own rail (outside CI)
+budget: layout
 	signoff sim benches/design.toml drift_parts --corner tt --schematic
+	signoff sim benches/design.toml drift_supply --corner ss_cold --samples 0 --at temp=85
 
 # the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -103,6 +103,46 @@ def cycle_average(time, value, clock, level, cycles):
     return float(area / (rises[-1] - rises[0]))
 
 
+def in_phase_fundamental(time, reference, other, bounds):
+    # bounds: the reference's cycle starts, so that the window holds whole cycles
+    time, reference = _series(time, reference)
+    _, other = _series(time, other)
+    bounds = _values(bounds, "bounds")
+    if bounds.size < 2:
+        raise MeasurementError(f"{bounds.size} cycle bounds, need 2 for a whole cycle")
+    if numpy.any(numpy.diff(bounds) <= 0):
+        raise MeasurementError("cycle bounds are not increasing")
+    first, last = bounds[0], bounds[-1]
+    if first < time[0] or last > time[-1]:
+        raise MeasurementError(f"cycles {first:.6g} s to {last:.6g} s lie outside the record")
+    inside = (time > first) & (time < last)
+    times = numpy.concatenate(([first], time[inside], [last]))
+    turn = numpy.exp(-2j * numpy.pi * (bounds.size - 1) * (times - first) / (last - first))
+
+    def component(value):
+        values = numpy.interp(times, time, value)
+        values = values - _trapezoid(times, values) / (last - first)
+        return 2 * _trapezoid(times, values * turn) / (last - first)
+
+    swing, tap = component(reference), component(other)
+    amplitude = abs(swing)
+    if amplitude <= 1e-9 * numpy.abs(reference).max():
+        raise MeasurementError("reference has no fundamental over the cycles")
+    return float(amplitude), float((tap * numpy.conj(swing)).real / amplitude)
+
+
+def tap_ratio(whole, tap, upper):
+    # r over r4 for a resistor tapped at its upper part's far end: upper is that part over r4
+    whole = _number(whole, "whole")
+    tap = _number(tap, "tap")
+    upper = _number(upper, "upper")
+    if upper <= 0:
+        raise MeasurementError(f"upper part must be positive, not {upper}")
+    if not 0 < tap < whole:
+        raise MeasurementError(f"tap swing {tap:.4g} lies outside 0 to the whole swing {whole:.4g}")
+    return float(upper * whole / (whole - tap))
+
+
 def worst(values, target):
     values = _values(values, "values")
     target = _number(target, "target")
@@ -189,6 +229,10 @@ def _cycles(time, value, centre):
     highest = numpy.maximum.reduceat(inside, bounds[:-1])
     lowest = numpy.minimum.reduceat(inside, bounds[:-1])
     return rises[:-1], rises[1:], (highest - lowest) / 2
+
+
+def _trapezoid(times, values):
+    return numpy.sum((values[1:] + values[:-1]) * numpy.diff(times)) / 2
 
 
 def _late_mean(time, value):

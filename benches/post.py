@@ -11,6 +11,8 @@ from bacora.waveform import read_wrdata  # noqa: E402
 CYCLES = 10
 T_ENABLE = 5e-6
 T_REENABLE = 406e-6
+T_TIE = 280e-6
+R3A_R4 = 5 / 10
 
 
 def record(name, columns):
@@ -89,6 +91,34 @@ def amplitude_loop():
         say(f"gate_v_code{code}", measure.late_mean(time, run["gate"]))
 
 
+def oscillation():
+    # r3 over r4 from the core's own nodes: r3a's current is (v2 - t3) / r3a, and r3a / r4 = 5 / 10
+    for code in (0, 36, 63):
+        run = record(f"oscillation_{code}.txt", ["v2", "t3", "vg", "gate"])
+        time = run["time"]
+        swing, tap = run["v2"] - run["vg"], run["t3"] - run["vg"]
+        held = time < T_TIE
+        rises = measure.crossings(time, swing, measure.late_mean(time[held], swing[held]), "rise")
+        settled = rises[rises < T_TIE][-CYCLES - 1:]
+        # three cycles of the decay with mp at full drive, from 1 us past the tie's kick on t3
+        rises = measure.crossings(time, swing, measure.late_mean(time[~held], swing[~held]), "rise")
+        tied = rises[rises > T_TIE + 1e-6][:4]
+        if settled.size < CYCLES + 1 or tied.size < 4:
+            raise measure.MeasurementError(f"{settled.size - 1} settled and {tied.size - 1} tied cycles"
+                                           f" at code {code}, need {CYCLES} and 3")
+        window = (time >= tied[0]) & (time <= tied[-1])
+        if numpy.abs(run["gate"][window]).max() > 5e-3:
+            raise measure.MeasurementError(f"mp's gate not tied to vss at code {code}")
+        whole, part = measure.in_phase_fundamental(time, swing, tap, settled)
+        condition = measure.tap_ratio(whole, part, R3A_R4)
+        reach = measure.tap_ratio(*measure.in_phase_fundamental(time, swing, tap, tied), R3A_R4)
+        say(f"cond_r3_r4_{code}", condition)
+        say(f"reach_r3_r4_{code}", reach)
+        say(f"reach_spare_pct_{code}", (condition - reach) / condition * 100)
+        say(f"amp_mv_{code}", whole * 1e3)
+        say(f"gate_v_{code}", measure.late_mean(time[held], run["gate"][held]))
+
+
 def startup():
     names = ["clk", "v2", "v1", "x3", "n1", "x2", "vg"]
     run = record("startup.txt", names)
@@ -108,5 +138,5 @@ def startup():
 
 if __name__ == "__main__":
     {"clock": clock, "current": current, "duty": duty, "range": trim_range, "startup": startup,
-     "amploop": amplitude_loop,
+     "amploop": amplitude_loop, "oscillation": oscillation,
      "growth": growth}[sys.argv[1]]()

@@ -122,8 +122,8 @@ Second review
      - Conveyor gain error can use up the trim range's spare. With R linear in code, codes 2 to 61
        span at most 1.52.
      - The cell bench gives Iz/Ix within 0.3% of -1, so the spare goes to the conveyors' compression
-       at the high codes instead. The banks' step is 4.0 kohm, so R(2)/R(61) is 1.74. The MSB on C1
-       and C2 is not built.
+       at the high codes instead. The banks' step is 4.2 kohm on a fixed 301 kohm, so R(2)/R(61) is
+       1.80. The MSB on C1 and C2 is not built.
      - ``range`` (spare_pct, ten seeds, every corner)
 
 Revision 2
@@ -145,9 +145,10 @@ is covered as below.
      - blocker
      - The resonator loop lags about 0.15 rad at 100 kHz. The damping that this needs grows as 1/R,
        beyond Mp's reach at the high codes, and the frequency stops rising with the code.
-     - A 43 kohm rppd lead resistor in series with C1 and with C2, whose lead equals Rc/R at the
+     - A 45 kohm rppd lead resistor in series with C1 and with C2, whose lead equals Rc/R at the
        oscillation and so tracks the code and the passive corners.
-     - ``range``, ``trim``, ``amploop`` (amplitude at codes 2, 36, 61)
+     - ``range``, ``trim``, ``amploop`` (amplitude at codes 2, 36, 61), ``oscillation`` (R3/R4 at
+       which the core holds against Mp's reach, codes 0, 36, 63, make checks)
    * - R2-2
      - serious
      - Mp's gate ripples 80 to 210 mV in every cycle, so Mp is switched at 2f.
@@ -204,7 +205,7 @@ Review of Revision 2
      - blocker
      - With the lead, f(61) is 99.6 kHz at ss and wcs passives, and f(61)/f(36) is 1.163 against the
        bank's 1.219.
-     - Steps of 4.0 kohm, so the bank's span outgrows the compression; f(2) and f(61) simulated at
+     - Steps of 4.2 kohm, so the bank's span outgrows the compression; f(2) and f(61) simulated at
        every corner before layout and again on the extracted core.
      - ``range`` (ten seeds at every corner), ``trim``
    * - V3

@@ -5,7 +5,7 @@ set n_r3b 8
 set r_unit 98.2
 set n_c1 13
 set n_c2 14
-set c_unit 12.36
+set c_unit 12.0
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 
@@ -469,10 +469,10 @@ foreach k {5 4 3 2 1 0} {
     lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
     lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
 }
-lappend nmos [turn [bent A NH rppd 36.45 11]] [turn [bent NH N6 rhigh 25.5 0]]
+lappend nmos [turn [bent A NH rppd 34.51 11]] [turn [bent NH N6 rhigh 25.5 0]]
 set long {}
 set short {}
-foreach k {5 4 3 2 1 0} l {252.0 126.0 63.01 31.50 15.75 7.88} {
+foreach k {5 4 3 2 1 0} l {264.60 132.30 66.15 33.08 16.54 8.27} {
     set r [turn [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]]
     if {$k == 5} {lappend long $r} else {lappend short $r}
 }
@@ -515,7 +515,7 @@ foreach s $order {
     if {$i % 2} {set nodes [lreverse $nodes]}
     lappend row [rppd {*}$nodes $r_unit]
 }
-lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 41.3 1] [bent V2 P2 rppd 41.3 1]
+lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 43.6 1] [bent V2 P2 rppd 43.6 1]
 dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
 
 # c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its

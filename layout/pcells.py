@@ -7,8 +7,8 @@ import pya
 # that fails Rhi.a, so every bent resistor comes from them
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
-    ("rppd", "0.5u", "41.3u", 1),
-    ("rppd", "0.5u", "36.45u", 11),
+    ("rppd", "0.5u", "43.6u", 1),
+    ("rppd", "0.5u", "34.51u", 11),
     ("rhigh", "0.5u", "25.5u", 0),
 ]
 

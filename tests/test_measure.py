@@ -6,7 +6,8 @@ import pytest
 from bacora import MeasurementError
 from bacora.measure import (
     clock_frequency, crossings, cycle_amplitudes, cycle_average, duty, envelope_spread_pct,
-    frequency, full_swing, late_mean, settle_time, worst, worst_deviation_pct,
+    frequency, full_swing, in_phase_fundamental, late_mean, settle_time, tap_ratio, worst,
+    worst_deviation_pct,
 )
 
 VDD = 1.2
@@ -293,3 +294,66 @@ def test_late_mean_weights_uneven_steps():
     value = numpy.array([0.0, 0.0, 1.0, 1.0, 1.0, 1.0])
     assert late_mean(time, value) == pytest.approx(1.0)
     assert late_mean(time, 2 * value - 1) == pytest.approx(1.0)
+
+
+def tapped_record(decay=math.inf):
+    # a swing of 100 mV with a third harmonic; the tap 40 mV in phase, 15 mV in quadrature
+    time = uneven_grid(12 * PERIOD, 12000)
+    angle = 2 * math.pi * time / PERIOD + 0.7
+    envelope = numpy.exp(-time / decay)
+    swing = 0.6 + envelope * (0.1 * numpy.sin(angle) + 0.02 * numpy.sin(3 * angle))
+    tap = 0.55 + envelope * (0.04 * numpy.sin(angle) + 0.015 * numpy.cos(angle) + 0.01 * numpy.sin(2 * angle))
+    return time, swing, tap
+
+
+def test_in_phase_fundamental_of_tapped_swing():
+    time, swing, tap = tapped_record()
+    bounds = crossings(time, swing, 0.6, "rise")[1:11]
+    whole, part = in_phase_fundamental(time, swing, tap, bounds)
+    assert whole == pytest.approx(0.1, rel=1e-3)
+    assert part == pytest.approx(0.04, rel=1e-3)
+
+
+def test_in_phase_fundamental_of_decaying_divider():
+    time, swing, _ = tapped_record(decay=30e-6)
+    tap = 0.5 + 0.3 * (swing - 0.6)
+    bounds = crossings(time, swing, 0.6, "rise")[2:6]
+    whole, part = in_phase_fundamental(time, swing, tap, bounds)
+    assert part / whole == pytest.approx(0.3, rel=1e-4)
+    assert tap_ratio(whole, part, 0.5) == pytest.approx(0.5 / 0.7, rel=1e-4)
+
+
+def test_tap_ratio_of_known_divider():
+    assert tap_ratio(0.1, 0.04, 0.5) == pytest.approx(0.5 * 0.1 / 0.06, rel=1e-12)
+
+
+@pytest.mark.parametrize("whole, tap, upper", [
+    (0.1, 0.1, 0.5), (0.1, 0.12, 0.5), (0.1, -0.04, 0.5), (0.1, 0.04, 0.0), (0.1, math.nan, 0.5),
+    ("0.1 V", 0.04, 0.5),
+])
+def test_tap_ratio_rejects_impossible_swings(whole, tap, upper):
+    with pytest.raises(MeasurementError):
+        tap_ratio(whole, tap, upper)
+
+
+@pytest.mark.parametrize("bounds", [[], [20e-6], [40e-6, 30e-6], [-5e-6, 20e-6], [20e-6, 200e-6],
+                                    [20e-6, math.nan]])
+def test_in_phase_fundamental_rejects_bad_bounds(bounds):
+    time, swing, tap = tapped_record()
+    with pytest.raises(MeasurementError):
+        in_phase_fundamental(time, swing, tap, bounds)
+
+
+def test_in_phase_fundamental_rejects_garbled_tap():
+    time, swing, tap = tapped_record()
+    with pytest.raises(MeasurementError, match="points"):
+        in_phase_fundamental(time, swing, tap[:-1], [20e-6, 60e-6])
+    tap[500] = math.nan
+    with pytest.raises(MeasurementError, match="holds NaN"):
+        in_phase_fundamental(time, swing, tap, [20e-6, 60e-6])
+
+
+def test_in_phase_fundamental_of_flat_reference_raises():
+    time, _, tap = tapped_record()
+    with pytest.raises(MeasurementError, match="no fundamental"):
+        in_phase_fundamental(time, numpy.full(time.size, 0.6), tap, [20e-6, 60e-6])

@@ -293,7 +293,8 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   the same corner gives -2.05%, and every other box point lies within -2.83 to +1.46%.
 - Cause: at slow process and 85 C the supply moves the clock by 3%, against 1% at tt; the rhigh
   section cancels temperature drift, not this supply dependence. Not analysed further.
-- Fix: none yet; the row stays pending with its figure. The first cut gave -4.98% at the same point.
+- Fix: none in this step; the row stayed pending with its figure. The first cut gave -4.98% at the
+  same point. The entry "drift: the supply's share at ss and 85 C" below takes it up.
 
 ## model: NaN at the first Newton step
 - Failed: every ngspice run of the first model stopped with CLK at NaN and no operating point.
@@ -382,3 +383,43 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   of ngspice's gmin: the transient fallback then finds the point (same deck), and the model bench ran
   at tt with code 32 at 93.80 kHz (commit 745fe40). The disabled state still needs the fallback
   (disabled-operating-point in signoff/pending).
+
+## range: f(61) under 100 kHz at ss_cold with mismatch
+- Failed: untrimmed_range reached -4.52% at ss_cold sample 1 (f(61) 95.48 kHz), and 8 of 30 samples
+  were below 0, all at ss_cold, while ff_hot kept +6.26% at least (range bench on commit 745fe40,
+  extracted core). At ss without mismatch f(61) was 99.91 kHz, so the top of the span had no room
+  for the spread.
+- Cause: the span sat low. The trim bench found code 40 at tt, 61 at ss_cold and 14 at ff_hot, so
+  ss_cold used the whole of the top while ff_hot left 14 codes below it. The comparator's coupling
+  network on V2 had lowered the clock about 2.6% (the entry on its coupling network on X3).
+- First step: C1 and C2 from a 12.0 um unit in place of 12.36 um (5% less capacitance), with leads of
+  45 kohm in place of 43 kohm so that the lead, omega Rc C, still meets the conveyors' lag at the
+  higher frequency. Samples 1 and 2 at ss_cold and ff_hot: f(61) at ss_cold 99.63 to 105.59 kHz,
+  spare -0.38%; f(2) at ff_hot 93.00 to 98.14 kHz, spare +1.86% (`signoff sim signoff/bacora.toml
+  range --corner ss_cold,ff_hot --samples 2`, scratch copy). The shift alone moves both ends, so the
+  span had to widen too.
+- Fix: the bank's step from 4.0 to 4.2 kohm with the fixed part from 313 to 301 kohm (rppd 217 kohm
+  and the same 84 kohm of rhigh), so that R(2) stays and R(61) falls by 3.7%. The same samples gave
+  f(61) at ss_cold 104.40 to 106.93 kHz (spare +4.40%) and f(2) at ff_hot 94.66 to 97.07 kHz (spare
+  +2.93%) (same command, scratch copy). The step is 1.40% of R at code 63 and 0.74% at code 0.
+
+## drift: the supply's share at ss and 85 C
+- Failed: the entry "drift: ss_cold at 85 C and 1.08 V", -5.21% at ss_cold, 85 C and 1.08 V at code 61 (drift bench on commit
+  745fe40, extracted core).
+- Cause: runs of the whole circuit at ss with wcs passives, 85 C and code 61, no mismatch, with one
+  group at a time fed from a second rail at 1.32 V while the rest ran at 1.08 V (the drift_supply
+  bench on a scratch copy of 745fe40, extracted core): 94.70 kHz at 1.08 V and +3.32% at 1.32 V; the
+  core alone on the high rail +0.10%, the amplitude loop alone -1.69%, the signal ground alone
+  +0.01%, the bias, start and comparator together -0.03%, the core and the signal ground together
+  +3.82%. So the shift is the core's at the signal ground's level. VG follows VDD / 2, and at 1.08 V
+  both halves of the class-A stages lose headroom. At code 61 the amplitude was 171 mV at 1.08 V and
+  151 mV at 1.32 V with R3/R4 at 0.75 (read from V2 and T3 as the oscillation bench does), so the
+  stages ran near their trough and the frequency followed the amplitude.
+- Fix: the span of the range entry above moves ss_cold's trimmed code to 54, where R3/R4 is 0.84 and
+  the amplitude 130 to 136 mV. Runs at ss with wcs passives, no mismatch, from 27 C and 1.2 V to
+  85 C and 1.08 V (scratch copies, extracted core): -2.99% at code 52 and -3.80% at code 55 with the
+  amplitude device at 8 um; with the device at 24 um (its replica at 12 um) -2.67% and -3.08%, and
+  G's ripple 109 to 140 mV in place of 145 to 183 mV. Leads of 55 kohm in place of 45 kohm were
+  tried as well and did not help: R3/R4 0.74 and 181 mV at code 61, 85 C and 1.08 V (scratch copy).
+  The wider device was kept; its start-up at tt,
+  ss_cold and ff_hot settles in 76.5, 78.5 and 121.4 us (startup bench, scratch copy).
