@@ -5,7 +5,7 @@ set n_r3b 8
 set r_unit 98.2
 set n_c1 13
 set n_c2 14
-set c_unit 12.0
+set c_unit 12.10
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 
