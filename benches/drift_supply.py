@@ -8,7 +8,7 @@ from macro import CYCLES, ROOT, STOP, SimulationError, _fixture, _header, _spice
 from bacora import MeasurementError, measure
 from bacora.waveform import read_wrdata
 
-CODE = 54   # the code that the production search finds at ss_cold
+CODE = 55   # the code that the production search finds at ss_cold
 LOW, HIGH = 1.08, 1.32
 WORKERS = 4   # ngspice runs at once, one thread each
 

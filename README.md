@@ -42,37 +42,37 @@ conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Results
 
-Figures from `signoff sim` runs of the benches on the commits named, the core being the extracted
-layout in every bench (the bias, signal ground, amplitude loop, start block and comparator are
-schematics): A = `signoff sim signoff/bacora.toml clock current startup loops duty --corner
-tt,ss_cold,ff_hot` on commit 01d3f72; B = `signoff sim signoff/bacora.toml model trim range drift
-jitter logic reset flow --corner ...` on commit 745fe40, which adds only an rshunt of 1e15 ohm to the
-simulator options and the refitted model parameters (the model bench at ss_cold and ff_hot is from
-01d3f72). The verdict of the sign-off is the last line of `.ci/run` on this commit.
+Figures from `signoff sim` runs of the benches on commit 18a55cd, the core being the extracted layout
+in every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics):
+`signoff sim signoff/bacora.toml BENCH --corner tt,ss_cold,ff_hot` for clock, current, startup, loops,
+duty, trim, drift and model, `--corner ss_cold,ff_hot` and then `--corner tt` for range, and
+`--corner tt` for jitter, logic and reset. The flow row is from `signoff sim signoff/bacora.toml flow
+--corner tt` on commit 6bf4da6, whose RTL and flow files are those of 18a55cd. The verdict of the
+sign-off is the last line of `.ci/run`.
 
-| row | limit | worst value | where | run | status |
-|---|---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 96.98 kHz | tt | A | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 79.63 kHz | ss_cold | A | met |
-| supply_current | at most 12 uA | 10.56 uA | ff_hot | A | met |
-| startup_time | at most 200 us | 92.4 us | ff_hot | A | met |
-| envelope_spread | at most 2% | 0.041% | ff_hot | A | met |
-| loop_phase_margin | at least 45 deg | 52.0 deg (signal ground) | ff_hot | A | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 47.24% (range 47.24 to 52.03%) | ss_cold, seed 3 | A | met |
-| trim_error | -0.8 to 0.8% | +0.305% (code 40) | tt | B | met (ss -0.087% at code 61, ff -0.186% at code 14) |
-| trim_neighbours | at least 0% | 0.240% | tt | B | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | -4.52% (f(61) 95.48 kHz; 8 of 30 samples below 0) | ss_cold, seed 1 | B | pending (tt +14.7%, ff_hot +6.3% at least) |
-| drift | -4 to 4% | -5.21% (code 61) | ss_cold, 85 C, 1.08 V | B | pending (tt -2.50%, ff_hot -2.75% at 85 C, 1.08 V) |
-| model_freq | -1 to 1% | -0.226% | ff_hot, code 36 | B | met |
-| model_code | -1 to 1 code | 0 | every corner | B | met |
-| logic_bench | 0 failures | 0 | | B | met |
-| logic_reset | 0 unknown outputs | 0 | | B | met |
-| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | B | met |
-| jitter (stretch) | at most 0.1% | 0.0672% (an estimate from .noise) | tt | B | met (gates nothing) |
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| clock_typ: clock at the reset code | 75 to 130 kHz | 101.03 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.42 kHz (121.02 kHz at ff_hot) | ss_cold | met |
+| supply_current | at most 12 uA | 10.55 uA | ff_hot | met |
+| startup_time | at most 200 us | 122.6 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.045% | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 51.7 deg (signal ground) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 45.97% (range 45.97 to 52.83%) | ss_cold, seed 3 | met |
+| trim_error | -0.8 to 0.8% | +0.148% (code 35) | tt | met (ss -0.112% at code 55, ff -0.104% at code 10) |
+| trim_neighbours | at least 0% | 0.556% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +1.15% (f(2) 98.85 kHz) | ff_hot, seed 9 | met (ss_cold +1.61%, tt +12.35% at least) |
+| drift | -4 to 4% | -2.98% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.35%, ff_hot -2.70% at 85 C, 1.08 V) |
+| model_freq | -1 to 1% | -0.252% | ff_hot, code 36 | met |
+| model_code | -1 to 1 code | 0 | every corner | met |
+| logic_bench | 0 failures | 0 | | met |
+| logic_reset | 0 unknown outputs | 0 | | met |
+| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
+| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
 
 The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (220 devices, 21
-ports) and the core's clock; the drawn core is unchanged since the CI of 7820187, where it ended SIGNOFF
-PASS. Its area is 175,070 um2 (reported only). The project's LU.b measure finds every part of N+
+ports) and the core's clock; its verdict is in the output of `.ci/run`. Its area is 181,111 um2
+(the GDS's bounding box, `make layout` on commit 18a55cd; reported only). The project's LU.b measure finds every part of N+
 within 6.25 um of a substrate tie (`make latchup`). The planted faults: the swapped replica sink in the
 amplitude loop (supply_current), the swapped trim bits of the drawn core (LVS), the bit-3 segment of the
 schematic trim bank typed at bit 2's length (model_code), and two faults of the trim search, the
@@ -82,14 +82,20 @@ and requires its row to fail.
 Design checks that no row holds, from the schematic core unless said otherwise: the drift at code 36
 at tt by contributor (before the rhigh section: passives -0.83%, conveyors -2.12%, amplitude loop
 -1.11%, switches and the rest -0.06% at 85 C; with a fifth of R as rhigh the total is -1.56% at 85 C
-and +0.50% at 0 C), Vx/Vy of -0.974 at VG and -0.949 at -100 mV at tt (cell bench), and the amplitude
-loop's ripple of 66 to 260 mV peak-to-peak at Mp's gate with amplitudes of 107 to 140 mV (amploop
-bench before the drawn core). At ff_hot the amplitude loop also loses its hold above code 48 (175 mV
-at code 63, model bench A). These miss their targets and stand in `signoff/pending`;
-`doc/design_failures.md` records each failure, its cause and what was tried, `doc/crossings.md` the
-crossing runs, and `doc/design_review.rst` the review cases with the runs that cover them. The
-datasheet, `doc/datasheet.md`, gives the figures at each corner, the frequency before and after
-trim, the model against the transistors and the production procedure.
+and +0.50% at 0 C), and Vx/Vy of -0.974 at VG and -0.949 at -100 mV at tt (cell bench). The
+oscillation bench (`make checks`; `signoff sim signoff/bacora.toml oscillation --corner
+tt,ss_cold,ff_hot` on commit 6bf4da6, whose C1 and C2 are 1.7% smaller than on 18a55cd, extracted
+core) reads the R3/R4 at which the running core holds
+from V2 and T3, and Mp's reach with its gate tied to VSS: the condition is 1.07, 0.95 and 0.68 at codes
+0, 36 and 63 at tt, 1.10, 1.00 and 0.78 at ss_cold, and 1.03, 0.86 and 0.67 at ff_hot, against a
+reach of 0.66 to 0.67. Mp covers it with 22.6 to 38.8% to spare at codes 0 and 36, but with 2.2% at
+tt, 13.9% at ss_cold and 0.4% at ff_hot at code 63, where the amplitude is 128, 138 and 182 mV: at
+ff_hot the amplitude loop loses its hold above code 48 (model bench on 18a55cd, 157 mV at code 56). The amplitude
+loop's ripple at Mp's gate, 109 to 183 mV peak-to-peak in the runs of doc/design_failures.md, misses its
+5 mV target. These stand in `signoff/pending`; `doc/design_failures.md` records each failure, its cause
+and what was tried, `doc/crossings.md` the crossing runs, and `doc/design_review.rst` the review cases
+with the runs that cover them. The datasheet, `doc/datasheet.md`, gives the figures at each corner, the
+frequency before and after trim, the model against the transistors and the production procedure.
 
 ## Use
 
@@ -105,9 +111,9 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | `make setup test` | the project's tests: the unit tests, the LU.b measure of the drawn core, `signoff run` on `signoff/bacora_core.toml` and `signoff/bacora.toml`, and the pending list |
 | `make layout` | draws the core into `build/layout/core.gds` (`layout/core.tcl`, with the bent resistors from the kit's PCells) |
 | `make plot` | `doc/core_layout.png` from the drawn core |
-| `make checks` | the design checks that no row holds: conveyor cell, banks, growth from 1 mV, comparator, start and bias blocks |
+| `make checks` | the design checks that no row holds: conveyor cell, banks, growth from 1 mV, the oscillation condition against Mp's reach, comparator, start and bias blocks |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI (`doc/crossings.md`) |
-| `make budget` | the drift at code 36 by contributor, each group heated alone with the others at 27 C, outside CI |
+| `make budget` | the drift at code 36 by contributor, each group heated alone with the others at 27 C, and the supply's share at ss and 85 C, each group on its own rail, outside CI |
 | `make model` | the model bench at tt: the Verilog-A model's parameters from block runs, the model against the transistors |
 | `make logic`, `make reset`, `make flow` | the trim search's benches: around the model in ngspice with d_cosim, the Icarus reset run, the stock OpenROAD flow |
 | `make params` | `model/params/*.json`, the model's fitted parameters at tt, ss_cold and ff_hot (generated by `model/params.py` from the model bench), outside CI |

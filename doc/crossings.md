@@ -15,28 +15,25 @@ The corners are defined in `benches/design.toml`, which includes the sign-off co
 not run them. Commands and commits:
 
 - `make crossings` (`signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell
-  clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`) on commit 54e7fa2.
-- The start block's bench failed there on a port list that no longer matched the block (it had not run
-  since the HOLD port was added). It was repaired, and with the comparator's bench now fed from the
-  bias block, `signoff sim benches/design.toml start_cell --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`
-  ran on commit 3a50e7c. The comparator's figures below are from the first run, with its bias from a
-  bench current source.
+  clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`) on commit 18a55cd.
+- Earlier runs on commits 54e7fa2 and 3a50e7c found the start block's bench out of step with the block
+  (doc/design_failures.md); the bench was repaired there.
 
 ## Results
 
 | bench | figure | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|
-| clock (extracted core) | clock at code 36, kHz | 117.58 | 120.87 | 82.07 |
-| loops | worst phase margin, deg | 53.7 | 57.6 | 55.5 |
+| clock (extracted core) | clock at code 36, kHz | 119.69 | 122.76 | 83.52 |
+| loops | worst phase margin, deg | 51.9 (signal ground) | 58.9 | 58.5 |
 | loops | VG - VDD/2, mV | -3.9 | -1.4 | -0.5 |
 | loops | M1's Vds - Vdsat, mV | 199 | 257 | 315 |
 | cell | Vx/Vy at VG, +100 mV, -100 mV | -0.964, -0.987, -0.928 | -0.972, -1.017, -0.921 | -0.972, -0.980, -0.958 |
 | cell | Iz/Ix at VG | -1.0024 | -1.0005 | -1.0033 |
 | cell | Z offset, nA / X offset, mV | 6.8 / 0.70 | -3.4 / -0.27 | 9.2 / 0.95 |
-| bank | R(2) / R(61) | 1.799 | 1.760 | 1.746 |
-| bank | smallest and largest step of R, % | 0.74, 1.38 | 0.71, 1.31 | 0.72, 1.30 |
-| comp_cell | hysteresis, mV | 16.8 | 14.6 | 17.4 |
-| comp_cell | propagation delay rise / fall, ns | 473 / 464 | 451 / 447 | 477 / 463 |
+| bank | R(2) / R(61) | 1.873 | 1.829 | 1.813 |
+| bank | smallest and largest step of R, % | 0.78, 1.51 | 0.74, 1.42 | 0.76, 1.42 |
+| comp_cell | hysteresis, mV | 14.8 | 13.0 | 15.7 |
+| comp_cell | propagation delay rise / fall, ns | 527 / 517 | 507 / 503 | 529 / 513 |
 | start_cell | release after enable, us | 15.3 | 17.9 | 22.8 |
 | start_cell | kick at V1, mV | 49.2 | 49.2 | 59.9 |
 | bias_cell | output currents, nA | 101.3 | 100.2 | 101.4 |

@@ -67,33 +67,33 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 
 ## Results
 
-Figures from `signoff sim` runs of the benches on the commits named, the core being the extracted
-layout in every bench (the bias, signal ground, amplitude loop, start block and comparator are
-schematics): A = `signoff sim signoff/bacora.toml clock current startup loops duty --corner
-tt,ss_cold,ff_hot` on commit 01d3f72; B = `signoff sim signoff/bacora.toml model trim range drift
-jitter logic reset flow --corner ...` on commit 745fe40, which adds only an rshunt of 1e15 ohm to the
-simulator options and the refitted model parameters (the model bench at ss_cold and ff_hot is from
-01d3f72). The verdict of the sign-off is the last line of `.ci/run`.
+Figures from `signoff sim` runs of the benches on commit 18a55cd, the core being the extracted layout
+in every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics):
+`signoff sim signoff/bacora.toml BENCH --corner tt,ss_cold,ff_hot` for clock, current, startup, loops,
+duty, trim, drift and model, `--corner ss_cold,ff_hot` and then `--corner tt` for range, and
+`--corner tt` for jitter, logic and reset. The flow row is from `signoff sim signoff/bacora.toml flow
+--corner tt` on commit 6bf4da6, whose RTL and flow files are those of 18a55cd. The verdict of the
+sign-off is the last line of `.ci/run`.
 
-| row | limit | worst value | where | run | status |
-|---|---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 96.98 kHz | tt | A | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 79.63 kHz | ss_cold | A | met |
-| supply_current | at most 12 uA | 10.56 uA | ff_hot | A | met |
-| startup_time | at most 200 us | 92.4 us | ff_hot | A | met |
-| envelope_spread | at most 2% | 0.041% | ff_hot | A | met |
-| loop_phase_margin | at least 45 deg | 52.0 deg (signal ground) | ff_hot | A | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 47.24% (range 47.24 to 52.03%) | ss_cold, seed 3 | A | met |
-| trim_error | -0.8 to 0.8% | +0.305% (code 40) | tt | B | met (ss -0.087% at code 61, ff -0.186% at code 14) |
-| trim_neighbours | at least 0% | 0.240% | tt | B | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | -4.52% (f(61) 95.48 kHz; 8 of 30 samples below 0) | ss_cold, seed 1 | B | pending (tt +14.7%, ff_hot +6.3% at least) |
-| drift | -4 to 4% | -5.21% (code 61) | ss_cold, 85 C, 1.08 V | B | pending (tt -2.50%, ff_hot -2.75% at 85 C, 1.08 V) |
-| model_freq | -1 to 1% | -0.226% | ff_hot, code 36 | B | met |
-| model_code | -1 to 1 code | 0 | every corner | B | met |
-| logic_bench | 0 failures | 0 | | B | met |
-| logic_reset | 0 unknown outputs | 0 | | B | met |
-| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | B | met |
-| jitter (stretch) | at most 0.1% | 0.0672% (an estimate from .noise) | tt | B | met (gates nothing) |
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| clock_typ: clock at the reset code | 75 to 130 kHz | 101.03 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.42 kHz (121.02 kHz at ff_hot) | ss_cold | met |
+| supply_current | at most 12 uA | 10.55 uA | ff_hot | met |
+| startup_time | at most 200 us | 122.6 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.045% | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 51.7 deg (signal ground) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 45.97% (range 45.97 to 52.83%) | ss_cold, seed 3 | met |
+| trim_error | -0.8 to 0.8% | +0.148% (code 35) | tt | met (ss -0.112% at code 55, ff -0.104% at code 10) |
+| trim_neighbours | at least 0% | 0.556% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +1.15% (f(2) 98.85 kHz) | ff_hot, seed 9 | met (ss_cold +1.61%, tt +12.35% at least) |
+| drift | -4 to 4% | -2.98% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.35%, ff_hot -2.70% at 85 C, 1.08 V) |
+| model_freq | -1 to 1% | -0.252% | ff_hot, code 36 | met |
+| model_code | -1 to 1 code | 0 | every corner | met |
+| logic_bench | 0 failures | 0 | | met |
+| logic_reset | 0 unknown outputs | 0 | | met |
+| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
+| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
 
 Source of every figure above: the extracted core with the other blocks as schematics, except
 model_freq and model_code (the model against the extracted core) and the logic and flow rows (the
@@ -102,72 +102,72 @@ trim search's RTL and its routed netlist).
 ## Frequency before and after trim
 
 Before trim, at the reset code 36 (`signoff sim signoff/bacora.toml clock --corner tt,ss_cold,ff_hot`
-on commit 01d3f72, extracted core, no mismatch): 96.98 kHz (-3.02%) at tt, 79.63 kHz (-20.37%) at
-ss_cold and 116.10 kHz (+16.10%) at ff_hot.
+on commit 18a55cd, extracted core, no mismatch): 101.03 kHz (+1.03%) at tt, 83.42 kHz (-16.58%) at
+ss_cold and 121.02 kHz (+21.02%) at ff_hot.
 
 After trim, as the specification's trim rows take it: each process corner with its passives at 27 C
 and 1.2 V, the production search (MSB first on the period, then code + 1, the nearer kept) run on the
 transistors, then both neighbours of its code (`signoff sim signoff/bacora.toml trim --corner
-tt,ss_cold,ff_hot` on commit 745fe40, extracted core, no mismatch):
+tt,ss_cold,ff_hot` on commit 18a55cd, extracted core, no mismatch):
 
 | process, passives | trimmed code | frequency | trim_error (limit +-0.8%) | trim_neighbours (limit >= 0%) |
 |---|---|---|---|---|
-| tt, typical | 40 | 100.310 kHz | +0.305% | 0.240% |
-| ss, wcs | 61 | 99.913 kHz | -0.087% | 0.588% |
-| ff, bcs | 14 | 99.814 kHz | -0.186% | 0.375% |
+| tt, typical | 35 | 100.150 kHz | +0.148% | 0.573% |
+| ss, wcs | 55 | 99.888 kHz | -0.112% | 0.682% |
+| ff, bcs | 10 | 99.896 kHz | -0.104% | 0.556% |
 
 The production procedure on the model at the sign-off corners themselves (0 C and 1.08 V for
-ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below: -3.16, -20.41 and +15.84%
-before trim, +0.10, -0.25 and +0.10% after.
+ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below: +0.88, -16.64 and +20.71% before trim,
++0.03, -0.24 and +0.24% after.
 
 ## Drift over temperature and supply
 
 The specification's drift row: the frequency at the code trimmed at 27 C and 1.2 V, at each corner of
 the box 0 and 85 C by 1.08 and 1.32 V, against the trimmed frequency (limit +-4%). From
-`signoff sim signoff/bacora.toml drift --corner tt,ss_cold,ff_hot` on commit 745fe40, extracted core,
+`signoff sim signoff/bacora.toml drift --corner tt,ss_cold,ff_hot` on commit 18a55cd, extracted core,
 no mismatch:
 
 | process, passives | code | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt, typical | 40 | +0.13% | +1.06% | -2.50% | -1.49% |
-| ss, wcs | 61 | -0.11% | +1.44% | **-5.21%** | -2.06% |
-| ff, bcs | 14 | +0.46% | +1.27% | -2.75% | -1.93% |
+| tt, typical | 35 | +0.14% | +1.03% | -2.35% | -1.38% |
+| ss, wcs | 55 | -0.06% | +1.22% | -2.98% | -1.53% |
+| ff, bcs | 10 | +0.50% | +1.24% | -2.70% | -1.92% |
 
-The row is missed at ss with wcs passives, hot and at the low supply: at ss the supply moves the
-frequency by 3% at 85 C, which the rhigh section, sized for the temperature, does not reach. It stands
-in `signoff/pending`.
+The widest point is slow and hot at the low supply. There the supply moves the frequency by about 3%,
+through the core's headroom at the signal ground's level (doc/design_failures.md, "drift: the
+supply's share at ss and 85 C").
 
 The clock at the reset code at tt (`signoff sim benches/design.toml drift_sweep --corner tt` on commit
-745fe40, extracted core): 97.514, 96.979, 96.216 and 95.202 kHz at 0, 27, 55 and 85 C (1.2 V), that
-is +0.55% to -1.83% from 27 C; 96.512 and 97.405 kHz at 1.08 and 1.32 V (27 C), -0.48% and +0.44%.
+18a55cd, extracted core): 101.66, 101.03, 100.21 and 99.13 kHz at 0, 27, 55 and 85 C (1.2 V), that
+is +0.62% to -1.88% from 27 C; 100.56 and 101.47 kHz at 1.08 and 1.32 V (27 C), -0.47% and +0.44%.
 
 ![drift](drift.png)
 
 ## Start-up, duty and supply current
 
 From `signoff sim signoff/bacora.toml clock current startup --corner tt,ss_cold,ff_hot` on commit
-01d3f72 (extracted core, reset code 36, no mismatch):
+18a55cd (extracted core, reset code 36, no mismatch):
 
 | corner | clock | supply current | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude |
 |---|---|---|---|---|---|
-| tt | 96.98 kHz | 10.10 uA | 59.7 to 69.7 us | 0.027% | 109.2 mV |
-| ss_cold | 79.63 kHz | 9.84 uA | 57.0 to 57.1 us | 0.014% | 117.4 mV |
-| ff_hot | 116.10 kHz | 10.56 uA | 92.4 us | 0.041% | 111.4 mV |
+| tt | 101.03 kHz | 10.10 uA | 77.3 to 77.5 us | 0.025% | 108.7 mV |
+| ss_cold | 83.42 kHz | 9.84 uA | 79.3 to 79.4 us | 0.020% | 118.6 mV |
+| ff_hot | 121.02 kHz | 10.55 uA | 122.6 us | 0.045% | 109.5 mV |
 
 The two start-up figures at each corner are the first start and the restart after EN has been low for
 1 us. Duty over ten mismatch seeds at each corner (`signoff sim signoff/bacora.toml duty --corner
-tt,ss_cold,ff_hot` on commit 01d3f72, extracted core): 47.94 to 52.03% at tt, 47.24 to 51.49% at
-ss_cold, 48.62 to 51.69% at ff_hot (limit 45 to 55%).
+tt,ss_cold,ff_hot` on commit 18a55cd, extracted core): 46.54 to 52.83% at tt, 45.97 to 52.81% at
+ss_cold, 47.62 to 51.73% at ff_hot (limit 45 to 55%).
 
 ![start-up](startup.png)
 
 ## Area
 
 The drawn core (three conveyors, C1, C2 with their lead resistors, R3, R4 and the R1 and R2 banks)
-is 175,070 um2 (`make layout`, the GDS's bounding box; reported only). The bias, signal ground,
+is 181,111 um2 (`make layout` on commit 18a55cd, the GDS's bounding box; reported only). The bias, signal ground,
 amplitude loop, start block and comparator are schematics and not drawn. The trim search through the
-stock OpenROAD flow (`signoff sim signoff/bacora.toml flow --corner tt` on commit 745fe40; read from
-the flow's logs in that run folder): 9,438 um2 of cells after synthesis, 10,255 um2 of cells after
+stock OpenROAD flow (`signoff sim signoff/bacora.toml flow --corner tt` on commit 745fe40, whose RTL
+and flow files are those of 18a55cd; read from the flow's logs in that run folder): 9,438 um2 of cells after synthesis, 10,255 um2 of cells after
 clock-tree synthesis and routing (44% of a 23,152 um2 core area; die 35,574 um2), 0 route violations,
 worst slack 0.117 ns over the slow and fast corners with a 5% derate.
 
@@ -184,20 +184,18 @@ The running circuit departs from it by the large-signal shift, which the model t
 32, 48, 56, 60 and 63 and interpolates linearly in R.
 
 Fitted constants and the running circuit against the corrected expression (model bench, extracted
-core; tt: `signoff sim signoff/bacora.toml model --corner tt` on commit 745fe40; ss_cold and ff_hot:
-the same bench with `--corner tt,ss_cold,ff_hot` on commit 01d3f72, whose simulator options lack
-only the rshunt of 745fe40):
+core; `signoff sim signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on commit 18a55cd):
 
 | corner | C1e | Rx | resonance code 0 | resonance code 63 | running code 0 | running code 63 | shift code 0 | shift code 63 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.649 pF | 46.8 kohm | 71.64 kHz | 122.23 kHz | 73.74 kHz | 120.55 kHz | +2.9% | -1.4% |
-| ss_cold | 3.987 pF | 41.5 kohm | 59.03 kHz | 99.55 kHz | 60.46 kHz | 101.27 kHz | +2.4% | +1.7% |
-| ff_hot | 3.296 pF | 61.8 kohm | 87.45 kHz | 149.70 kHz | 88.71 kHz | 126.89 kHz | +1.4% | -15.2% |
+| tt | 3.506 pF | 50.6 kohm | 74.01 kHz | 130.13 kHz | 75.90 kHz | 126.65 kHz | +2.6% | -2.7% |
+| ss_cold | 3.836 pF | 44.3 kohm | 61.01 kHz | 106.14 kHz | 62.64 kHz | 106.54 kHz | +2.7% | +0.4% |
+| ff_hot | 3.157 pF | 67.6 kohm | 90.23 kHz | 158.74 kHz | 91.09 kHz | 128.62 kHz | +0.9% | -19.0% |
 
 The large-signal shift is small and flat at the low and middle codes. At ff_hot it turns steeply
 negative above code 48: the amplitude loop runs out of reach there and V2's amplitude grows from
-118 mV at code 48 to 175 mV at code 63, so the clock peaks at code 56 (131.45 kHz) and falls to
-126.89 kHz at code 63. The trim search needs codes near 17 at that corner, far below the fold; the
+116 mV at code 48 to 182 mV at code 63, so the clock peaks near code 56 (133.48 kHz) and falls to
+128.62 kHz at code 63. The trim search needs codes near 13 at that corner, far below the fold; the
 amplitude loop's reach at the top codes is an open item in `signoff/pending`.
 
 ![frequency against code](freq_code.png)
@@ -215,9 +213,9 @@ table above):
 
 | corner | code 2 | code 36 | code 61 | model_freq (worst) | trim search code: model / transistors | model_code |
 |---|---|---|---|---|---|---|
-| tt | -0.005% | -0.135% | -0.032% | -0.135% | 40 / 40 | 0 |
-| ss_cold | +0.004% | -0.045% | -0.051% | -0.051% | 61 / 61 | 0 |
-| ff_hot | -0.012% | -0.226% | -0.008% | -0.226% | 17 / 17 | 0 |
+| tt | -0.005% | -0.134% | -0.049% | -0.134% | 35 / 35 | 0 |
+| ss_cold | +0.002% | -0.064% | -0.060% | -0.064% | 55 / 55 | 0 |
+| ff_hot | -0.008% | -0.252% | +0.030% | -0.252% | 13 / 13 | 0 |
 
 Limits: model_freq within 1%, model_code within 1 code.
 
@@ -235,14 +233,14 @@ ngspice (d_cosim) and the corner's fitted parameters from `model/params/CORNER.j
 code, the frequency and the error before and after trim. A missing model, an unknown corner, a broken
 parameter file or a search that does not end stop it with an error and no figure.
 
-`make production` on commit 745fe40 (the model, with the parameters of `model/params/` fitted by the
+`make production` on commit 18a55cd (the model, with the parameters of `model/params/` fitted by the
 runs above; Icarus in ngspice through d_cosim):
 
 | corner | reset code 36 | error | trimmed code | count | trimmed | error | search |
 |---|---|---|---|---|---|---|---|
-| tt | 96.841 kHz | -3.16% | 40 | 1025 | 100.100 kHz | +0.10% | 73.19 ms |
-| ss_cold | 79.594 kHz | -20.41% | 61 | 1021 | 99.753 kHz | -0.25% | 73.26 ms |
-| ff_hot | 115.842 kHz | +15.84% | 17 | 1025 | 100.099 kHz | +0.10% | 62.75 ms |
+| tt | 100.883 kHz | +0.88% | 35 | 1024 | 100.034 kHz | +0.03% | 73.16 ms |
+| ss_cold | 83.361 kHz | -16.64% | 55 | 1021 | 99.763 kHz | -0.24% | 73.24 ms |
+| ff_hot | 120.712 kHz | +20.71% | 13 | 1026 | 100.236 kHz | +0.24% | 62.75 ms |
 
 These corners are the sign-off corners of the model (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and
 1.32 V); the trim rows of the specification trim at 27 C and 1.2 V (Results).

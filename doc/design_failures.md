@@ -402,10 +402,19 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   and the same 84 kohm of rhigh), so that R(2) stays and R(61) falls by 3.7%. The same samples gave
   f(61) at ss_cold 104.40 to 106.93 kHz (spare +4.40%) and f(2) at ff_hot 94.66 to 97.07 kHz (spare
   +2.93%) (same command, scratch copy). The step is 1.40% of R at code 63 and 0.74% at code 0.
+- Second step: that span, in the full range run with the amplitude device at 24 um, gave tt +12.13 to
+  +23.01%, ss_cold +2.74 to +10.12% and ff_hot -0.15 to +6.89% over ten seeds each; sample 9 at
+  ff_hot missed by 0.15% with f(2) at 100.15 kHz (`signoff sim signoff/bacora.toml range --corner
+  tt,ss_cold,ff_hot` on commit 6bf4da6, extracted core). Sample 9 runs 5 to 7% above the nominal
+  circuit at every corner, at code 2 as at code 61; its source was not found. C1 and C2 from a
+  12.10 um unit lower the span by 1.2% and share the spare between the two ends: ss_cold +1.61 to
+  +8.88% and ff_hot +1.15 to +8.07%, and tt +12.35 to +23.83% (`signoff sim signoff/bacora.toml
+  range --corner ss_cold,ff_hot`, then `--corner tt`, on commit 18a55cd, extracted core). The row is
+  met.
 
 ## drift: the supply's share at ss and 85 C
-- Failed: the entry "drift: ss_cold at 85 C and 1.08 V", -5.21% at ss_cold, 85 C and 1.08 V at code 61 (drift bench on commit
-  745fe40, extracted core).
+- Failed: the entry "drift: ss_cold at 85 C and 1.08 V", -5.21% at ss_cold, 85 C and 1.08 V at
+  code 61 (drift bench on commit 745fe40, extracted core).
 - Cause: runs of the whole circuit at ss with wcs passives, 85 C and code 61, no mismatch, with one
   group at a time fed from a second rail at 1.32 V while the rest ran at 1.08 V (the drift_supply
   bench on a scratch copy of 745fe40, extracted core): 94.70 kHz at 1.08 V and +3.32% at 1.32 V; the
@@ -415,11 +424,15 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   both halves of the class-A stages lose headroom. At code 61 the amplitude was 171 mV at 1.08 V and
   151 mV at 1.32 V with R3/R4 at 0.75 (read from V2 and T3 as the oscillation bench does), so the
   stages ran near their trough and the frequency followed the amplitude.
-- Fix: the span of the range entry above moves ss_cold's trimmed code to 54, where R3/R4 is 0.84 and
-  the amplitude 130 to 136 mV. Runs at ss with wcs passives, no mismatch, from 27 C and 1.2 V to
+- Fix: the span of the range entry above moves ss_cold's trimmed code to 54 (55 after its last step),
+  where R3/R4 is 0.84 and the amplitude 130 to 136 mV. Runs at ss with wcs passives, no mismatch, from 27 C and 1.2 V to
   85 C and 1.08 V (scratch copies, extracted core): -2.99% at code 52 and -3.80% at code 55 with the
   amplitude device at 8 um; with the device at 24 um (its replica at 12 um) -2.67% and -3.08%, and
   G's ripple 109 to 140 mV in place of 145 to 183 mV. Leads of 55 kohm in place of 45 kohm were
   tried as well and did not help: R3/R4 0.74 and 181 mV at code 61, 85 C and 1.08 V (scratch copy).
-  The wider device was kept; its start-up at tt,
-  ss_cold and ff_hot settles in 76.5, 78.5 and 121.4 us (startup bench, scratch copy).
+  The wider device was kept; its start-up at tt, ss_cold and ff_hot settles in 76.5, 78.5 and
+  121.4 us (startup bench, scratch copy).
+- Result: the drift bench's box at the trimmed codes 35, 55 and 10 ran -2.35 to +1.03% at tt, -2.98
+  to +1.22% at ss_cold and -2.70 to +1.24% at ff_hot, so the row is met (`signoff sim
+  signoff/bacora.toml drift --corner tt,ss_cold,ff_hot` on commit 18a55cd, extracted core; -2.93% at
+  the same point on 6bf4da6).
