@@ -1,12 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from macro import CYCLES, ROOT, STOP, SimulationError, _fixture, _header, _spiceinit
-from bacora import MeasurementError, measure
-from bacora.waveform import read_wrdata
+import macro
+from macro import ROOT, SimulationError, _fixture
+from bacora import MeasurementError
 
 CODE = 55   # the code that the production search finds at ss_cold
 LOW, HIGH = 1.08, 1.32
@@ -36,35 +35,9 @@ def split_top(group):
 
 
 def frequency(tag, temp, vdd, second, group):
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
-    os.makedirs(folder, exist_ok=True)
-    _spiceinit(folder)
     fixture = re.sub(r"^\.include\s+\S*bacora_top\.spice", f".include {split_top(group)}",
-                     _fixture(CODE, netlist), flags=re.M)
-    deck = f"""Bacora clock frequency, code {CODE}, {temp} C, {vdd} V, {group} at {second} V
-{_header()}
-.include {netlist}
-.temp {temp}
-.param vdd={vdd}
-{fixture}
-V_second VDDX 0 {second}
-.control
-save v(CLK)
-tran 0.1u {STOP} 0 0.1u
-wrdata clock.txt v(CLK)
-.endc
-.end
-"""
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise SimulationError(f"ngspice failed in {folder}")
-    run = read_wrdata(os.path.join(folder, "clock.txt"), ["clk"])
-    return measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
+                     _fixture(CODE, os.environ["SIGNOFF_NETLIST"]), flags=re.M)
+    return macro.frequency(CODE, temp, vdd, tag, fixture=f"{fixture}\nV_second VDDX 0 {second}\n")
 
 
 def main():

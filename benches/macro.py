@@ -49,7 +49,8 @@ def _spiceinit(folder):
         init.write("\n".join(lines) + "\n")
 
 
-def frequency(code, temp, vdd, tag, netlist=None):
+def frequency(code, temp, vdd, tag, netlist=None, fixture=None):
+    # fixture: the bench around the macro, when a run needs its own (macro.inc by default)
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
     os.makedirs(folder, exist_ok=True)
@@ -59,7 +60,7 @@ def frequency(code, temp, vdd, tag, netlist=None):
 .include {netlist}
 .temp {temp}
 .param vdd={vdd}
-{_fixture(code, netlist)}
+{fixture or _fixture(code, netlist)}
 .control
 save v(CLK)
 tran 0.1u {STOP} 0 0.1u

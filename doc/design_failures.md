@@ -435,4 +435,8 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Result: the drift bench's box at the trimmed codes 35, 55 and 10 ran -2.35 to +1.03% at tt, -2.98
   to +1.22% at ss_cold and -2.70 to +1.24% at ff_hot, so the row is met (`signoff sim
   signoff/bacora.toml drift --corner tt,ss_cold,ff_hot` on commit 18a55cd, extracted core; -2.93% at
-  the same point on 6bf4da6).
+  the same point on 6bf4da6). The supply's share there is now +1.50% from 1.08 to 1.32 V at code 55:
+  the core alone on the high rail +1.36%, the signal ground alone -1.92%, both +1.82%, the amplitude
+  loop alone -0.47%, the bias, start and comparator -0.004% (`make budget`'s `signoff sim
+  benches/design.toml drift_supply --corner ss_cold --samples 0 --at temp=85` on commit 18a55cd with
+  the bench as committed after it, extracted core).
