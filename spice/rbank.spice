@@ -1,6 +1,7 @@
 .subckt rbank A B T0 T1 T2 T3 T4 T5 VDD VSS
 * fixed part at the signal end, 301 kohm: the conveyors compress the span at the high codes, so the
-* step is 4.2 kohm, 1.40% of R at code 63 and 0.74% at code 0, for frequency steps under 0.9%
+* step is 4.2 kohm, 1.40% of R at code 63 and 0.74% at code 0, for frequency steps near 0.9%
+* (0.96% from code 55 to 56 at ss_cold, 0 C and 1.08 V, where the bit-3 carry meets the compression)
 XRF A NH VSS rppd w=0.5u l=34.51u b=11  $ 217 kohm
 XRH NH N6 VSS rhigh w=0.5u l=25.5u b=0  $ 84 kohm of rhigh, a fifth of R at code 36: its -2300 ppm/K takes up most of the conveyors' drift
 * 0.5 um wide: least distributed capacitance at the conveyor's X node

@@ -116,6 +116,12 @@ tt,ss_cold,ff_hot` on commit 18a55cd, extracted core, no mismatch):
 | ss, wcs | 55 | 99.888 kHz | -0.112% | 0.682% |
 | ff, bcs | 10 | 99.896 kHz | -0.104% | 0.556% |
 
+The frequency steps near the trimmed codes, from the model bench's running circuit on the same commit
+at the sign-off corners (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and 1.32 V), are 0.76 to 0.77% at
+ff_hot (codes 12 to 14), 0.87 to 0.88% at tt (codes 34 to 36) and 0.90 to 0.96% at ss_cold (codes 54
+to 56). The step from code 55 to 56 at ss_cold exceeds the specification's 0.9%; the trim rows, at
+27 C and 1.2 V, hold there, with trim_neighbours at 0.682% at ss.
+
 The production procedure on the model at the sign-off corners themselves (0 C and 1.08 V for
 ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below: +0.88, -16.64 and +20.71% before trim,
 +0.03, -0.24 and +0.24% after.
