@@ -1,7 +1,7 @@
 CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
-.PHONY: all setup typical checks crossings budget unit layout plot latchup signoff pending test clean \
+.PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
 	model logic reset flow production params plots
 
 all: test
@@ -27,6 +27,11 @@ crossings: layout
 budget: layout
 	signoff sim benches/design.toml drift_parts --corner tt --schematic
 	signoff sim benches/design.toml drift_supply --corner ss_cold --samples 0 --at temp=85
+
+# the runs that CI makes against the release's: simulator options, the two-code range run and the
+# shorter start-up run (outside CI)
+accuracy: layout
+	signoff sim benches/design.toml accuracy --corner tt,ss_cold,ff_hot
 
 # the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -71,6 +76,10 @@ unit:
 latchup: layout
 	$(PYTHON) layout/latchup.py build/layout/core.gds --top core
 
+# M1.e, M1.f, Mn.e, Mn.f and TM2.bR by their wording: the space beside a wide line over a long run
+widemetal: layout
+	$(PYTHON) layout/wide_spacing.py build/layout/core.gds --top core
+
 # both configurations run even when the first one fails
 signoff: layout
 	status=0; signoff run signoff/bacora_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
@@ -79,7 +88,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit latchup signoff pending
+test: unit latchup widemetal signoff pending
 
 clean:
 	rm -rf build

@@ -1,7 +1,8 @@
 import sys
 
-from macro import SimulationError, corner, error_pct, frequency, production_search
+from macro import TARGET_HZ, SimulationError, corner, error_pct, frequency
 from bacora import MeasurementError
+from bacora.search import nearest_code
 
 TEMP, VDD = 27.0, 1.2
 
@@ -9,7 +10,7 @@ TEMP, VDD = 27.0, 1.2
 def main():
     temp, vdd = corner()
     try:
-        code, found = production_search(TEMP, VDD)
+        code, found = nearest_code(lambda trial: frequency(trial, TEMP, VDD, f"code_{trial}"), TARGET_HZ)
         reference = found[code]
         point = frequency(code, temp, vdd, f"box_{code}")
     except (SimulationError, MeasurementError) as failure:
@@ -18,6 +19,7 @@ def main():
     print(f"trimmed_code = {code}")
     print(f"trimmed_error_pct = {error_pct(reference):.4f}")
     print(f"drift_pct = {(point - reference) / reference * 100:.4f}")
+    print(f"runs = {len(found) + 1}")
     return 0
 
 

@@ -28,8 +28,10 @@ def noise(temp, vdd, netlist, hertz):
     # the probe is a zero-valued source in series with nothing: .noise needs an input source, and its
     # input-referred figure is not used
     fixture = re.sub(r"^V_en .*$", f"V_en en_s 0 {vdd}", _fixture(CODE, netlist), flags=re.M)
+    # ngspice's .noise refuses klu: the sparse solver for this run alone
     deck = f"""Bacora jitter bench: noise at the comparator's input
 {_header()}
+.option sparse
 .include {netlist}
 .temp {temp}
 .param vdd={vdd}

@@ -8,8 +8,9 @@ Block simulations, all at the corner's process, passives, temperature and supply
 - the running circuit at codes 0, 16, 32, 48, 56, 60 and 63 (the transient that the trim search also
   runs): the large-signal shift against the small-signal resonance at each, V2's amplitude and the
   comparator's offset from the duty at code 32.
-The model is then compared with the transistors at codes 2, 36 and 61, which no fit uses, and the
-trim search (the trim bench's own, benches/macro.py) runs on the model and on the transistors.
+The model is then compared with the transistors at codes 2, 36 and 61, which no fit uses. The
+production search (benches/macro.py, as the trim logic runs it) runs on the model, and the code nearest
+100 kHz on the transistors is found from the runs above and a walk (bacora/search.py).
 
 Prints model.freq_error_pct (the worst of the three codes) and model.code_error (the model's code
 less the transistors'). Writes model_params.json into the run folder.
@@ -24,9 +25,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from macro import (CYCLES, ROOT, STOP, SimulationError, _fixture, _header, _spiceinit,
+from macro import (CYCLES, ROOT, STOP, TARGET_HZ, SimulationError, _fixture, _header, _spiceinit,
                    corner, error_pct, production_search)
 from bacora import MeasurementError, measure
+from bacora.search import nearest_code, predicted_code
 from bacora.waveform import read_wrdata
 
 AC_CODES = (0, 63)
@@ -245,8 +247,14 @@ def main():
             print(f"code {code}: model {modelled / 1e3:.4f} kHz, transistors "
                   f"{runs[code]['hertz'] / 1e3:.4f} kHz, {errors[code]:+.3f} %", file=sys.stderr)
         transistors = {c: r["hertz"] for c, r in runs.items()}
-        code_transistors, transistors = production_search(
-            temp, vdd, measure=lambda c: running(c, temp, vdd, netlist)["hertz"], found=transistors)
+        # the predicted code and both its neighbours side by side, so that the walk seldom waits on a run
+        guess = predicted_code(transistors.__getitem__, TARGET_HZ)
+        near = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 63 and c not in transistors]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            transistors |= dict(zip(near, (r["hertz"] for r in pool.map(
+                lambda c: running(c, temp, vdd, netlist), near))))
+        code_transistors, transistors = nearest_code(
+            lambda c: running(c, temp, vdd, netlist)["hertz"], TARGET_HZ, found=transistors)
         code_model, _ = production_search(temp, vdd, measure=on_model)
     except (SimulationError, MeasurementError, OSError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)

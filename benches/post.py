@@ -10,8 +10,9 @@ from bacora.waveform import read_wrdata  # noqa: E402
 
 CYCLES = 10
 T_ENABLE = 5e-6
-T_REENABLE = 406e-6
+T_REENABLE = 306e-6
 T_TIE = 280e-6
+T_TRIM_STEP = 280e-6
 R3A_R4 = 5 / 10
 
 
@@ -46,10 +47,11 @@ def duty():
 
 
 def trim_range():
-    low = record("range_2.txt", ["clk"])
-    high = record("range_61.txt", ["clk"])
-    f_low = measure.clock_frequency(low["time"], low["clk"], supply(), CYCLES)
-    f_high = measure.clock_frequency(high["time"], high["clk"], supply(), CYCLES)
+    run = record("range.txt", ["clk"])
+    before = run["time"] <= T_TRIM_STEP
+    after = ~before
+    f_low = measure.clock_frequency(run["time"][before], run["clk"][before], supply(), CYCLES)
+    f_high = measure.clock_frequency(run["time"][after], run["clk"][after], supply(), CYCLES)
     say("freq_code2_khz", f_low / 1e3)
     say("freq_code61_khz", f_high / 1e3)
     say("spare_pct", min(100e3 - f_low, f_high - 100e3) / 100e3 * 100)

@@ -1,13 +1,14 @@
 import sys
 
-from macro import SimulationError, error_pct, frequency, production_search
+from macro import TARGET_HZ, SimulationError, error_pct, frequency
 from bacora import MeasurementError
+from bacora.search import nearest_code
 
 TEMP, VDD = 27.0, 1.2
 
 
 def search():
-    code, found = production_search(TEMP, VDD)
+    code, found = nearest_code(lambda trial: frequency(trial, TEMP, VDD, f"code_{trial}"), TARGET_HZ)
     if not 0 < code < 63:
         raise MeasurementError(f"the search ended at code {code}, an end code with no neighbour on one side")
     for neighbour in (code - 1, code + 1):
@@ -28,6 +29,7 @@ def main():
     print(f"best_freq_khz = {found[code] / 1e3:.5f}")
     print(f"best_error_pct = {error_pct(found[code]):.4f}")
     print(f"neighbour_margin_pct = {nearer - best:.4f}")
+    print(f"runs = {len(found)}")
     return 0
 
 

@@ -1,0 +1,87 @@
+import math
+
+import pytest
+
+from bacora import MeasurementError
+from bacora.search import nearest_code
+
+TARGET = 100e3
+
+
+def bank(ratio, bend=0.0):
+    # the banks' R falls one step a code; bend compresses the top codes as the conveyors do
+    def hertz(code):
+        resistance = 565.6 - 4.2 * code
+        return ratio * TARGET * 400.0 / resistance * (1 - bend * (code / 63) ** 3)
+    return hertz
+
+
+class Counted:
+    def __init__(self, hertz):
+        self.hertz, self.codes = hertz, []
+
+    def __call__(self, code):
+        self.codes.append(code)
+        return self.hertz(code)
+
+
+def exhaustive(hertz):
+    return min(range(64), key=lambda code: abs(hertz(code) - TARGET))
+
+
+@pytest.mark.parametrize("ratio", [0.72, 0.85, 0.93, 1.0, 1.08, 1.2, 1.3])
+@pytest.mark.parametrize("bend", [0.0, 0.05])
+def test_finds_the_nearest_code(ratio, bend):
+    hertz = bank(ratio, bend)
+    runs = Counted(hertz)
+    code, found = nearest_code(runs, TARGET)
+    assert code == exhaustive(hertz)
+    assert len(runs.codes) == len(set(runs.codes)) <= 6
+    assert set(found) == set(runs.codes)
+
+
+def test_takes_four_runs_when_the_bank_is_linear():
+    runs = Counted(bank(1.0))
+    code, _ = nearest_code(runs, TARGET)
+    assert runs.codes[:2] == [16, 48]
+    assert len(runs.codes) == 4
+    assert code in runs.codes
+
+
+def test_keeps_the_nearer_of_the_bracket_in_both_orders():
+    hertz = {code: 99.7e3 + 1e3 * (code - 30) for code in range(64)}
+    hertz[31] = 100.2e3
+    assert nearest_code(hertz.__getitem__, TARGET)[0] == 31
+    hertz[31] = 100.4e3
+    assert nearest_code(hertz.__getitem__, TARGET)[0] == 30
+
+
+def test_uses_what_is_already_known():
+    hertz = bank(1.0)
+    known = {code: hertz(code) for code in range(64)}
+    runs = Counted(hertz)
+    code, found = nearest_code(runs, TARGET, found=dict(known))
+    assert runs.codes == []
+    assert code == exhaustive(hertz)
+
+
+def test_stops_at_the_end_codes():
+    assert nearest_code(bank(1.6), TARGET)[0] == 0
+    assert nearest_code(bank(0.5), TARGET)[0] == 63
+
+
+def test_rejects_a_clock_that_does_not_rise_with_the_code():
+    with pytest.raises(MeasurementError, match="no faster"):
+        nearest_code(lambda code: 200e3 - 1e3 * code, TARGET)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0, math.nan, math.inf, "fast", None])
+def test_rejects_a_bad_frequency(value):
+    with pytest.raises(MeasurementError):
+        nearest_code(lambda code: value, TARGET)
+
+
+@pytest.mark.parametrize("first", [(48, 16), (16, 16), (-1, 20), (20, 64)])
+def test_rejects_bad_first_codes(first):
+    with pytest.raises(MeasurementError, match="first codes"):
+        nearest_code(bank(1.0), TARGET, first=first)
