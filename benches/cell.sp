@@ -9,7 +9,7 @@ XBIAS IREF EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD 0 bias
 XVGND VG VGG VGG EN IB4 VDD 0 vgnd
 V_y y_s VG 0
 R_y y_s Y 10k
-XDUT Y X X Z VG IB1 VDD 0 iccii_n
+XDUT Y X X Z VG IB1 EN VDD 0 iccii_n
 V_x X XR 0
 XR XR VG 0 rppd w=0.5u l=38.68u b=19
 V_z Z VG 0

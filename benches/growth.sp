@@ -17,7 +17,7 @@ V_trim4 TRIM4 0 0
 * the core without the start block; HOLD stays high, so mp's gate stays at its preset
 XBIAS IREF EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD 0 bias
 XVGND VG VGGATE VGGATE EN IB4 VDD 0 vgnd
-XCORE V1 V2 N1 N1 X2 X2 X3 X3 T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD 0 core
+XCORE V1 V2 N1 N1 X2 X2 X3 X3 T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 EN VDD 0 core
 XAMP V2 X3 T3 VG HOLD IB5 VDD 0 ampctl
 XCOMP V2 VG VG CLK EN IB7 VDD 0 comp  $ as in bacora_top: V2's swing against VG
 C_clk CLK 0 20f

@@ -18,7 +18,7 @@ R_trim4 low_s TRIM4 1k
 * bacora_top at the reset code, each loop opened at its sense pin for an injection
 XBIAS IREF EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD 0 bias
 XVGND VG SHIFT GATE EN IB4 VDD 0 vgnd
-XCORE V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD 0 core
+XCORE V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 EN VDD 0 core
 XAMP V2 X3 T3 VG HOLD IB5 VDD 0 ampctl
 * the start block is kept in its hold state, as during the release delay: V1 and V2 sit at VG, so the
 * oscillator has one operating point and the solver needs no transient fallback

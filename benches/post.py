@@ -38,6 +38,11 @@ def current():
     measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES)
     average = measure.cycle_average(run["time"], -run["i_vdd"], run["clk"], supply() / 2, CYCLES)
     say("idd_ua", average * 1e6)
+    # disabled: EN is low until T_ENABLE, from an operating point that the solver found by itself
+    disabled = (run["time"] >= 1e-6) & (run["time"] <= T_ENABLE - 0.1e-6)
+    if disabled.sum() < 2:
+        raise measure.MeasurementError("the record holds no stretch with EN low")
+    say("idle_na", measure.late_mean(run["time"][disabled], -run["i_vdd"][disabled]) * 1e9)
 
 
 def duty():

@@ -171,17 +171,20 @@ is covered as below.
      - serious
      - With EN low, and in the loops bench with EN high, the operating point converged only through
        ngspice's transient fallback, and the CC1 loop gave no crossing at ss_cold.
-     - The loops bench keeps the start block in its hold state, which has one operating point. VG is
-       pulled to VSS while EN is low, which defines the core's resistors; the disabled state still
-       converges only through the fallback.
-     - ``loops`` (every corner); the fallback with EN low stays listed in ``signoff/pending``
+     - The loops bench keeps the start block in its hold state, which has one operating point. With
+       EN low, VG is pulled to VSS, each conveyor's O to VDD, and the blocks' bias lines, latch loads,
+       divider and stack nodes to a rail, so the operating point converges by gmin stepping.
+     - ``loops`` (every corner); every oscillator run (signoff notes a transient fallback);
+       ``current`` (idle_na, EN low, from the transient)
    * - R2-6
      - serious
      - The trim and drift benches found their code by a prediction and a local descent, which stopped
        on a local maximum at ss_cold.
-     - Both run the production search: MSB first on the period, then code + 1 and the nearer kept. The
-       trim bench then simulates both neighbours; the drift bench runs the box at the found code.
-     - ``trim``, ``drift``
+     - Both predict the code from two runs (the period is linear in the code), then walk to the code
+       with the target between it and its neighbour, and keep the nearer (bacora/search.py, with its
+       tests). The trim bench then simulates both neighbours; the drift bench runs the box at the
+       found code. The model bench runs the production search, MSB first, on the model.
+     - ``trim``, ``drift``, ``model`` (code_error)
 
 Review of Revision 2
 --------------------

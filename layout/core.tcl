@@ -453,13 +453,13 @@ set mirror [list {tap {} {VSS p}}]
 lappend mirror {*}[pattern 011001100110 [n CS CS VSS 1 6] [n ZS CS VSS 1 6]]
 lappend mirror {*}[pattern 011001100110 [n C C CS 1 6] [n Z C ZS 1 6]]
 set pmos [list {tap {} {VDD n}}]
-lappend pmos [p IB IB VDD 1 6] [p NB IB VDD 1 6] [p VCP VCP VDD 0.3 24] [p D D VDD 0.9 4.5] [p O D VDD 0.9 4.5]
+lappend pmos [p IB IB VDD 1 6] [p NB IB VDD 1 6] [p VCP VCP VDD 0.3 24] [p D D VDD 0.9 4.5] [p O D VDD 0.9 4.5] [p O EN VDD 0.3 2]
 lappend pmos {*}[pattern 011001 [p XO O VDD 0.9 4.5] [p CO O VDD 0.9 4.5]]
 lappend pmos {*}[pattern 011001 [p X VCP XO 2 3] [p C VCP CO 2 3]]
 lappend pmos [p Z IB VDD 6 6 6]
 set rows [list $nmos $mirror $pmos]
 lappend rows [list [turn [bent SA1 SA2 rhigh 180 1]]] [list [turn [bent SB1 SB2 rhigh 180 1]]]
-dict set cells iccii_n [build_cell iccii_n $rows {Y X XS Z VG IB VDD VSS}]
+dict set cells iccii_n [build_cell iccii_n $rows {Y X XS Z VG IB EN VDD VSS}]
 
 # trim bank: the switch of bit k shunts the segment between N(k+1) and Nk, with N0 at B
 set nmos [list {tap {} {VSS p}}]
@@ -590,14 +590,14 @@ dict set cells carray [build_carray carray [dict create C1 $n_c1 C2 $n_c2] $c_pa
 
 # the core
 proc conveyor {y x xs z ib} {
-    return [list cell iccii_n [list up [list Y $y X $x XS $xs Z $z VG VG IB $ib VDD VDD VSS VSS]]]
+    return [list cell iccii_n [list up [list Y $y X $x XS $xs Z $z VG VG IB $ib EN EN VDD VDD VSS VSS]]]
 }
 proc bank {a} {
     return [list cell rbank [list down [list A $a B VG T0 TRIM0 T1 TRIM1 T2 TRIM2 T3 TRIM3 T4 TRIM4 T5 TRIM5 VDD VDD VSS VSS]]]
 }
 set low [list [conveyor V1 N1 N1S V2 IB1] [conveyor X3 X2 X2S V1 IB2] [conveyor V2 X3 X3S N1 IB3]]
 set high [list [bank N1] [bank X2] [list cell rarray {down {X3 X3 VG VG V2 V2 T3 T3 V1 V1 P1 P1 P2 P2}}] [list cell carray {down {C1 P1 C2 P2 VSS VSS}}]]
-set ports {V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD VSS}
+set ports {V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 EN VDD VSS}
 dict set cells core [build_cell core [list $low $high] $ports 1 1.2]
 load core
 gds write core.gds

@@ -23,4 +23,11 @@ XO6 S6 NG VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XOC6 IB6 NG S6 VSS sg13_lv_nmos w=10u l=2u ng=1
 XO7 S7 NG VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XOC7 IB7 NG S7 VSS sg13_lv_nmos w=10u l=2u ng=1
+* disabled: the bias lines of the blocks without a pull-up of their own go to vdd, so their pmos
+* mirrors are off; the output stacks float, since a source node pulled to vss lets the short
+* cascode leak about 150 nA at ff_hot
+XPU1 IB1 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: conveyor's bias line to vdd; narrow, long: 30 pA of leakage at ff_hot
+XPU2 IB2 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ as XPU1
+XPU3 IB3 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ as XPU1
+XPU5 IB5 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ as XPU1, the amplitude loop's line
 .ends bias

@@ -34,6 +34,10 @@ XMI1P BUFFER OUT VDD VDD sg13_lv_pmos w=0.45u l=0.5u ng=1 $ longer L limits crow
 XMI1N BUFFER OUT VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 $ threshold near mid-rail
 XMI2P CLK BUFFER VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives 20 fF
 XMI2N CLK BUFFER VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives 20 fF
+* disabled: both latch loads to vdd and the mirror to vss, so the latch starts open
+XMPL LOAD_P EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 $ off: load to vdd; narrow, long: least leakage
+XMPR LOAD_N EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 $ as XMPL, so both sides see the same
+XMNM MIRROR ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ off: mirror to vss; short: least leakage
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ enable inverter
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ enable inverter
 .ends

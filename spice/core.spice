@@ -1,15 +1,15 @@
-.subckt core V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 VDD VSS
+.subckt core V1 V2 N1 N1S X2 X2S X3 X3S T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 EN VDD VSS
 * each X node has its force (N1, X2, X3) and sense (N1S, X2S, X3S) pin, joined at the top level
 * cc1: y = v1, x = n1, z -> v2
-XCC1 V1 N1 N1S V2 VG IB1 VDD VSS iccii_n
+XCC1 V1 N1 N1S V2 VG IB1 EN VDD VSS iccii_n
 XR1 N1 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS rbank
 
 * cc2: y = x3, x = x2, z -> v1
-XCC2 X3 X2 X2S V1 VG IB2 VDD VSS iccii_n
+XCC2 X3 X2 X2S V1 VG IB2 EN VDD VSS iccii_n
 XR2 X2 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS rbank
 
 * cc3: y = v2, x = x3, z -> n1
-XCC3 V2 X3 X3S N1 VG IB3 VDD VSS iccii_n
+XCC3 V2 X3 X3S N1 VG IB3 EN VDD VSS iccii_n
 
 * r3 and r4 from one 50.6 kohm rppd unit, so that the oscillation condition holds across the corners
 XR4_1 X3 R4_N1 VSS rppd w=0.5u l=98.2u b=0  $ r4: ten units, 506 kohm

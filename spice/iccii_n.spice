@@ -1,4 +1,4 @@
-.subckt iccii_n Y X XS Z VG IB VDD VSS
+.subckt iccii_n Y X XS Z VG IB EN VDD VSS
 * local references from the 100 nA bias sink
 XMPB IB IB VDD VDD sg13_lv_pmos w=1u l=6u  $ diode at the 100 nA sink
 * pmos unit 1/6 at 100 nA
@@ -50,4 +50,6 @@ XMCM CS CS VSS VSS sg13_lv_nmos w=6u l=6u ng=6  $ bottom diode of the copy mirro
 XMZM ZS CS VSS VSS sg13_lv_nmos w=6u l=6u ng=6  $ as XMCM
 XMZC Z C ZS VSS sg13_lv_nmos w=6u l=6u ng=6  $ as XMCC
 XMPZ Z IB VDD VDD sg13_lv_pmos w=6u l=6u ng=6  $ 600 nA, six units of XMPB
+* disabled: O to vdd, so the output and copy devices are off and O, which no other pin sets, is defined
+XMSO O EN VDD VDD sg13_lv_pmos w=0.3u l=2u  $ off: narrow, long: little leakage into O at ff_hot
 .ends iccii_n

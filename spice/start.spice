@@ -34,6 +34,7 @@ XMG1 KICK_PLATE HOLD STACK_GROUND VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked
 XMG2 STACK_GROUND HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked short devices: low leakage from V1 later
 XMKN V1 KICK KICK_PLATE VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ kick switch
 XMKP V1 KICKB KICK_PLATE VDD sg13_lv_pmos w=0.5u l=1u ng=1 $ kick switch
+XMNK STACK_KICK ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ off: the nand's stack node to vss; short: least leakage
 * enable inverter
 XMEP ENB EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ enable inverter
 XMEN ENB EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ enable inverter

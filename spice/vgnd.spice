@@ -73,4 +73,10 @@ XRX CXR VDD VSS rhigh w=0.5u l=400u b=0  $ about 1.1 Mohm: zero near 4 MHz, lead
 XCI VI VSS cap_cmim w=16u l=16u  $ about 0.4 pF, six times M1's gate: VI stays put near the crossover; larger slows the start
 XCD VG CD cap_cmim w=73u l=73u  $ decoupling, about 8 pF: with XRD it is resistive at the crossover
 XRD CD VSS VSS rppd w=0.5u l=45u b=0  $ about 24 kohm: damps VG above 1 MHz; carries no dc
+* disabled: VCP to vdd opens the path from GATE's pull-up through XPC and M1 into VG (90 nA at
+* ff_hot); M1's gate and the divider to vss
+XPUC VCP EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: common-gate bias to vdd; narrow, long: least leakage
+XPDI VI ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: M1's gate to vss; short: least leakage on VI
+XPDT DT ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: divider top to vss
+XPDM VM ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: divider tap to vss; short: least leakage on VM
 .ends vgnd

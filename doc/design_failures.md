@@ -440,3 +440,36 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   loop alone -0.47%, the bias, start and comparator -0.004% (`make budget`'s `signoff sim
   benches/design.toml drift_supply --corner ss_cold --samples 0 --at temp=85` on commit 18a55cd with
   the bench as committed after it, extracted core).
+
+## sim: disabled operating point converged only through the transient fallback
+- Failed: with EN low the operating point of every oscillator run fell back to a transient one at
+  tt and ss_cold after dynamic and true gmin stepping and source stepping had failed, which cost
+  about 3,900 Newton iterations of the 29,600 of a clock run at tt (op-only decks made from the
+  folder of `signoff sim signoff/bacora.toml clock --corner tt` on f5cedfc, codes 0, 36 and 63,
+  extracted core; ff_hot converged).
+- Cause: with every bias off most nodes sat on leakage alone, too little at ss_cold to set them
+  against the solver's gmin. Scratch op decks at ss_cold, code 0, schematic core, with rshunt from
+  1e10 to 1e13 ohm showed which nodes move: first each conveyor's load mirror (D, O) and its output
+  and copy branches, then the bias lines, the comparator's loads, the signal ground's divider and
+  level shift, and the amplitude loop. No pin of a conveyor can set O while VG is at VSS, since its
+  pairs' inputs and tails are off: a 1 nA trickle into IB1 to IB3 still fell back at ss_cold.
+  Holding VG at VDD instead converged, but VG then has to fall at enable, and at ff, 85 C and 1.08 V
+  it was still 82 mV above its level at the release, 15 us after enable (scratch transient). A
+  source node of the bias outputs pulled to VSS lets the short cascode leak about 150 nA at ff_hot,
+  so those stacks are left to float.
+- Fix: a pmos of 0.3/2 um per conveyor pulls O to VDD while EN is low (EN is a new pin of iccii_n
+  and of the core), and switches driven by EN in the blocks: IB1, IB2, IB3 and IB5 to VDD (bias), VCP
+  to VDD and VI, DT and VM to VSS (vgnd), both latch loads to VDD and the mirror to VSS (comp), and
+  the nand's stack node to VSS (start). The amplitude loop has no enable; its nodes need nothing
+  more. The rshunt of 1e15 ohm left the simulator options.
+- Layout: drawn at the end of the conveyor's pmos row, the new device lengthened O's wire, whose
+  wiring capacitance rose from 41.6 to 53.3 fF, and the clock moved -0.21% at tt and -0.40% at
+  ff_hot (`signoff sim signoff/bacora.toml clock --corner tt,ss_cold,ff_hot`, extracted core). Drawn
+  beside O's load device it adds 2.3 fF (3.0 fF of it to EN, which is quiet while running), and the
+  clock is 101.02 kHz at tt and 120.98 kHz at ff_hot, against 101.03 and 121.02 kHz before.
+- Result: with EN low the operating point converges by dynamic gmin stepping in 131 to 438
+  iterations at tt, ss_cold and ff_hot, codes 0, 32, 36 and 63, with no mismatch and with seed 3,
+  without rshunt (op-only decks of the same folder, extracted core). The idle current with EN low,
+  from 20 us transients at code 36, is 46.5 nA at tt and 538 nA at ff_hot, against 59 and 679 nA
+  before, most of it at ff_hot the trim switches' gate leakage (scratch decks, extracted core, with
+  the pull-up added by hand to the extracted netlist).
