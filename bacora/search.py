@@ -1,15 +1,18 @@
 from bacora.errors import MeasurementError
 
 TOP_CODE = 63
+RESET_CODE = 36
 FIRST_CODES = (16, 48)
 
 
-def nearest_code(measure, target, found=None, first=FIRST_CODES):
+def nearest_code(measure, target, found=None, first=FIRST_CODES, shape=None, start=RESET_CODE):
     """The code whose frequency lies nearest the target, from few runs of measure(code).
 
     The banks fall by one step of R a code, so the period is nearly linear in the code: two runs
-    predict the crossing, and the walk from there finds the codes on both sides of it. found holds
-    the frequencies already known and gains the new ones.
+    predict the crossing, and the walk from there finds the codes on both sides of it. With shape,
+    the banks' R(code), one run at start predicts the second code (the period taken as
+    proportional to R), and the two runs predict the crossing. found holds the frequencies already
+    known and gains the new ones.
     """
     found = {} if found is None else found
     target = _positive(target, "target")
@@ -19,7 +22,13 @@ def nearest_code(measure, target, found=None, first=FIRST_CODES):
             found[code] = _positive(measure(code), f"frequency at code {code}")
         return found[code]
 
-    code = predicted_code(at, target, first)
+    if shape is None:
+        code = predicted_code(at, target, first)
+    else:
+        ohms = {code: _positive(shape(code), f"R at code {code}") for code in range(TOP_CODE + 1)}
+        scale = ohms[start] * at(start)
+        second = min(ohms, key=lambda code: abs(scale / ohms[code] - target))
+        code = start if second == start else predicted_code(at, target, tuple(sorted((start, second))))
     while code > 0 and at(code) > target:
         code -= 1
     while code < TOP_CODE and at(code + 1) <= target:

@@ -1,16 +1,15 @@
 import sys
 
-from macro import TARGET_HZ, SimulationError, corner, error_pct, frequency
+from macro import TARGET_HZ, TRIM_POINT, SimulationError, corner, error_pct, frequency, trimming
 from bacora import MeasurementError
 from bacora.search import nearest_code
-
-TEMP, VDD = 27.0, 1.2
+from model import bank_shape
 
 
 def main():
     temp, vdd = corner()
     try:
-        code, found = nearest_code(lambda trial: frequency(trial, TEMP, VDD, f"code_{trial}"), TARGET_HZ)
+        code, found = nearest_code(trimming, TARGET_HZ, shape=bank_shape(*TRIM_POINT))
         reference = found[code]
         point = frequency(code, temp, vdd, f"box_{code}")
     except (SimulationError, MeasurementError) as failure:

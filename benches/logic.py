@@ -38,7 +38,7 @@ from bacora.production import (  # noqa: E402
 )
 
 COUNT_SLACK = 2      # edges between a window's count and the model's edges a window
-JOBS = 3
+JOBS = 8      # one a case
 
 
 @dataclasses.dataclass(frozen=True)

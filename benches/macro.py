@@ -10,6 +10,7 @@ from bacora import measure  # noqa: E402
 from bacora.waveform import read_wrdata  # noqa: E402
 
 TARGET_HZ = 100e3
+TRIM_POINT = (27.0, 1.2)
 CYCLES = 10
 STOP = "280u"
 MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -79,6 +80,11 @@ wrdata clock.txt v(CLK)
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     print(f"run {tag}: code {code}, {temp} C, {vdd} V: {hertz / 1e3:.4f} kHz", file=sys.stderr)
     return hertz
+
+
+def trimming(code):
+    """The clock at the point where production trims, 27 C and 1.2 V."""
+    return frequency(code, *TRIM_POINT, f"code_{code}")
 
 
 def production_search(temp, vdd, measure=None, found=None):

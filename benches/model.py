@@ -35,7 +35,7 @@ AC_CODES = (0, 63)
 SHIFT_CODES = (0, 16, 32, 48, 56, 60, 63)
 CHECK_CODES = (2, 36, 61)
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-WORKERS = 3   # ngspice runs at once, one thread each
+WORKERS = 5   # ngspice runs at once, one thread each: the ten fit and check runs in two rounds
 MODEL = os.path.join(ROOT, "model", "bacora.va")
 
 
@@ -153,10 +153,18 @@ wrdata clock.txt v(CLK) v(xdut.v2) v(xdut.vg)
 
 # --- the fit -------------------------------------------------------------------------------------
 
+def bank_params(ohms):
+    return {"r0": ohms[0], **{f"dr{bit}": ohms[0] - ohms[1 << bit] for bit in range(6)}}
+
+
+def bank_shape(temp, vdd):
+    """R(code) of the schematic bank, as the model takes it: for a search's prediction."""
+    params = bank_params(bank(temp, vdd))
+    return lambda code: ohms_at(params, code)
+
+
 def fit(ohms, resonances, shifts, amplitude, duty):
-    params = {"r0": ohms[0]}
-    for bit in range(6):
-        params[f"dr{bit}"] = ohms[0] - ohms[1 << bit]
+    params = bank_params(ohms)
     # 1 / f_lin = 2 pi ce (R + rx), through the two end codes
     (low, r_low), (high, r_high) = ((resonances[c], ohms_at(params, c)) for c in AC_CODES)
     slope = (1 / low - 1 / high) / (r_low - r_high)

@@ -13,7 +13,7 @@ import re
 import sys
 
 from macro import _header, corner
-from model import BANK_CODES, CHECK_CODES, SimulationError, _bits, _run, bank, ohms_at
+from model import BANK_CODES, CHECK_CODES, SimulationError, _bits, _run, bank, bank_params, ohms_at
 from bacora import MeasurementError
 
 CODES = sorted(set(BANK_CODES) | set(CHECK_CODES))
@@ -73,8 +73,7 @@ XBANKS N1 X2 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 banks
 def main():
     temp, vdd = corner()
     try:
-        fitted = bank(temp, vdd)
-        params = {"r0": fitted[0], **{f"dr{bit}": fitted[0] - fitted[1 << bit] for bit in range(6)}}
+        params = bank_params(bank(temp, vdd))
         banks = drawn(temp, vdd, os.environ["SIGNOFF_NETLIST"])
     except (SimulationError, MeasurementError, OSError, ValueError) as failure:
         print(f"model bank bench failed: {failure}", file=sys.stderr)

@@ -1,19 +1,18 @@
 import sys
 
-from macro import TARGET_HZ, SimulationError, error_pct, frequency
+from macro import TARGET_HZ, TRIM_POINT, SimulationError, error_pct, trimming
 from bacora import MeasurementError
 from bacora.search import nearest_code
-
-TEMP, VDD = 27.0, 1.2
+from model import bank_shape
 
 
 def search():
-    code, found = nearest_code(lambda trial: frequency(trial, TEMP, VDD, f"code_{trial}"), TARGET_HZ)
+    code, found = nearest_code(trimming, TARGET_HZ, shape=bank_shape(*TRIM_POINT))
     if not 0 < code < 63:
         raise MeasurementError(f"the search ended at code {code}, an end code with no neighbour on one side")
     for neighbour in (code - 1, code + 1):
         if neighbour not in found:
-            found[neighbour] = frequency(neighbour, TEMP, VDD, f"code_{neighbour}")
+            found[neighbour] = trimming(neighbour)
     return code, found
 
 

@@ -85,3 +85,31 @@ def test_rejects_a_bad_frequency(value):
 def test_rejects_bad_first_codes(first):
     with pytest.raises(MeasurementError, match="first codes"):
         nearest_code(bank(1.0), TARGET, first=first)
+
+
+def resistance(code):
+    return 565.6 - 4.2 * code
+
+
+@pytest.mark.parametrize("ratio", [0.72, 0.85, 0.93, 1.0, 1.08, 1.2, 1.3])
+@pytest.mark.parametrize("bend", [0.0, 0.05])
+def test_finds_the_nearest_code_from_the_reset_code_and_the_banks(ratio, bend):
+    hertz = bank(ratio, bend)
+    runs = Counted(hertz)
+    code, _ = nearest_code(runs, TARGET, shape=resistance)
+    assert code == exhaustive(hertz)
+    assert runs.codes[0] == 36
+    assert len(runs.codes) == len(set(runs.codes)) <= 5
+
+
+def test_takes_three_runs_when_the_banks_set_the_period():
+    # the reset code, the predicted code and its neighbour across the target
+    runs = Counted(bank(1.0))
+    code, _ = nearest_code(runs, TARGET, shape=resistance)
+    assert runs.codes == [36, 39, 40]
+    assert code == 39
+
+
+def test_rejects_a_bad_bank():
+    with pytest.raises(MeasurementError, match="R at code"):
+        nearest_code(bank(1.0), TARGET, shape=lambda code: 400.0 - 10.0 * code)

@@ -473,3 +473,33 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   from 20 us transients at code 36, is 46.5 nA at tt and 538 nA at ff_hot, against 59 and 679 nA
   before, most of it at ff_hot the trim switches' gate leakage (scratch decks, extracted core, with
   the pull-up added by hand to the extracted netlist).
+
+## sim: run cost
+- Failed: `.ci/run` took 80 min on a clean clone of f5cedfc (57 for the rows, 21 for the faults)
+  against the 30 min aimed at.
+- Cause: a clock run (280 us, 0.1 us step, extracted core) made 29,600 Newton iterations at tt, and
+  the device models' load took 73 of its 89 s: 5,300 accepted and 1,300 rejected time points, the
+  time points within 0.3 us of a CLK edge 35 a half cycle, and 3,900 iterations for an operating
+  point that failed every stepping before the transient fallback (entry above). The drift bench
+  repeated the production search (six to eight runs) in each of its twelve jobs, the range bench
+  started the oscillator twice a seed, and the planted bank fault reran the whole model bench at every
+  corner. Scratch runs of the clock deck on f5cedfc's netlist, each against the same deck with the
+  release's options, at tt, ss_cold and ff_hot (frequency, duty points, V2's amplitude):
+  - a 0.2 us step: -0.35% at tt and -0.23% at ss_cold, not kept;
+  - reltol 2e-4: -0.017% and -0.09 duty points at tt, not kept;
+  - chgtol 1e-13: 32% fewer iterations, but -0.015% and -0.085 duty points at ff_hot, not kept;
+  - itl4 30: no change; trtol 12, 15 and 20: 8 to 15% fewer iterations, within 0.004% and 0.032
+    duty points;
+  - klu: 15% less time, within 0.0006%;
+  - runs cut to 240 us: within 0.005% at code 36, but -0.067% at code 2 at ss_cold and -0.020% at
+    code 61 at tt, whose envelope is still settling, not kept;
+  - codes 2 and 61 in one run with the trim step at 240 us, measured 200 us after it: code 61 at tt
+    +0.017% and code 2 after code 61 at ss_cold -0.032%. A 640 us run at code 61, tt, shows the
+    envelope still ringing: its last ten cycles at 280 us lie 0.007% below the settled frequency.
+- Fix: klu and trtol=15; the disabled state's own operating point (entry above); trim and drift
+  predict the code from two runs and walk to it (four runs to the best code in place of six to
+  eight); range runs code 2 for 280 us, as before, then steps the trim inputs to 61 through their
+  1 kohm drivers and runs 240 us more; the start-up bench restarts at 306 us and stops at 606 us;
+  the bank fault is caught by a bench of its own (model_bank, seconds a corner); the model bench
+  runs the predicted code and both its neighbours side by side after its fit runs. The accuracy
+  bench (`make accuracy`) compares each changed run with its release form on the same netlist.
