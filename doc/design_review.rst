@@ -232,3 +232,30 @@ Review of Revision 2
      - A reference from IREF and rppd with matched square-law detectors was tried and not kept
        (R2-2). The threshold's drift is measured in the drift budget (amplitude loop -1.1% at 85 C).
      - ``amploop``, ``drift_parts``
+
+Revision 3
+----------
+
+The first release stood every row at the nominal corners' trimmed codes. The third review worked the
+work beyond it; its findings are covered as below as each part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 40 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R3-D5
+     - serious
+     - About 250 oscillator runs of 60 to 110 s each on 8 cores take 31 to 57 minutes of transients
+       alone, against the 30 minutes that CI aims at.
+     - A disabled state whose operating point converges; klu and trtol=15; the trim and drift
+       searches from the reset code and the banks' R(code), then a walk; codes 2 and 61 in one range
+       run; a shorter start-up run; the bank fault aimed at a short bench of its own; bank switches of
+       four fingers, which extract as half the devices. The runs whose length or options
+       changed were compared with their release forms.
+     - The README's run cost (a clean-clone run with its commit, and ``benches/run_cost.py``),
+       ``accuracy`` (make accuracy, outside CI)

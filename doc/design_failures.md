@@ -496,10 +496,27 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   - codes 2 and 61 in one run with the trim step at 240 us, measured 200 us after it: code 61 at tt
     +0.017% and code 2 after code 61 at ss_cold -0.032%. A 640 us run at code 61, tt, shows the
     envelope still ringing: its last ten cycles at 280 us lie 0.007% below the settled frequency.
-- Fix: klu and trtol=15; the disabled state's own operating point (entry above); trim and drift
-  predict the code from two runs and walk to it (four runs to the best code in place of six to
-  eight); range runs code 2 for 280 us, as before, then steps the trim inputs to 61 through their
-  1 kohm drivers and runs 240 us more; the start-up bench restarts at 306 us and stops at 606 us;
-  the bank fault is caught by a bench of its own (model_bank, seconds a corner); the model bench
-  runs the predicted code and both its neighbours side by side after its fit runs. The accuracy
-  bench (`make accuracy`) compares each changed run with its release form on the same netlist.
+- Fix: klu and trtol=15; the disabled state's own operating point (entry above); range runs code 2
+  for 280 us, as before, then steps the trim inputs to 61 through their 1 kohm drivers and runs
+  240 us more; the start-up bench restarts at 306 us and stops at 606 us; the bank fault is caught
+  by a bench of its own (model_bank, seconds a corner); the model bench runs the predicted code and
+  both its neighbours side by side after its fit runs. The accuracy bench (`make accuracy`) compares
+  each changed run with its release form on the same netlist.
+- First clean-clone run (commit 3fc0f98): 38.2 min, 257 min of user CPU; the rows took 32.2 min and
+  the faults 4.3 min, most of the latter the logic bench rerun for its planted fault (three cases
+  at a time, 5.2 min). The trim and drift searches then started from codes 16 and 48: 64 drift runs.
+  The runs were 60 to 90 s each (`benches/run_cost.py` on that run), and the model bench, which
+  starts late in the row order, ran alone for its last 5 min.
+- Fix, second: the bank switches are drawn as four fingers of 10 um in place of eight of 5 um. Each
+  finger extracts as a device of its own, so the netlist lost 48 of its 534 transistors; a clock
+  run at tt took 15% less time with two fingers (72 fewer devices; scratch runs side by side). Two
+  fingers of 20 um failed LU.b: 12 parts of the switches' N+, 29.4 um2, lay up to 21.24 um from a
+  substrate tie (`make latchup` in `.ci/run` on a clean clone of b6fa74c, which stopped there).
+  With four fingers the worst distance is 11.25 um, DRC and LVS pass, the clock moved +0.01% at tt
+  and ss_cold and +0.02% at ff_hot, and the model's bank still matches the drawn one within 0.12%
+  (`signoff sim signoff/bacora.toml clock model_bank --corner tt,ss_cold,ff_hot`). The searches
+  start from the reset code and predict the second code from the schematic bank's R(code) at its
+  operating point: three runs at tt, five at ss_cold and ff_hot, where the conveyors' compression
+  moves the best code three codes from the prediction (`signoff sim signoff/bacora.toml trim
+  --corner tt,ss_cold,ff_hot`, with the two-finger switches). The logic bench runs its eight cases
+  side by side and the model bench its runs five at a time.
