@@ -10,8 +10,9 @@ and worst hold slack over both corners; each corner's slacks go to stderr. A mis
 or file, a failed step, a time-out or an unparsed report exits non-zero with no figure.
 Everything is written under $SIGNOFF_DIR (or build/flow), nothing in flow/.
 
-Run time: 5.8 min to detailed routing and seconds for the two timing sessions, with
-NUM_CORES=2 (the default here) on this machine's 8-core host.
+Run time: 5.4 min with NUM_CORES=2 in the clean-clone run of commit 92f414b, most of it global
+and detailed routing (2.0 and 2.6 min), and seconds for the two timing sessions. The flow runs last
+among the rows, so NUM_CORES=4 is the default here.
 """
 import json
 import os
@@ -24,7 +25,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
-CORES = os.environ.get("NUM_CORES", "2")
+CORES = os.environ.get("NUM_CORES", "4")
 FLOW_TIMEOUT_S = 25 * 60
 STA_TIMEOUT_S = 10 * 60
 LIB_FILES = {

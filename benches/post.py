@@ -139,7 +139,9 @@ def startup():
         say("settle_us", settle * 1e6)
         say("envelope_spread_pct", measure.envelope_spread_pct(amplitudes, CYCLES))
         say("amplitude_mv", amplitudes[-CYCLES:].mean() * 1e3)
-    lowest = min(run[name][time > T_ENABLE + 40e-6].min() for name in ["v1", "v2", "x3", "n1", "x2"])
+    # while running: from 40 us after each enable, the 1 us with EN low left out
+    running = ((time > T_ENABLE + 40e-6) & (time < T_REENABLE - 1.01e-6)) | (time > T_REENABLE + 40e-6)
+    lowest = min(run[name][running].min() for name in ["v1", "v2", "x3", "n1", "x2"])
     say("lowest_signal_v", lowest)
 
 

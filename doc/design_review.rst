@@ -254,8 +254,8 @@ work beyond it; its findings are covered as below as each part is built.
        alone, against the 30 minutes that CI aims at.
      - A disabled state whose operating point converges; klu and trtol=15; the trim and drift
        searches from the reset code and the banks' R(code), then a walk; codes 2 and 61 in one range
-       run; a shorter start-up run; the bank fault aimed at a short bench of its own; bank switches of
-       four fingers, which extract as half the devices. The runs whose length or options
-       changed were compared with their release forms.
+       run; a shorter start-up run; the bank fault aimed at a short bench of its own; the logic and
+       model benches' runs side by side. The runs whose length or options changed were compared
+       with their release forms. Not met: the README gives the time and what the rest would take.
      - The README's run cost (a clean-clone run with its commit, and ``benches/run_cost.py``),
        ``accuracy`` (make accuracy, outside CI)

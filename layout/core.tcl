@@ -466,7 +466,7 @@ set nmos [list {tap {} {VSS p}}]
 set pmos [list {tap {} {VDD n}}]
 foreach k {5 4 3 2 1 0} {
     set low [expr {$k ? "N$k" : "B"}]
-    lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 4] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
+    lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
     lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
 }
 lappend nmos [turn [bent A NH rppd 34.51 11]] [turn [bent NH N6 rhigh 25.5 0]]

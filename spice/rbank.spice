@@ -14,14 +14,13 @@ XR2 N3 N2 VSS rppd w=0.5u l=33.08u  $ 4 steps plus a switch
 XR1 N2 N1 VSS rppd w=0.5u l=16.54u  $ 2 steps plus a switch
 XR0 N1 B VSS rppd w=0.5u l=8.27u  $ 1 step plus a switch
 
-* shunt switches: channel near vg gets vdd/2 of drive, 260 ohm at ss_cold; four fingers of 10 um, since
-* each finger is a device of its own in every extracted run
-XS5 N6 G5 N5 VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ 260 ohm at ss_cold
-XS4 N5 G4 N4 VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ 260 ohm at ss_cold
-XS3 N4 G3 N3 VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ 260 ohm at ss_cold
-XS2 N3 G2 N2 VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ 260 ohm at ss_cold
-XS1 N2 G1 N1 VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ 260 ohm at ss_cold
-XS0 N1 G0 B VSS sg13_lv_nmos w=40u l=0.5u ng=4  $ 260 ohm at ss_cold
+* shunt switches: channel near vg gets vdd/2 of drive, 260 ohm at ss_cold
+XS5 N6 G5 N5 VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
+XS4 N5 G4 N4 VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
+XS3 N4 G3 N3 VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
+XS2 N3 G2 N2 VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
+XS1 N2 G1 N1 VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
+XS0 N1 G0 B VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
 
 * local buffers: a set bit closes its switch
 XP5A H5 T5 VDD VDD sg13_lv_pmos w=1u l=0.13u  $ static cmos buffer, minimum length

@@ -507,16 +507,20 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   at a time, 5.2 min). The trim and drift searches then started from codes 16 and 48: 64 drift runs.
   The runs were 60 to 90 s each (`benches/run_cost.py` on that run), and the model bench, which
   starts late in the row order, ran alone for its last 5 min.
-- Fix, second: the bank switches are drawn as four fingers of 10 um in place of eight of 5 um. Each
-  finger extracts as a device of its own, so the netlist lost 48 of its 534 transistors; a clock
-  run at tt took 15% less time with two fingers (72 fewer devices; scratch runs side by side). Two
-  fingers of 20 um failed LU.b: 12 parts of the switches' N+, 29.4 um2, lay up to 21.24 um from a
-  substrate tie (`make latchup` in `.ci/run` on a clean clone of b6fa74c, which stopped there).
-  With four fingers the worst distance is 11.25 um, DRC and LVS pass, the clock moved +0.01% at tt
-  and ss_cold and +0.02% at ff_hot, and the model's bank still matches the drawn one within 0.12%
-  (`signoff sim signoff/bacora.toml clock model_bank --corner tt,ss_cold,ff_hot`). The searches
-  start from the reset code and predict the second code from the schematic bank's R(code) at its
-  operating point: three runs at tt, five at ss_cold and ff_hot, where the conveyors' compression
-  moves the best code three codes from the prediction (`signoff sim signoff/bacora.toml trim
-  --corner tt,ss_cold,ff_hot`, with the two-finger switches). The logic bench runs its eight cases
-  side by side and the model bench its runs five at a time.
+- Second clean-clone run (commit 92f414b): 31.4 min, 214 min of user CPU, but the range row failed
+  at ff_hot, sample 8, -0.36%. That commit drew the bank switches as four fingers of 10 um in place
+  of eight of 5 um: each finger extracts as a device of its own, so the netlist lost 48 of its 534
+  transistors (a clock run at tt took 15% less time with two fingers, 72 fewer devices, scratch runs
+  side by side), and the clock moved +0.01 to +0.02% (`signoff sim signoff/bacora.toml clock
+  --corner tt,ss_cold,ff_hot`). With fewer devices every seed draws another mismatch sample, and
+  the range's margin at ff_hot is about 2.3 sigma (the release's 100 seeds): sample 8 drew f(2) at
+  100.36 kHz. Two fingers of 20 um had failed LU.b before that, 12 parts of the switches' N+ up to
+  21.24 um from a tie (`make latchup` in `.ci/run` on a clean clone of b6fa74c). The switches are
+  back at eight fingers, whose draws the first run passed; the range's yield belongs to the work on
+  margins as yield (R3-3).
+- Kept from the second run: the searches start from the reset code and predict the second code from
+  the schematic bank's R(code) at its operating point, three runs at tt and five at ss_cold and
+  ff_hot, where the conveyors' compression moves the best code three codes from the prediction; the
+  logic bench runs its eight cases side by side (its planted fault's rerun fell from 5.2 to 1.7 min)
+  and the model bench its runs five at a time (7.8 min in place of 9.5). The flow, last in the row
+  order and 5.4 min long, most of it global and detailed routing, runs on four threads.
