@@ -42,42 +42,50 @@ conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Results
 
-Figures from `signoff sim` runs of the benches on commit 18a55cd, the core being the extracted layout
-in every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics):
-`signoff sim signoff/bacora.toml BENCH --corner tt,ss_cold,ff_hot` for clock, current, startup, loops,
-duty, trim, drift and model, `--corner ss_cold,ff_hot` and then `--corner tt` for range, and
-`--corner tt` for jitter, logic and reset. The flow row is from `signoff sim signoff/bacora.toml flow
---corner tt` on commit 6bf4da6, whose RTL and flow files are those of 18a55cd. The verdict of the
-sign-off is the last line of `.ci/run`.
+Figures from the clean-clone run of `.ci/run` on commit af7623a (`signoff run signoff/bacora.toml`,
+whose tables it leaves in `build/signoff/bacora/spec`), the core being the extracted layout in every
+bench (the bias, signal ground, amplitude loop, start block and comparator are schematics). Both
+configurations' last lines in that run are `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 101.03 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.42 kHz (121.02 kHz at ff_hot) | ss_cold | met |
-| supply_current | at most 12 uA | 10.55 uA | ff_hot | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 101.02 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.41 kHz (120.98 kHz at ff_hot) | ss_cold | met |
+| supply_current | at most 12 uA | 10.10 uA | tt | met |
 | startup_time | at most 200 us | 122.6 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.045% | ff_hot | met |
+| envelope_spread | at most 2% | 0.176% | ff_hot | met |
 | loop_phase_margin | at least 45 deg | 51.7 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 45.97% (range 45.97 to 52.83%) | ss_cold, seed 3 | met |
-| trim_error | -0.8 to 0.8% | +0.148% (code 35) | tt | met (ss -0.112% at code 55, ff -0.104% at code 10) |
-| trim_neighbours | at least 0% | 0.556% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +1.15% (f(2) 98.85 kHz) | ff_hot, seed 9 | met (ss_cold +1.61%, tt +12.35% at least) |
-| drift | -4 to 4% | -2.98% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.35%, ff_hot -2.70% at 85 C, 1.08 V) |
-| model_freq | -1 to 1% | -0.252% | ff_hot, code 36 | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 48.44% (range 48.44 to 51.71%) | ss_cold, seed 3 | met |
+| trim_error | -0.8 to 0.8% | +0.132% (code 35) | tt | met (ss -0.105% at code 55, ff -0.121% at code 10) |
+| trim_neighbours | at least 0% | 0.522% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.81% | ss_cold, seed 3 | met |
+| drift | -4 to 4% | -3.00% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
+| model_freq | -1 to 1% | -0.246% | ff_hot, code 36 | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
+| jitter (stretch) | at most 0.1% | 0.0680% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
 
-The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (220 devices, 21
-ports) and the core's clock; its verdict is in the output of `.ci/run`. Its area is 181,111 um2
-(the GDS's bounding box, `make layout` on commit 18a55cd; reported only). The project's LU.b measure finds every part of N+
-within 6.25 um of a substrate tie (`make latchup`). The planted faults: the swapped replica sink in the
-amplitude loop (supply_current), the swapped trim bits of the drawn core (LVS), the bit-3 segment of the
-schematic trim bank typed at bit 2's length (model_code), and two faults of the trim search, the
-count left out of the reset branch (logic_reset) and a search step that skips a bit (logic_bench); `.ci/run` applies each to a copy
-and requires its row to fail.
+model_bank holds the model's trim bank, which the model takes from the schematic, against the drawn
+banks of the extracted core at the model's fit and check codes. With EN low the macro draws 46.6 nA at
+tt, from the same run's transient before enable (`current.idle_na`), and its operating point
+converges without ngspice's transient fallback at every corner (the run notes none).
+
+The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (221 devices, 22
+ports) and the core's clock; its last line in the same run is `SIGNOFF PASS`. Its area is 182,561 um2
+(the GDS's bounding box, as that configuration reports it; reported only). The project's layout
+measures of the drawn core, both in `make test`, find every part of N+ within 6.25 um of a substrate
+tie (LU.b, `make latchup`), and no space under the wide-metal limits (`make widemetal`): Metal5 is
+the only layer with a wide line beside a qualifying run, its least space 0.70 um against 0.24 um and,
+beside its lines over 10 um, 0.6 um; the widest Metal1 lines are exactly 0.3 um, so none is wider;
+Metal2 to Metal4 have wide shapes only as 0.4 um squares, which run beside nothing over 1 um; and the
+core has no TopMetal2. The planted faults: the swapped replica sink in the amplitude loop
+(supply_current), the swapped trim bits of the drawn core (LVS), the bit-3 segment of the schematic
+trim bank typed at bit 2's length (model_bank), and two faults of the trim search, the count left
+out of the reset branch (logic_reset) and a search step that skips a bit (logic_bench); `.ci/run`
+applies each to a copy and requires its row to fail.
 
 Design checks that no row holds, from the schematic core unless said otherwise: the drift at code 36
 at tt by contributor (before the rhigh section: passives -0.83%, conveyors -2.12%, amplitude loop
@@ -96,6 +104,64 @@ loop's ripple at Mp's gate, 109 to 183 mV peak-to-peak in the runs of doc/design
 and what was tried, `doc/crossings.md` the crossing runs, and `doc/design_review.rst` the review cases
 with the runs that cover them. The datasheet, `doc/datasheet.md`, gives the figures at each corner, the
 frequency before and after trim, the model against the transistors and the production procedure.
+
+## Run cost
+
+`.ci/run` on a clean clone of commit af7623a, with an empty HOME, on this machine's 8 cores took 32.4
+min and 230 min of user CPU: 0.3 min for the set-up and the unit tests, 0.1 min for the layout and
+its measures, 1.1 min for the drawn core's configuration, 29.4 min for the rows of
+`signoff/bacora.toml` and 1.6 min for its planted faults. The specification aims at 30 min; the
+miss stands in `signoff/pending`. The runs of its rows (`python3 benches/run_cost.py
+build/signoff/bacora` on that run's folder; a run's time is from its deck to its log, with up to eight
+runs at once, and more while the model bench runs five of its own):
+
+| bench | jobs | runs a job | runs | transient, us | mean run, s (slowest corner) | total, min |
+|---|---|---|---|---|---|---|
+| clock | 3 | 1 | 3 | 280 | 170 (ff_hot) | 7.9 |
+| current | 1 | 1 | 1 | 280 | 154 (tt) | 2.6 |
+| drift | 12 | 5 to 6 | 68 | 280 | 48 (ff_hot) | 54.2 |
+| duty | 30 | 1 | 30 | 280 | 92 (ff_hot) | 32.7 |
+| jitter | 3 | 2 | 6 | 280 | 97 (tt) | 9.4 |
+| loops | 3 | 1 | 3 | - | 60 (ss_cold) | 2.2 |
+| model | 3 | 15 to 16 | 47 | 280 | 129 (ff_hot) | 98.2 |
+| model_bank | 3 | 2 | 6 | - | 2 (tt) | 0.1 |
+| range | 30 | 1 | 30 | 520 | 122 (ff_hot) | 55.6 |
+| startup | 3 | 1 | 3 | 606 | 131 (ff_hot) | 5.9 |
+| trim | 3 | 4 to 6 | 16 | 280 | 50 (ff_hot) | 12.8 |
+| all | | | | | | 281.6 |
+
+A command bench's runs count its operating-point and ac runs (bank, resonance) beside its
+transients, and a drift job's box run. The times count the time a run waited for a core, so the
+benches that ran beside the model bench (clock, current, duty, jitter, model) read high: the
+oscillator run's own cost is the drift bench's, about 48 s at ff_hot, against the 35 s aimed at. The
+logic bench (eight cases side by side, 3.1 min), the reset run (1 s) and the flow (4.9 min on four
+threads, global and detailed routing most of it) are not in the table.
+
+The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
+are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was
+compared with its release form on the same netlist (`make accuracy`, that is `signoff sim
+benches/design.toml accuracy --corner tt,ss_cold,ff_hot` on commit d4e3a28, extracted core; the
+differences in frequency, duty points and V2's amplitude, against bars of 0.01%, 0.05 points and 1%):
+
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code 36, 280 us: klu and trtol=15 against the sparse solver and trtol=7 | -0.0074%, +0.035, -0.011% | -0.0003%, +0.003, -0.005% | -0.0010%, +0.005, -0.013% |
+| code 2: the range run's first 280 us against its own run | -0.0003%, -0.003, +0.013% | +0.0006%, +0.003, -0.005% | -0.0015%, -0.027, -0.004% |
+| code 61: 240 us after the range run's trim step against its own 280 us run | +0.0079%, +0.026, -0.019% | +0.0011%, -0.007, +0.003% | -0.0064%, +0.005, -0.086% |
+| start-up settling, first start and restart: 606 us run against 806 us | 88.29, 88.15 us against 88.29, 88.15 us | 43.77, 67.81 us against 43.79, 67.80 us | 122.61, 122.61 us against 122.61, 122.60 us |
+| envelope spread, first start and restart | 0.036, 0.022% against 0.033, 0.024% | 0.029, 0.025% against 0.024, 0.021% | 0.176, 0.163% against 0.037, 0.028% |
+
+At code 61 at tt the 280 us run is itself still settling: in a 640 us run its last ten cycles at 280
+us lie 0.007% below the settled frequency. At ff_hot the shorter start-up run ends while the
+envelope's last ripple is still dying, so its spread reads 0.18% in place of 0.04% (limit 2%).
+
+What the last 2.4 min would take: a cheaper oscillator run. The devices' load is over 80% of its
+time (ngspice's `rusage` of the clock deck), and every finger of the drawn core extracts as a device
+of its own, 369 of the netlist's 534 transistors, so that the bank switches alone are 96. Four fingers a
+switch took 15% off a run but drew each seed's mismatch anew, and the range row's margin at ff_hot,
+about 2.3 sigma, then lost sample 8 (-0.36%): the range's yield comes first (R3-3). The CLK edges
+cost about 35 time points a half cycle, and the amplitude loop's envelope at code 61 rings for 280
+us, which sets the length of every oscillator run.
 
 ## Use
 
@@ -122,7 +188,7 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | `make production` | the production procedure on the model at each corner: `python3 -m bacora.production --corner CORNER` |
 | `make plots` | the datasheet's plots (`doc/plots.py`) from the model, start-up and drift-sweep runs, outside CI |
 
-`.ci/run` runs `make setup` and `make test`. A single bench at a single corner runs with
+`.ci/run` runs `make setup` and `make test`; its time is in "Run cost" above. A single bench at a single corner runs with
 `signoff sim signoff/bacora.toml BENCH --corner tt`. Note that `--samples 0` also drops a row's
 `at` conditions, so add `--at temp=27 --at vdd=1.2` for the frequency rows.
 

@@ -43,7 +43,7 @@ a hysteretic comparator squares V2 against VG, both coupled through cmim, into C
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | VSS is the substrate |
 | IREF | input | 1 uA sunk into the macro | bias reference, not counted in the supply current |
-| EN | input | CMOS | low: every block off, V1 and V2 held at VG, CLK low |
+| EN | input | CMOS | low: every block off, V1 and V2 held at VG, CLK low; 46.6 nA at tt |
 | TRIM[5:0] | input | CMOS, static | frequency rises with the code; reset (untrimmed) code 36 |
 | CLK | output | rail to rail | drives 20 fF |
 
@@ -67,33 +67,31 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 
 ## Results
 
-Figures from `signoff sim` runs of the benches on commit 18a55cd, the core being the extracted layout
-in every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics):
-`signoff sim signoff/bacora.toml BENCH --corner tt,ss_cold,ff_hot` for clock, current, startup, loops,
-duty, trim, drift and model, `--corner ss_cold,ff_hot` and then `--corner tt` for range, and
-`--corner tt` for jitter, logic and reset. The flow row is from `signoff sim signoff/bacora.toml flow
---corner tt` on commit 6bf4da6, whose RTL and flow files are those of 18a55cd. The verdict of the
-sign-off is the last line of `.ci/run`.
+Figures from the clean-clone run of `.ci/run` on commit af7623a (`signoff run signoff/bacora.toml`,
+whose tables it leaves in `build/signoff/bacora/spec`), the core being the extracted layout in every
+bench (the bias, signal ground, amplitude loop, start block and comparator are schematics). Both
+configurations' last lines in that run are `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 101.03 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.42 kHz (121.02 kHz at ff_hot) | ss_cold | met |
-| supply_current | at most 12 uA | 10.55 uA | ff_hot | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 101.02 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.41 kHz (120.98 kHz at ff_hot) | ss_cold | met |
+| supply_current | at most 12 uA | 10.10 uA | tt | met |
 | startup_time | at most 200 us | 122.6 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.045% | ff_hot | met |
+| envelope_spread | at most 2% | 0.176% | ff_hot | met |
 | loop_phase_margin | at least 45 deg | 51.7 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 45.97% (range 45.97 to 52.83%) | ss_cold, seed 3 | met |
-| trim_error | -0.8 to 0.8% | +0.148% (code 35) | tt | met (ss -0.112% at code 55, ff -0.104% at code 10) |
-| trim_neighbours | at least 0% | 0.556% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +1.15% (f(2) 98.85 kHz) | ff_hot, seed 9 | met (ss_cold +1.61%, tt +12.35% at least) |
-| drift | -4 to 4% | -2.98% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.35%, ff_hot -2.70% at 85 C, 1.08 V) |
-| model_freq | -1 to 1% | -0.252% | ff_hot, code 36 | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 48.44% (range 48.44 to 51.71%) | ss_cold, seed 3 | met |
+| trim_error | -0.8 to 0.8% | +0.132% (code 35) | tt | met (ss -0.105% at code 55, ff -0.121% at code 10) |
+| trim_neighbours | at least 0% | 0.522% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.81% | ss_cold, seed 3 | met |
+| drift | -4 to 4% | -3.00% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
+| model_freq | -1 to 1% | -0.246% | ff_hot, code 36 | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
+| jitter (stretch) | at most 0.1% | 0.0680% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
 
 Source of every figure above: the extracted core with the other blocks as schematics, except
 model_freq and model_code (the model against the extracted core) and the logic and flow rows (the
@@ -101,26 +99,28 @@ trim search's RTL and its routed netlist).
 
 ## Frequency before and after trim
 
-Before trim, at the reset code 36 (`signoff sim signoff/bacora.toml clock --corner tt,ss_cold,ff_hot`
-on commit 18a55cd, extracted core, no mismatch): 101.03 kHz (+1.03%) at tt, 83.42 kHz (-16.58%) at
-ss_cold and 121.02 kHz (+21.02%) at ff_hot.
+Before trim, at the reset code 36 (the clock row of the clean-clone CI run of commit af7623a,
+extracted core, no mismatch): 101.02 kHz (+1.02%) at tt, 83.41 kHz (-16.59%) at ss_cold and
+120.98 kHz (+20.98%) at ff_hot.
 
 After trim, as the specification's trim rows take it: each process corner with its passives at 27 C
-and 1.2 V, the production search (MSB first on the period, then code + 1, the nearer kept) run on the
-transistors, then both neighbours of its code (`signoff sim signoff/bacora.toml trim --corner
-tt,ss_cold,ff_hot` on commit 18a55cd, extracted core, no mismatch):
+and 1.2 V, the code nearest 100 kHz found on the transistors (a run at the reset code, a second code
+predicted from the bank's R(code), then a walk until the target lies between a code and its
+neighbour), then both neighbours of its code (the trim rows of the same CI run, extracted core, no
+mismatch):
 
 | process, passives | trimmed code | frequency | trim_error (limit +-0.8%) | trim_neighbours (limit >= 0%) |
 |---|---|---|---|---|
-| tt, typical | 35 | 100.150 kHz | +0.148% | 0.573% |
-| ss, wcs | 55 | 99.888 kHz | -0.112% | 0.682% |
-| ff, bcs | 10 | 99.896 kHz | -0.104% | 0.556% |
+| tt, typical | 35 | 100.132 kHz | +0.132% | 0.599% |
+| ss, wcs | 55 | 99.895 kHz | -0.105% | 0.697% |
+| ff, bcs | 10 | 99.879 kHz | -0.121% | 0.522% |
 
 The frequency steps near the trimmed codes, from the model bench's running circuit on the same commit
 at the sign-off corners (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and 1.32 V), are 0.76 to 0.77% at
 ff_hot (codes 12 to 14), 0.87 to 0.88% at tt (codes 34 to 36) and 0.90 to 0.96% at ss_cold (codes 54
-to 56). The step from code 55 to 56 at ss_cold exceeds the specification's 0.9%; the trim rows, at
-27 C and 1.2 V, hold there, with trim_neighbours at 0.682% at ss.
+to 56), before the changes of the CI run above, which moved the clock by under 0.03%. The step from
+code 55 to 56 at ss_cold exceeds the specification's 0.9%; the trim rows, at 27 C and 1.2 V, hold
+there, with trim_neighbours at 0.697% at ss.
 
 The production procedure on the model at the sign-off corners themselves (0 C and 1.08 V for
 ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below: +0.88, -16.64 and +20.71% before trim,
@@ -129,15 +129,14 @@ ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below: +0.88, 
 ## Drift over temperature and supply
 
 The specification's drift row: the frequency at the code trimmed at 27 C and 1.2 V, at each corner of
-the box 0 and 85 C by 1.08 and 1.32 V, against the trimmed frequency (limit +-4%). From
-`signoff sim signoff/bacora.toml drift --corner tt,ss_cold,ff_hot` on commit 18a55cd, extracted core,
-no mismatch:
+the box 0 and 85 C by 1.08 and 1.32 V, against the trimmed frequency (limit +-4%). From the drift
+row of the clean-clone CI run of commit af7623a, extracted core, no mismatch:
 
 | process, passives | code | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt, typical | 35 | +0.14% | +1.03% | -2.35% | -1.38% |
-| ss, wcs | 55 | -0.06% | +1.22% | -2.98% | -1.53% |
-| ff, bcs | 10 | +0.50% | +1.24% | -2.70% | -1.92% |
+| tt, typical | 35 | +0.15% | +1.04% | -2.36% | -1.39% |
+| ss, wcs | 55 | -0.07% | +1.22% | -3.00% | -1.54% |
+| ff, bcs | 10 | +0.51% | +1.24% | -2.71% | -1.93% |
 
 The widest point is slow and hot at the low supply. There the supply moves the frequency by about 3%,
 through the core's headroom at the signal ground's level (doc/design_failures.md, "drift: the
@@ -151,26 +150,32 @@ is +0.62% to -1.88% from 27 C; 100.56 and 101.47 kHz at 1.08 and 1.32 V (27 C), 
 
 ## Start-up, duty and supply current
 
-From `signoff sim signoff/bacora.toml clock current startup --corner tt,ss_cold,ff_hot` on commit
-18a55cd (extracted core, reset code 36, no mismatch):
+From the clean-clone CI run of commit af7623a (clock, current and startup rows, extracted core, reset
+code 36, no mismatch):
 
-| corner | clock | supply current | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude |
-|---|---|---|---|---|---|
-| tt | 101.03 kHz | 10.10 uA | 77.3 to 77.5 us | 0.025% | 108.7 mV |
-| ss_cold | 83.42 kHz | 9.84 uA | 79.3 to 79.4 us | 0.020% | 118.6 mV |
-| ff_hot | 121.02 kHz | 10.55 uA | 122.6 us | 0.045% | 109.5 mV |
+| corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude |
+|---|---|---|---|---|
+| tt | 101.02 kHz | 88.2 to 88.3 us | 0.022 to 0.036% | 108.7 mV |
+| ss_cold | 83.41 kHz | 43.8 and 67.8 us | 0.025 to 0.029% | 118.5 mV |
+| ff_hot | 120.98 kHz | 122.6 us | 0.16 to 0.18% | 109.6 mV |
 
 The two start-up figures at each corner are the first start and the restart after EN has been low for
-1 us. Duty over ten mismatch seeds at each corner (`signoff sim signoff/bacora.toml duty --corner
-tt,ss_cold,ff_hot` on commit 18a55cd, extracted core): 46.54 to 52.83% at tt, 45.97 to 52.81% at
-ss_cold, 47.62 to 51.73% at ff_hot (limit 45 to 55%).
+1 us; the start-up run ends 300 us after each enable, so at ff_hot the envelope's last ripple is still
+in its spread. The supply current is 10.10 uA at tt with the oscillator running and 46.6 nA with EN
+low, before enable (same run); at the other corners it was 9.84 uA (ss_cold) and 10.55 uA (ff_hot)
+running (`signoff sim signoff/bacora.toml current --corner ss_cold,ff_hot` on commit 18a55cd, before
+the disabled state's pull-ups). Duty over ten mismatch seeds at each corner (the duty row of the same
+CI run, extracted core): 49.02 to 51.14% at tt, 48.44 to 50.85% at ss_cold, 49.79 to 51.71% at
+ff_hot (limit 45 to 55%). The devices added to the disabled state change which mismatch sample each
+seed draws: on commit 18a55cd the same seeds gave 45.97 to 52.83%.
 
 ![start-up](startup.png)
 
 ## Area
 
 The drawn core (three conveyors, C1, C2 with their lead resistors, R3, R4 and the R1 and R2 banks)
-is 181,111 um2 (`make layout` on commit 18a55cd, the GDS's bounding box; reported only). The bias, signal ground,
+is 182,561 um2 (the GDS's bounding box as the core configuration reports it in the clean-clone CI run
+of commit af7623a; reported only). The bias, signal ground,
 amplitude loop, start block and comparator are schematics and not drawn. The trim search through the
 stock OpenROAD flow (`signoff sim signoff/bacora.toml flow --corner tt` on commit 745fe40, whose RTL
 and flow files are those of 18a55cd; read from the flow's logs in that run folder): 9,438 um2 of cells after synthesis, 10,255 um2 of cells after

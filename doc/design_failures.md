@@ -524,3 +524,6 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   logic bench runs its eight cases side by side (its planted fault's rerun fell from 5.2 to 1.7 min)
   and the model bench its runs five at a time (7.8 min in place of 9.5). The flow, last in the row
   order and 5.4 min long, most of it global and detailed routing, runs on four threads.
+- Third clean-clone run (commit af7623a, switches at eight fingers): 32.4 min, 230 min of user CPU,
+  every row met; the rows took 29.4 min and the faults 1.6 min, the flow 4.9 min. The miss of the
+  30 min aimed at stands in `signoff/pending` with what the rest would take (README, run cost).
