@@ -503,8 +503,8 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   both its neighbours side by side after its fit runs. The accuracy bench (`make accuracy`) compares
   each changed run with its release form on the same netlist.
 - First clean-clone run (commit 3fc0f98): 38.2 min, 257 min of user CPU; the rows took 32.2 min and
-  the faults 4.3 min, most of the latter the logic bench rerun for its planted fault (three cases
-  at a time, 5.2 min). The trim and drift searches then started from codes 16 and 48: 64 drift runs.
+  the faults 4.3 min, most of them the logic bench's rerun for its planted fault (three cases at a
+  time; 5.2 min among the rows). The trim and drift searches then started from codes 16 and 48: 64 drift runs.
   The runs were 60 to 90 s each (`benches/run_cost.py` on that run), and the model bench, which
   starts late in the row order, ran alone for its last 5 min.
 - Second clean-clone run (commit 92f414b): 31.4 min, 214 min of user CPU, but the range row failed
@@ -521,8 +521,8 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Kept from the second run: the searches start from the reset code and predict the second code from
   the schematic bank's R(code) at its operating point, three runs at tt and five at ss_cold and
   ff_hot, where the conveyors' compression moves the best code three codes from the prediction; the
-  logic bench runs its eight cases side by side (its planted fault's rerun fell from 5.2 to 1.7 min)
-  and the model bench its runs five at a time (7.8 min in place of 9.5). The flow, last in the row
+  logic bench runs its eight cases side by side (the faults took 1.7 min in place of 4.3) and the
+  model bench its runs five at a time (7.8 min in place of 9.3). The flow, last in the row
   order and 5.4 min long, most of it global and detailed routing, runs on four threads.
 - Third clean-clone run (commit af7623a, switches at eight fingers): 32.4 min, 230 min of user CPU,
   every row met; the rows took 29.4 min and the faults 1.6 min, the flow 4.9 min. The miss of the
