@@ -157,9 +157,10 @@ envelope's last ripple is still dying, so its spread reads 0.18% in place of 0.0
 
 What the last 2.4 min would take: a cheaper oscillator run. The devices' load is over 80% of its
 time (ngspice's `rusage` of the clock deck), and every finger of the drawn core extracts as a device
-of its own, 369 of the netlist's 534 transistors, so that the bank switches alone are 96. Four fingers a
-switch took 15% off a run but drew each seed's mismatch anew, and the range row's margin at ff_hot,
-about 2.3 sigma, then lost sample 8 (-0.36%): the range's yield comes first (R3-3). The CLK edges
+of its own, 369 of the netlist's 534 transistors, so that the bank switches alone are 96. Two fingers
+a switch took 15% off a clock run, but fewer devices draw each seed's mismatch anew, and with four
+fingers the range row's margin at ff_hot, about 2.3 sigma, lost sample 8 (-0.36%): the range's yield
+comes first (R3-3). The CLK edges
 cost about 35 time points a half cycle, and the amplitude loop's envelope at code 61 rings for 280
 us, which sets the length of every oscillator run.
 
