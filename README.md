@@ -110,8 +110,9 @@ frequency before and after trim, the model against the transistors and the produ
 `.ci/run` on a clean clone of commit af7623a, with an empty HOME, on this machine's 8 cores took 32.4
 min and 230 min of user CPU: 0.3 min for the set-up and the unit tests, 0.1 min for the layout and
 its measures, 1.1 min for the drawn core's configuration, 29.4 min for the rows of
-`signoff/bacora.toml` and 1.6 min for its planted faults. The specification aims at 30 min; the
-miss stands in `signoff/pending`. The runs of its rows (`python3 benches/run_cost.py
+`signoff/bacora.toml` and 1.6 min for its planted faults. The same run on a clean clone of commit
+fc43059, whose circuit and benches are those of af7623a, took 31.9 min and 226 min of user CPU. The
+specification aims at 30 min; the miss stands in `signoff/pending`. The runs of its rows (`python3 benches/run_cost.py
 build/signoff/bacora` on that run's folder; a run's time is from its deck to its log, with up to eight
 runs at once, and more while the model bench runs five of its own):
 
