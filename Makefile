@@ -2,7 +2,7 @@ CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
 .PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
-	model logic reset flow production params plots
+	model logic reset flow production params plots classa drift_codes
 
 all: test
 
@@ -20,7 +20,7 @@ checks: layout
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 crossings: layout
-	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
+	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock model --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
 
 # drift at the reset code by contributor, each group hot while the others are held at 27 C, and the
 # supply's share at ss and 85 C, each group on its own rail (outside CI)
@@ -32,6 +32,14 @@ budget: layout
 # shorter start-up run (outside CI)
 accuracy: layout
 	signoff sim benches/design.toml accuracy --corner tt,ss_cold,ff_hot
+
+# each class-a branch's least current at codes 2, 36 and 61, on the schematic core (outside CI)
+classa: layout
+	signoff sim benches/design.toml classa --corner tt,ss_cold,ff_hot --schematic
+
+# the drift over the box at codes 2, 36 and 61 at each sign-off corner (outside CI)
+drift_codes: layout
+	signoff sim benches/design.toml drift_codes --corner tt,ss_cold,ff_hot
 
 # the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

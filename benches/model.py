@@ -8,12 +8,16 @@ Block simulations, all at the corner's process, passives, temperature and supply
 - the running circuit at codes 0, 16, 32, 48, 56, 60 and 63 (the transient that the trim search also
   runs): the large-signal shift against the small-signal resonance at each, V2's amplitude and the
   comparator's offset from the duty at code 32.
-The model is then compared with the transistors at codes 2, 36 and 61, which no fit uses. The
-production search (benches/macro.py, as the trim logic runs it) runs on the model, and the code nearest
-100 kHz on the transistors is found from the runs above and a walk (bacora/search.py).
+The model is then compared with the transistors at codes 2, 36, 52, 58 and 61, which no fit uses (52
+and 58 lie in the bend of f(code) at the high codes), and at every code that the search for the code
+nearest 100 kHz runs on the transistors. That search starts from the runs above and walks
+(bacora/search.py); the production search (benches/macro.py, as the trim logic runs it) runs on the
+model.
 
-Prints model.freq_error_pct (the worst of the three codes) and model.code_error (the model's code
-less the transistors'). Writes model_params.json into the run folder.
+Prints model.freq_error_pct (the worst over the checked codes), model.code_error (the model's code
+less the transistors'), the largest and smallest step of f(code) from every transistor run and the
+bank's R at every code (bacora/steps.py), and V2's amplitude furthest from 100 mV over the runs at codes
+2 to 61. Writes model_params.json into the run folder.
 """
 import json
 import math
@@ -29,11 +33,14 @@ from macro import (CYCLES, ROOT, STOP, TARGET_HZ, SimulationError, _fixture, _he
                    corner, error_pct, production_search)
 from bacora import MeasurementError, measure
 from bacora.search import nearest_code, predicted_code
+from bacora.steps import code_frequencies, code_steps_pct
 from bacora.waveform import read_wrdata
 
 AC_CODES = (0, 63)
 SHIFT_CODES = (0, 16, 32, 48, 56, 60, 63)
-CHECK_CODES = (2, 36, 61)
+CHECK_CODES = (2, 36, 52, 58, 61)
+ALL_CODES = tuple(range(64))
+AMPLITUDE_MV = 100.0
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 WORKERS = 5   # ngspice runs at once, one thread each: the ten fit and check runs in two rounds
 MODEL = os.path.join(ROOT, "model", "bacora.va")
@@ -60,10 +67,10 @@ def _bits(code):
 
 # --- block simulations ---------------------------------------------------------------------------
 
-def bank(temp, vdd):
+def bank(temp, vdd, codes=BANK_CODES):
     """R(code) of the schematic bank, VG end at VDD/2, with +-50 mV so that gate leakage cancels."""
     lines = []
-    for code in BANK_CODES:
+    for code in codes:
         lines += [f"alter V_t{bit} dc = {vdd * b}" for bit, b in enumerate(_bits(code))]
         for sign, name in ((1, "p"), (-1, "m")):
             lines += [f"alter V_sense dc = {sign * 0.05}", "op", f"let i{name} = i(V_sense)"]
@@ -84,7 +91,7 @@ XBANK A VG T0 T1 T2 T3 T4 T5 VDD 0 rbank
     for code, name, value in re.findall(r"^bank (\d+) ([pm]) (\S+)", text, re.M):
         currents[(int(code), name)] = float(value)
     ohms = {}
-    for code in BANK_CODES:
+    for code in codes:
         if (code, "p") not in currents or (code, "m") not in currents:
             raise MeasurementError(f"bank run printed no current at code {code}")
         ohms[code] = 0.1 / (currents[(code, "m")] - currents[(code, "p")])
@@ -230,15 +237,22 @@ def main():
     temp, vdd = corner()
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = os.environ["SIGNOFF_DIR"]
+    runs = {}
+
+    def transistors_at(code):
+        if code not in runs:
+            runs[code] = running(code, temp, vdd, netlist)
+        return runs[code]["hertz"]
+
     try:
         osdi = compile_model(os.path.join(folder, "model"))
         with ThreadPoolExecutor(WORKERS) as pool:
-            ohms = pool.submit(bank, temp, vdd)
+            ohms = pool.submit(bank, temp, vdd, ALL_CODES)
             ac = {c: pool.submit(resonance, c, temp, vdd, netlist) for c in AC_CODES}
-            runs = {c: pool.submit(running, c, temp, vdd, netlist) for c in SHIFT_CODES + CHECK_CODES}
+            first = {c: pool.submit(running, c, temp, vdd, netlist) for c in SHIFT_CODES + CHECK_CODES}
             ohms = ohms.result()
             ac = {c: job.result() for c, job in ac.items()}
-            runs = {c: job.result() for c, job in runs.items()}
+            runs |= {c: job.result() for c, job in first.items()}
         middle = runs[32]
         params = fit(ohms, ac, {c: runs[c]["hertz"] for c in SHIFT_CODES}, middle["amplitude"], middle["duty"])
         with open(os.path.join(folder, "model_params.json"), "w") as out:
@@ -248,22 +262,24 @@ def main():
         def on_model(code):
             return model_hertz(osdi, params, code, vdd, os.path.join(folder, "model", f"code_{code}"))
 
-        errors = {}
-        for code in CHECK_CODES:
-            modelled = on_model(code)
-            errors[code] = (modelled - runs[code]["hertz"]) / runs[code]["hertz"] * 100
-            print(f"code {code}: model {modelled / 1e3:.4f} kHz, transistors "
-                  f"{runs[code]['hertz'] / 1e3:.4f} kHz, {errors[code]:+.3f} %", file=sys.stderr)
-        transistors = {c: r["hertz"] for c, r in runs.items()}
         # the predicted code and both its neighbours side by side, so that the walk seldom waits on a run
-        guess = predicted_code(transistors.__getitem__, TARGET_HZ)
-        near = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 63 and c not in transistors]
+        guess = predicted_code(transistors_at, TARGET_HZ)
+        near = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 63 and c not in runs]
         with ThreadPoolExecutor(WORKERS) as pool:
-            transistors |= dict(zip(near, (r["hertz"] for r in pool.map(
-                lambda c: running(c, temp, vdd, netlist), near))))
-        code_transistors, transistors = nearest_code(
-            lambda c: running(c, temp, vdd, netlist)["hertz"], TARGET_HZ, found=transistors)
+            runs |= dict(zip(near, pool.map(lambda c: running(c, temp, vdd, netlist), near)))
+        code_transistors, _ = nearest_code(transistors_at, TARGET_HZ,
+                                           found={c: r["hertz"] for c, r in runs.items()})
+        transistors = {c: r["hertz"] for c, r in runs.items()}
         code_model, _ = production_search(temp, vdd, measure=on_model)
+
+        errors = {}
+        for code in sorted(set(transistors) - set(SHIFT_CODES)):
+            modelled = on_model(code)
+            errors[code] = (modelled - transistors[code]) / transistors[code] * 100
+            print(f"code {code}: model {modelled / 1e3:.4f} kHz, transistors "
+                  f"{transistors[code] / 1e3:.4f} kHz, {errors[code]:+.3f} %", file=sys.stderr)
+        steps = code_steps_pct(code_frequencies(ohms, transistors))
+        amplitudes = {c: r["amplitude"] * 1e3 for c, r in runs.items() if 2 <= c <= 61}
     except (SimulationError, MeasurementError, OSError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
@@ -271,10 +287,22 @@ def main():
     for code in CHECK_CODES:
         print(f"error_code{code}_pct = {errors[code]:.4f}")
     print(f"freq_error_pct = {worst:.4f}")
+    print(f"checked_codes = {len(errors)}")
     print(f"code_model = {code_model}")
     print(f"code_transistors = {code_transistors}")
     print(f"code_error = {code_model - code_transistors}")
     print(f"trimmed_error_pct = {error_pct(transistors[code_transistors]):.4f}")
+    largest = max(steps, key=steps.get)
+    smallest = min(steps, key=steps.get)
+    print(f"largest_step_pct = {steps[largest]:.4f}")
+    print(f"largest_step_code = {largest}")
+    print(f"smallest_step_pct = {steps[smallest]:.4f}")
+    print(f"smallest_step_code = {smallest}")
+    furthest = max(amplitudes, key=lambda c: abs(amplitudes[c] - AMPLITUDE_MV))
+    print(f"amplitude_error_pct = {(amplitudes[furthest] / AMPLITUDE_MV - 1) * 100:.4f}")
+    print(f"amplitude_error_code = {furthest}")
+    print(f"amplitude_low_mv = {min(amplitudes.values()):.2f}")
+    print(f"amplitude_high_mv = {max(amplitudes.values()):.2f}")
     return 0
 
 

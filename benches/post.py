@@ -14,6 +14,8 @@ T_REENABLE = 306e-6
 T_TIE = 280e-6
 T_TRIM_STEP = 280e-6
 R3A_R4 = 5 / 10
+AMPLITUDE_SET = 0.1
+HOLD_LIMIT = 1.15
 
 
 def record(name, columns):
@@ -121,7 +123,11 @@ def oscillation():
         reach = measure.tap_ratio(*measure.in_phase_fundamental(time, swing, tap, tied), R3A_R4)
         say(f"cond_r3_r4_{code}", condition)
         say(f"reach_r3_r4_{code}", reach)
-        say(f"reach_spare_pct_{code}", (condition - reach) / condition * 100)
+        # above 115% of the set point mp has let go: no reach is left, whatever the tied run shows
+        lost = whole > HOLD_LIMIT * AMPLITUDE_SET
+        spare = (1 - whole / (HOLD_LIMIT * AMPLITUDE_SET)) * 100 if lost else (condition - reach) / condition * 100
+        say(f"reach_spare_pct_{code}", spare)
+        say(f"hold_lost_{code}", int(lost))
         say(f"amp_mv_{code}", whole * 1e3)
         say(f"gate_v_{code}", measure.late_mean(time[held], run["gate"][held]))
 
