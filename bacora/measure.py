@@ -87,6 +87,39 @@ def settle_time(time, clk, sine, vdd, t_enable, tolerance_pct=2.0, cycles=10):
     return float(max(clock_settled, sine_settled) - t_enable)
 
 
+def clean_start(time, clk, vdd, t_enable, cycles=10, bounds=(0.4, 0.6)):
+    # the first whole cycle: the first rising edge after enable that begins a cycle whose high and
+    # low times are both within bounds times the settled period (the median of the last cycles)
+    time, clk = _series(time, clk)
+    t_enable = _number(t_enable, "t_enable")
+    cycles = _count(cycles)
+    low, high = (_number(bound, "bound") for bound in bounds)
+    if not 0 < low <= high < 1:
+        raise MeasurementError(f"bounds must rise within 0 to 1, not {bounds!r}")
+    if not time[0] <= t_enable < time[-1]:
+        raise MeasurementError(f"enable at {t_enable} s lies outside the record")
+    level = _supply(vdd) / 2
+    rises = crossings(time, clk, level, "rise")
+    falls = crossings(time, clk, level, "fall")
+    rises, falls = rises[rises > t_enable], falls[falls > t_enable]
+    if rises.size < cycles + 1:
+        raise MeasurementError(f"{rises.size} clock rises after enable, need {cycles + 1}")
+    period = float(numpy.median(numpy.diff(rises[-cycles - 1:])))
+    edges = numpy.sort(numpy.concatenate((rises, falls)))
+    rising = numpy.isin(edges, rises)
+    # crossings of one level alternate: each edge's next is of the other kind
+    widths = numpy.diff(edges) / period
+    highs, lows = widths[rising[:-1]], widths[~rising[:-1]]
+    if not highs.size or not lows.size:
+        raise MeasurementError("no whole high and low time after enable")
+    whole = [index for index in numpy.flatnonzero(rising[:-2])
+             if low <= widths[index] <= high and low <= widths[index + 1] <= high]
+    if not whole:
+        raise MeasurementError("no whole clock cycle after enable")
+    return {"early_edges": int(whole[0]), "shortest_high_pct": float(highs.min() * 100),
+            "shortest_low_pct": float(lows.min() * 100), "longest_pulse_pct": float(widths.max() * 100)}
+
+
 def late_mean(time, value):
     time, value = _series(time, value)
     return float(_late_mean(time, value))

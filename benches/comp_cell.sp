@@ -31,19 +31,22 @@ V_rn rn VG PWL(0 0 1.5u 0 2u 20m 42u -20m 82u 20m 84u 0)
 V_sn sn rn SIN(0 {-amp} 100k 90u)
 R_n sn INN 100k
 C_n INN 0 50f
-XDUT INP INN VG CLK EN IB VDD 0 comp
+* hold from the start block's buffer: released 0.5 us after the enable
+V_hold holds 0 PWL(0 {vdd} 1.5u {vdd} 1.51u 0 152u 0 152.01u {vdd})
+R_hold holds HOLD 1k
+XDUT INP INN VG CLK EN HOLD IB VDD 0 comp
 C_load CLK 0 20f
 .control
-save v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(clk) i(V_vdd) v(vdd) v(sp) v(sn) v(xdut.out)
+save v(inp) v(inn) v(xdut.gp) v(xdut.gn) v(clk) i(V_vdd) v(vdd) v(sp) v(sn) v(xdut.out) v(xdut.buffer)
 tran 5n 160u 0 20n
 let vm = v(vdd)[0]/2
 * trip points and delays at the pair's gates, behind the input coupling (the pins' dc does not reach them)
 let vd = v(xdut.gp) - v(xdut.gn)
 let vs = v(sp) - v(sn)
 let idd = -i(V_vdd)
-* trip points on the slow ramp
-meas tran t_up when v(clk)=$&vm rise=1
-meas tran t_dn when v(clk)=$&vm fall=1
+* trip points on the slow ramp, at OUT's buffer: CLK is armed only by the ramp's first high and low
+meas tran t_up when v(xdut.buffer)=$&vm fall=1
+meas tran t_dn when v(xdut.buffer)=$&vm rise=1
 meas tran v_up find vd at=t_up
 meas tran v_dn find vd at=t_dn
 let hyst = 1000*(v_up - v_dn)

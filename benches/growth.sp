@@ -19,7 +19,7 @@ XBIAS IREF EN IB1 IB2 IB3 IB4 IB5 IB6 IB7 VDD 0 bias
 XVGND VG VGGATE VGGATE EN IB4 VDD 0 vgnd
 XCORE V1 V2 N1 N1 X2 X2 X3 X3 T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IB1 IB2 IB3 EN VDD 0 core
 XAMP V2 X3 T3 VG HOLD IB5 VDD 0 ampctl
-XCOMP V2 VG VG CLK EN IB7 VDD 0 comp  $ as in bacora_top: V2's swing against VG
+XCOMP V2 VG VG CLK EN 0 IB7 VDD 0 comp  $ as in bacora_top: V2's swing against VG, its own hold off as once released
 C_clk CLK 0 20f
 V_hold hold_s 0 {vdd}
 R_hold hold_s HOLD 1k

@@ -25,7 +25,7 @@ XAMP V2 X3 T3 VG HOLD IB5 VDD 0 ampctl
 V_hold_en hold_en_s 0 0
 R_hold_en hold_en_s HOLD_EN 1k
 XSTART V1 V2 VG HOLD_EN HOLD IB6 VDD 0 start
-XCOMP V2 VG VG CLK EN IB7 VDD 0 comp  $ as in bacora_top: V2's swing against VG
+XCOMP V2 VG VG CLK EN HOLD IB7 VDD 0 comp  $ as in bacora_top: V2's swing against VG, held with the rest
 C_clk CLK 0 20f
 V_t1 N1S N1 0 ac 0
 V_t2 X2S X2 0 ac 0

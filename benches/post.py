@@ -127,7 +127,7 @@ def oscillation():
 
 
 def startup():
-    names = ["clk", "v2", "v1", "x3", "n1", "x2", "vg"]
+    names = ["clk", "v2", "v1", "x3", "n1", "x2", "vg", "hold"]
     run = record("startup.txt", names)
     time = run["time"]
     for start, stop in ((T_ENABLE, T_REENABLE - 1.01e-6), (T_REENABLE, time[-1])):
@@ -139,6 +139,17 @@ def startup():
         say("settle_us", settle * 1e6)
         say("envelope_spread_pct", measure.envelope_spread_pct(amplitudes, CYCLES))
         say("amplitude_mv", amplitudes[-CYCLES:].mean() * 1e3)
+        # clk from en's rise: edges before the first whole cycle, and its shortest and longest times
+        for name, value in measure.clean_start(part["time"], part["clk"], supply(), start, CYCLES).items():
+            say(name, value)
+        releases = measure.crossings(part["time"], part["hold"], supply() / 2, "fall")
+        releases = releases[releases > start]
+        if not releases.size:
+            raise measure.MeasurementError(f"no release after the enable at {start * 1e6:.4g} us")
+        release = releases[0]
+        held = (part["time"] >= start) & (part["time"] <= release)
+        say("release_us", (release - start) * 1e6)
+        say("hold_offset_mv", numpy.abs(part["v2"][held] - part["vg"][held]).max() * 1e3)
     # while running: from 40 us after each enable, the 1 us with EN low left out
     running = ((time > T_ENABLE + 40e-6) & (time < T_REENABLE - 1.01e-6)) | (time > T_REENABLE + 40e-6)
     lowest = min(run[name][running].min() for name in ["v1", "v2", "x3", "n1", "x2"])

@@ -8,5 +8,5 @@ XSTART V1 V2 VG EN HOLD IB6 VDD VSS start
 * unloaded, since the network's load on X3 (400 kohm, 2 pF and the 10 Mohm rhigh's parasitics)
 * beside R4 cost the amplitude loop its hold at code 63 (182 mV and 111.3 kHz at tt, against
 * 122 mV and 120.6 kHz with X3 free)
-XCOMP V2 VG VG CLK EN IB7 VDD VSS comp
+XCOMP V2 VG VG CLK EN HOLD IB7 VDD VSS comp
 .ends bacora_top

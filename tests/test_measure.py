@@ -5,7 +5,7 @@ import pytest
 
 from bacora import MeasurementError
 from bacora.measure import (
-    clock_frequency, crossings, cycle_amplitudes, cycle_average, duty, envelope_spread_pct,
+    clean_start, clock_frequency, crossings, cycle_amplitudes, cycle_average, duty, envelope_spread_pct,
     frequency, full_swing, in_phase_fundamental, late_mean, settle_time, tap_ratio, worst,
     worst_deviation_pct,
 )
@@ -357,3 +357,76 @@ def test_in_phase_fundamental_of_flat_reference_raises():
     time, _, tap = tapped_record()
     with pytest.raises(MeasurementError, match="no fundamental"):
         in_phase_fundamental(time, numpy.full(time.size, 0.6), tap, [20e-6, 60e-6])
+
+
+def pulse_train(edges, stop, points=40000):
+    # clk from alternating edge times, starting low, 20 ns edges
+    time = numpy.linspace(0, stop, points)
+    level = numpy.zeros_like(time)
+    for index, edge in enumerate(edges):
+        step = numpy.clip((time - edge) / 20e-9 + 0.5, 0, 1) * VDD
+        level += step if index % 2 == 0 else -step
+    return time, level
+
+
+def settled_edges(first, cycles=14, high=5e-6):
+    return [first + k * PERIOD + offset for k in range(cycles) for offset in (0, high)]
+
+
+def test_clean_start_of_clean_clock():
+    time, clk = pulse_train(settled_edges(30e-6), 180e-6)
+    found = clean_start(time, clk, VDD, ENABLE)
+    assert found["early_edges"] == 0
+    assert found["shortest_high_pct"] == pytest.approx(50, abs=0.5)
+    assert found["shortest_low_pct"] == pytest.approx(50, abs=0.5)
+    assert found["longest_pulse_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_clean_start_counts_runt_and_stretched_pulses():
+    # a 2 us runt high, then a 13 us low, before the clean cycles
+    time, clk = pulse_train([22e-6, 24e-6] + settled_edges(37e-6), 190e-6)
+    found = clean_start(time, clk, VDD, ENABLE)
+    assert found["early_edges"] == 2
+    assert found["shortest_high_pct"] == pytest.approx(20, abs=0.5)
+    assert found["shortest_low_pct"] == pytest.approx(50, abs=0.5)
+    assert found["longest_pulse_pct"] == pytest.approx(130, abs=0.5)
+
+
+def test_clean_start_tells_high_from_low():
+    # the short pulse is low this time: a swapped edge shows in the other figure
+    time, clk = pulse_train([22e-6, 30e-6] + settled_edges(32e-6), 190e-6)
+    found = clean_start(time, clk, VDD, ENABLE)
+    assert found["early_edges"] == 2
+    assert found["shortest_high_pct"] == pytest.approx(50, abs=0.5)
+    assert found["shortest_low_pct"] == pytest.approx(20, abs=0.5)
+
+
+def test_clean_start_ignores_edges_before_enable():
+    time, clk = pulse_train([2e-6, 4e-6] + settled_edges(30e-6), 180e-6)
+    assert clean_start(time, clk, VDD, ENABLE)["early_edges"] == 0
+
+
+def test_clean_start_without_whole_cycle_raises():
+    time, clk = pulse_train(settled_edges(30e-6, high=8e-6), 180e-6)
+    with pytest.raises(MeasurementError, match="whole"):
+        clean_start(time, clk, VDD, ENABLE)
+
+
+@pytest.mark.parametrize("bounds", [(0.6, 0.4), (0, 0.6), ("a", 0.6)])
+def test_clean_start_rejects_bad_bounds(bounds):
+    time, clk = pulse_train(settled_edges(30e-6), 180e-6)
+    with pytest.raises(MeasurementError):
+        clean_start(time, clk, VDD, ENABLE, bounds=bounds)
+
+
+def test_clean_start_needs_enough_cycles():
+    time, clk = pulse_train(settled_edges(30e-6, cycles=5), 90e-6)
+    with pytest.raises(MeasurementError, match="rises"):
+        clean_start(time, clk, VDD, ENABLE)
+
+
+def test_clean_start_rejects_garbled_clock():
+    time, clk = pulse_train(settled_edges(30e-6), 180e-6)
+    clk[100] = math.nan
+    with pytest.raises(MeasurementError):
+        clean_start(time, clk, VDD, ENABLE)
