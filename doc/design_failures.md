@@ -527,3 +527,25 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Third clean-clone run (commit af7623a, switches at eight fingers): 32.4 min, 230 min of user CPU,
   every row met; the rows took 29.4 min and the faults 1.6 min, the flow 4.9 min. The miss of the
   30 min aimed at stands in `signoff/pending` with what the rest would take (README, run cost).
+
+## start-up: CLK edges inside the hold
+- Failed: on 9dc0f83 at tt, CLK rose at 8.3 and 16.2 us and fell at 12.0 and 29.1 us after EN rose at
+  5 us, before the first whole cycle at 34.1 us: four early edges, the shortest high 38% and the longest
+  pulse 130% of the period; after the re-enable two early edges and a 115% pulse (startup bench,
+  `signoff sim signoff/bacora.toml startup --corner tt`, extracted core).
+- Cause: the comparator ran through the hold and followed V2 - VG (-143 to +7 mV while VG came up and
+  overshot to 1.18 V), and once released, the kick's first half cycle of V2 was 3 us long.
+- Fix: a HOLD input to comp: OUT held low, the INP-side load preset to vdd (the latch leaves the hold
+  on the OUT-low side), the pair's gates held at VG, and CLK armed only after OUT's first high and the
+  low after it. On 5a34d77 at tt: 0 early edges at both enables, shortest high 49.0%, shortest low
+  49.4%, longest 51.5%; settle 88.3 us, envelope 0.034%. At ss_cold and ff_hot (`... startup --corner
+  ss_cold,ff_hot`): 0 early edges at both enables, shortest high and low 48.6% and 49.0%, longest
+  52.2%; settle at most 67.9 and 122.6 us, envelope at most 0.018% and 0.19%.
+- Failed on the way: two cross-coupled nor latches of 0.15 to 0.3 um devices for the arming flipped
+  inside one time step before their set input moved, in the macro and in a 20-device deck alike (gear,
+  trtol=15 and trtol=7; a 1 ns step does not flip them), so CLK armed at the first OUT rise. 13 fF
+  and 54 fF on the latch nodes did not stop it. Each state is now charge on 96 fF moved by 20 to
+  100 nA of bias current, so that no step can move it past the inverter's threshold.
+- Open: |V2 - VG| while held still reaches 137 and 120 mV at tt, 108 and 117 mV at ss_cold, 12.7 and
+  11.9 mV at ff_hot (first enable and re-enable), when VG comes up and overshoots; the hold switches in
+  start are unchanged. The comparator no longer acts on it.
