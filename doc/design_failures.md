@@ -537,10 +537,15 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   overshot to 1.18 V), and once released, the kick's first half cycle of V2 was 3 us long.
 - Fix: a HOLD input to comp: OUT held low, the INP-side load preset to vdd (the latch leaves the hold
   on the OUT-low side), the pair's gates held at VG, and CLK armed only after OUT's first high and the
-  low after it. On 5a34d77 at tt: 0 early edges at both enables, shortest high 49.0%, shortest low
-  49.4%, longest 51.5%; settle 88.3 us, envelope 0.034%. At ss_cold and ff_hot (`... startup --corner
-  ss_cold,ff_hot`): 0 early edges at both enables, shortest high and low 48.6% and 49.0%, longest
-  52.2%; settle at most 67.9 and 122.6 us, envelope at most 0.018% and 0.19%.
+  low after it. The new devices follow comp's old ones, so that every old device keeps its mismatch
+  draw. Schematic blocks with the extracted core, `signoff sim signoff/bacora.toml startup --corner
+  tt` on the working tree after e9d76e5 (the committed comp): 0 early edges at both enables, shortest
+  high 49.0%, shortest low 49.4%, longest 51.5%; settle 88.3 us, envelope 0.029%. At ss_cold and
+  ff_hot (`... --corner ss_cold,ff_hot` on 5a34d77, the same circuit before the reordering and the
+  LOW inverter): 0 early edges at both enables, shortest high and low 48.6% and 49.0%, longest 52.2%;
+  settle at most 67.9 and 122.6 us, envelope at most 0.018% and 0.19%. Duty at tt, mismatch sample 1
+  (signoff's deck of `duty --corner tt` rerun by hand with each comp): 50.736% with 9dc0f83's comp,
+  50.747% with this one.
 - Failed on the way: two cross-coupled nor latches of 0.15 to 0.3 um devices for the arming flipped
   inside one time step before their set input moved, in the macro and in a 20-device deck alike (gear,
   trtol=15 and trtol=7; a 1 ns step does not flip them), so CLK armed at the first OUT rise. 13 fF
