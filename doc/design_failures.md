@@ -539,7 +539,7 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   on the OUT-low side), the pair's gates held at VG, and CLK armed only after OUT's first high and the
   low after it. The new devices follow comp's old ones, so that every old device keeps its mismatch
   draw. Schematic blocks with the extracted core, `signoff sim signoff/bacora.toml startup --corner
-  tt` on the working tree after e9d76e5 (the committed comp): 0 early edges at both enables, shortest
+  tt` on the circuit of 554610b: 0 early edges at both enables, shortest
   high 49.0%, shortest low 49.4%, longest 51.5%; settle 88.3 us, envelope 0.029%. At ss_cold and
   ff_hot (`... --corner ss_cold,ff_hot` on 5a34d77, the same circuit before the reordering and the
   LOW inverter): 0 early edges at both enables, shortest high and low 48.6% and 49.0%, longest 52.2%;
