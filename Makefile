@@ -2,7 +2,7 @@ CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
 .PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
-	model logic reset flow production params plots
+	model logic reset flow production params plots yield mismatch
 
 all: test
 
@@ -32,6 +32,26 @@ budget: layout
 # shorter start-up run (outside CI)
 accuracy: layout
 	signoff sim benches/design.toml accuracy --corner tt,ss_cold,ff_hot
+
+# range and duty over fixed seeds at the extreme corners: mean, sigma and the margin to each limit in
+# sigma; a sample whose run gave no value counts as a failure (outside CI)
+SAMPLES ?= 100
+CORNERS ?= ss_cold,ff_hot
+YIELD_VALUES := build/signoff/bacora.sim.range+duty/spec/values.csv
+
+yield: layout
+	rm -f $(YIELD_VALUES)
+	status=0; signoff sim $(CONFIG) range duty --corner $(CORNERS) --samples $(SAMPLES) || status=1; \
+	$(PYTHON) -m bacora.yield_stats $(YIELD_VALUES) --limits signoff/bacora.limits.toml \
+		--rows untrimmed_range,duty_cycle --corners $(CORNERS) --samples $(SAMPLES) || status=1; exit $$status
+
+# each device group's share of the frequency in range runs: the group's mismatch held at the kit's
+# nominal while every other device keeps its draw of the same seed (outside CI)
+RANGE_RUNS ?= $(wildcard build/signoff/bacora.sim.range/spec/range/*_sample_*)
+HOLD ?= banks conveyors r3_r4 capacitors vgnd ampctl bias start,comp
+
+mismatch:
+	$(PYTHON) benches/mismatch_groups.py $(RANGE_RUNS) $(foreach group,$(HOLD),--hold $(group)) $(if $(PARTS),--parts $(PARTS))
 
 # the drawn core: bent resistors from the kit's PCells, the rest from Magic's generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
