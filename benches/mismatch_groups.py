@@ -150,7 +150,7 @@ def iccii_schematic():
 
 
 def classify(text):
-    """group and part of each kit device: {line index: (group, part)}"""
+    """group, part and device of each kit device: {line index: (group, part, device)}"""
     found = devices(text)
     core = [device for device in found if device[0] == "core"]
     chains = core_chains(core)
@@ -158,7 +158,7 @@ def classify(text):
     where = {}
     for cell, index, name, model, nodes, parameters in found:
         if cell != "core":
-            where[index] = (cell, name.lower())
+            where[index] = (cell, name.lower(), name.lower())
             continue
         bank = next((side for side in ("r1", "r2") if any(n.startswith(f"x{side}_") for n in nodes)), None)
         conveyor = next((cc for cc in CORE_PORTS if any(n.startswith(f"x{cc}_") for n in nodes)), None)
@@ -172,24 +172,25 @@ def classify(text):
                 part = "fixed" if parameters.get("b") == "11" else "segments"
             else:
                 part = "switches" if parameters.get("l") == "0.5u" else "buffers"
-            where[index] = ("banks", f"{bank}_{part}")
+            where[index] = ("banks", f"{bank}_{part}", f"{bank}_{part}")
         elif conveyor:
             role = conveyor_device(conveyor, nodes, model, schematic)
-            where[index] = ("conveyors", f"{conveyor}_{CONVEYOR_PARTS.get(role, 'unmatched')}")
+            where[index] = ("conveyors", f"{conveyor}_{CONVEYOR_PARTS.get(role, 'unmatched')}", f"{conveyor}_{role}")
         elif name in chains:
-            where[index] = ("r3_r4", chains[name])
+            where[index] = ("r3_r4", chains[name], chains[name])
         elif model == "cap_cmim" or (model == "rppd" and parameters.get("l") == "43.6u"):
             side = "c1" if "p1" in nodes else "c2"
-            where[index] = ("capacitors", f"{side}_{'units' if model == 'cap_cmim' else 'lead'}")
+            part = f"{side}_{'units' if model == 'cap_cmim' else 'lead'}"
+            where[index] = ("capacitors", part, part)
         else:
-            where[index] = ("core", "unmatched")
+            where[index] = ("core", "unmatched", "unmatched")
     return where
 
 
 def held_netlist(text, where, chosen, path):
     lines = text.splitlines()
-    for index, (group, part) in where.items():
-        if group in chosen or part in chosen or f"{group}.{part}" in chosen:
+    for index, names in where.items():
+        if chosen & set(names):
             lines[index] = re.sub(r"\b(sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\b", r"\1_held",
                                   lines[index], count=1)
     with open(path, "w") as out:
@@ -241,16 +242,16 @@ def main():
         where = classify(text)
         if args.list:
             lines = text.splitlines()
-            for index, (group, part) in sorted(where.items()):
-                print(f"{group:11s} {part:22s} {lines[index].split('$')[0].strip()[:90]}")
+            for index, (group, part, device) in sorted(where.items()):
+                print(f"{group:11s} {part:22s} {device:12s} {lines[index].split('$')[0].strip()[:80]}")
             continue
-        unmatched = [text.splitlines()[i] for i, (g, p) in where.items() if p.endswith("unmatched")]
+        unmatched = [text.splitlines()[i] for i, names in where.items() if names[1].endswith("unmatched")]
         if unmatched:
             print(f"{tag}: {len(unmatched)} devices in no part, first: {unmatched[0]}", file=sys.stderr)
             return 1
         sets = ([] if args.logged else [""]) + list(args.hold)
         if args.parts:
-            sets += sorted({p for g, p in where.values() if g == args.parts})
+            sets += sorted({names[1] for names in where.values() if names[0] == args.parts})
         for chosen in sets:
             name = chosen.replace(",", "+") or "none"
             folder = os.path.join(args.out, tag, name)
