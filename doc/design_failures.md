@@ -527,3 +527,52 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Third clean-clone run (commit af7623a, switches at eight fingers): 32.4 min, 230 min of user CPU,
   every row met; the rows took 29.4 min and the faults 1.6 min, the flow 4.9 min. The miss of the
   30 min aimed at stands in `signoff/pending` with what the rest would take (README, run cost).
+
+## range: the untrimmed frequency's mismatch spread
+- Failed: the range row's samples spread more than the passives explain. On the clean-clone run of
+  9dc0f83 (`signoff run`, extracted core, the row at 27 C and 1.2 V), tt sample 10 has f(61)
+  114.10 kHz against 122.63 to 126.23 kHz for the other nine (spare 14.10%), and ff_hot sample 9 has
+  f(2) 91.19 kHz and f(61) 149.06 kHz against 92.28 to 96.78 and 129.33 to 141.24 kHz.
+- How a seed acts: signoff's header loads the kit's `_mismatch` sections and sets `.option seed=N`.
+  Each kit subcircuit draws when ngspice expands it: the MOS its w and l (4 nm and 2 nm, whatever its
+  size), delvto (3.9 mV nmos, 2.2 mV pmos, over sqrt(W L / um2)) and factuo (0.5%, 0.33%, the same
+  way); rppd and rhigh three draws each for their r3_cmc sheet resistance, width and length; cap_cmim
+  one for its area. mm_ok=0 on an instance makes ngspice skip its draws, so every device after it
+  in the netlist takes another value (a three-resistor deck shows it): the draws are one sequence in
+  netlist order, and the extracted core's order is Magic's. A layout change deals every seed new
+  values, as the four-finger switches of 92f414b did; a seed is not a part.
+- Method: `benches/mismatch_groups.py` (`make mismatch`) gives the chosen devices held copies of the
+  kit's subcircuits, which draw as often as the kit's and use the nominal (`w + 0*agauss(...)`), so
+  every other device keeps its draw of the same seed. It reruns a range run folder's own deck with
+  the edited netlist. Unheld, tt sample 10 gave 78.1638 and 114.0999 kHz, as CI did.
+- Shift of f(2) and f(61) when a group's mismatch is held, against the run's own figures (commands
+  `taskset -c 4,5 python3 benches/mismatch_groups.py --logged RUN --hold GROUP` on the folders of
+  that clean-clone run):
+
+  | held | tt 10: f(2) | f(61) | ff_hot 9: f(2) | f(61) | ff_hot 1: f(2) | f(61) |
+  |---|---|---|---|---|---|---|
+  | banks (segments, rhigh, switches, buffers) | -0.02% | +0.03% | -0.20% | -0.23% | +0.07% | -0.07% |
+  | conveyors | -1.47% | +9.40% | +3.53% | -8.48% | -0.37% | -0.50% |
+  | R3 and R4 | +0.01% | +0.40% | | | | |
+  | R3, R4, C1, C2, leads, vgnd, ampctl, bias, start, comp | | | -0.19% | -0.97% | | |
+  | C1, C2, leads, vgnd, ampctl, bias, start, comp | -0.13% | -0.50% | | | | |
+  | CC1 | -2.40% | +7.38% | +1.90% | -6.95% | | |
+  | CC2 | +2.10% | +0.20% | +2.45% | -6.16% | | |
+  | CC3 | -0.13% | +8.84% | -0.23% | -0.22% | | |
+  | CC1's pair, tails, degeneration, load | -0.75% | +1.23% | +0.53% | +0.09% | | |
+  | CC1's output and Z copy | -1.47% | +8.32% | +1.13% | -7.05% | | |
+  | CC2's pair, tails, degeneration, load | | | +1.15% | -0.70% | | |
+  | CC2's output and Z copy | | | +1.03% | +0.29% | | |
+  | CC3's pair, tails, degeneration, load | -0.08% | +4.61% | | | | |
+  | CC3's output and Z copy | -0.05% | +1.99% | | | | |
+
+- Cause: the conveyors' draws, not the passives'. In both outliers CC1's output and Z-copy stage
+  (XMO, XMOC, XMX, XMXC and the copy XMC to XMPZ, 55 extracted devices) moves f(61) by 7 to 8%: held,
+  tt sample 10 rises from 114.10 to 123.60 kHz and ff_hot sample 9 falls from 149.06 to 138.55 kHz.
+  The banks move f by at most 0.23% and all passives, vgnd, ampctl and the bias block together by
+  at most 1%. The typical sample moves by 0.5% at most. The shares do not add: in tt sample 10,
+  holding CC1 alone or CC3 alone takes back 7.4% or 8.8% of an 8.6% shift, and in ff_hot sample 9
+  CC2 as a whole takes back 6.2% while neither of its halves (its six bias devices were in neither)
+  does. Such a shift follows a threshold, for example a class-A branch reaching its bias at code 61
+  (R3-1's peak currents), which the conveyors' offsets move; this was not measured.
+- Fix: open. The share to reduce is the conveyors' output and copy stage, at the high codes.
