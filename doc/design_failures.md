@@ -551,7 +551,7 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 
   | held | tt 10: f(2) | f(61) | ff_hot 9: f(2) | f(61) | ff_hot 1: f(2) | f(61) |
   |---|---|---|---|---|---|---|
-  | banks (segments, rhigh, switches, buffers) | -0.02% | +0.03% | -0.20% | -0.23% | +0.07% | -0.07% |
+  | banks (rppd, rhigh, switches, buffers) | -0.02% | +0.03% | -0.20% | -0.23% | +0.07% | -0.07% |
   | conveyors | -1.47% | +9.40% | +3.53% | -8.48% | -0.37% | -0.50% |
   | R3 and R4 | +0.01% | +0.40% | | | | |
   | R3, R4, C1, C2, leads, vgnd, ampctl, bias, start, comp | | | -0.19% | -0.97% | | |
@@ -561,6 +561,10 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   | CC3 | -0.13% | +8.84% | -0.23% | -0.22% | | |
   | CC1's pair, tails, degeneration, load | -0.75% | +1.23% | +0.53% | +0.09% | | |
   | CC1's output and Z copy | -1.47% | +8.32% | +1.13% | -7.05% | | |
+  | CC1's output devices (XMO, XMOC, XMX, XMXC, XMSO) | -0.34% | +0.96% | | | | |
+  | CC1's copy (XMC, XMCC2, XMCC, XMCM, XMZM, XMZC, XMPZ) | -1.14% | +8.33% | | | | |
+  | CC1's XMO and XMC | -0.70% | +8.25% | | | | |
+  | CC1's XMX and XMPZ | -0.08% | +0.11% | | | | |
   | CC2's pair, tails, degeneration, load | | | +1.15% | -0.70% | | |
   | CC2's output and Z copy | | | +1.03% | +0.29% | | |
   | CC3's pair, tails, degeneration, load | -0.08% | +4.61% | | | | |
@@ -569,10 +573,14 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Cause: the conveyors' draws, not the passives'. In both outliers CC1's output and Z-copy stage
   (XMO, XMOC, XMX, XMXC and the copy XMC to XMPZ, 55 extracted devices) moves f(61) by 7 to 8%: held,
   tt sample 10 rises from 114.10 to 123.60 kHz and ff_hot sample 9 falls from 149.06 to 138.55 kHz.
-  The banks move f by at most 0.23% and all passives, vgnd, ampctl and the bias block together by
+  In tt sample 10 the device is CC1's XMC, the pmos copy of the output device whose current CC1's Z
+  mirror turns into V2's: held with XMO, f(61) rises 8.25%, held with the other copy devices 8.33%,
+  while XMO with the other output devices gives 0.96% and XMX with XMPZ 0.11%. Its three fingers of
+  0.9/4.5 um at 200 nA each set the gain of the Z current; ff_hot sample 9 was not split below CC1's
+  output and copy stage. The banks move f by at most 0.23% and all passives, vgnd, ampctl and the bias block together by
   at most 1%. The typical sample moves by 0.5% at most. The shares do not add: in tt sample 10,
   holding CC1 alone or CC3 alone takes back 7.4% or 8.8% of an 8.6% shift, and in ff_hot sample 9
   CC2 as a whole takes back 6.2% while neither of its halves (its six bias devices were in neither)
   does. Such a shift follows a threshold, for example a class-A branch reaching its bias at code 61
   (R3-1's peak currents), which the conveyors' offsets move; this was not measured.
-- Fix: open. The share to reduce is the conveyors' output and copy stage, at the high codes.
+- Fix: open. The share to reduce is the conveyors' Z copy (XMC against XMO), at the high codes.
