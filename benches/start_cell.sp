@@ -1,5 +1,6 @@
 start cell: release delay and kick after enable, and after a 1 us EN-low pulse
 .include spice/start.spice
+.include spice/core.spice
 V_vdd VDD 0 {vdd}
 * enable through a source resistance: high at 2 us, low from 60 to 61 us
 V_en ens 0 PWL(0 0 2u 0 2.01u {vdd} 60u {vdd} 60.01u 0 61u 0 61.01u {vdd})
@@ -9,7 +10,7 @@ R_en ens EN 1k
 V_ref REF 0 10
 R_ref REF IREF 9.7meg
 XBIAS IREF EN IBX1 IBX2 IBX3 IBX4 IBX5 IB IBX7 VDD 0 bias
-* the other outputs into the pmos diodes of their blocks
+* the outputs into the pmos diodes of their blocks
 XLOAD1 IBX1 IBX1 VDD VDD sg13_lv_pmos w=1u l=6u
 XLOAD2 IBX2 IBX2 VDD VDD sg13_lv_pmos w=1u l=6u
 XLOAD3 IBX3 IBX3 VDD VDD sg13_lv_pmos w=1u l=6u
@@ -20,11 +21,22 @@ XLOAD7 IBX7 IBX7 VDD VDD sg13_lv_pmos w=1u l=6u
 V_vg vgs 0 PWL(0 0 2u 0 4u {vdd/2} 60u {vdd/2} 62u 0)
 V_vg2 vgt vgs PWL(0 0 61u 0 63u {vdd/2})
 R_vg vgt VG 1k
-* the core's nodes: c1 and c2 behind their lead resistors
-XRC1 V1 P1 0 rppd w=0.5u l=41.3u b=1  $ the core's 43 kohm lead
-XC1 P1 0 cap_cmim w=44.6u l=44.6u  $ the area of the core's thirteen c1 units
-XRC2 V2 P2 0 rppd w=0.5u l=41.3u b=1  $ as XRC1
-XC2 P2 0 cap_cmim w=46.2u l=46.2u  $ the area of the core's fourteen c2 units
+* the core loads V1 and V2 with its own leads, capacitors and resistors; its conveyors stay off
+* (EN low and bias lines high, as the bias block leaves them when disabled), so that the kick and the
+* drift are the start block's alone. Trim at the reset code
+R_ib1 T_HIGH CORE_IB1 1k
+R_ib2 T_HIGH CORE_IB2 1k
+R_ib3 T_HIGH CORE_IB3 1k
+V_core_en core_en_s 0 0
+R_core_en core_en_s CORE_EN 1k
+V_high T_HIGH 0 {vdd}
+R_t2 T_HIGH TRIM2 1k
+R_t5 T_HIGH TRIM5 1k
+R_t0 TRIM0 0 1k
+R_t1 TRIM1 0 1k
+R_t3 TRIM3 0 1k
+R_t4 TRIM4 0 1k
+XCORE V1 V2 N1 N1 X2 X2 X3 X3 T3 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CORE_IB1 CORE_IB2 CORE_IB3 CORE_EN VDD 0 core
 XDUT V1 V2 VG EN HOLD IB VDD 0 start
 * hold drives the amplitude loop's two preset switches
 XLH1 0 HOLD 0 0 sg13_lv_nmos w=1u l=0.5u
