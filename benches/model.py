@@ -8,16 +8,17 @@ Block simulations, all at the corner's process, passives, temperature and supply
 - the running circuit at codes 0, 16, 32, 48, 56, 60 and 63 (the transient that the trim search also
   runs): the large-signal shift against the small-signal resonance at each, V2's amplitude and the
   comparator's offset from the duty at code 32.
-The model is then compared with the transistors at codes 2, 36, 52, 58 and 61, which no fit uses (52
-and 58 lie in the bend of f(code) at the high codes), and at every code that the search for the code
-nearest 100 kHz runs on the transistors. That search starts from the runs above and walks
-(bacora/search.py); the production search (benches/macro.py, as the trim logic runs it) runs on the
-model.
+The model is then compared with the transistors at codes 2, 36 and 61, which no fit uses, at every
+code that the search for the code nearest 100 kHz runs on the transistors, and apart from those at
+codes 52 and 58, in the bend of f(code) at the high codes. The search starts from the runs above and
+walks (bacora/search.py); the production search (benches/macro.py, as the trim logic runs it) runs on
+the model.
 
-Prints model.freq_error_pct (the worst over the checked codes), model.code_error (the model's code
-less the transistors'), the largest and smallest step of f(code) from every transistor run and the
-bank's R at every code (bacora/steps.py), and V2's amplitude furthest from 100 mV over the runs at codes
-2 to 61. Writes model_params.json into the run folder.
+Prints model.freq_error_pct (the worst over the checked and searched codes), model.bend_error_pct (the
+worst of codes 52 and 58), model.code_error (the model's code less the transistors'), the largest and
+smallest step of f(code) from every transistor run and the bank's R at every code (bacora/steps.py),
+and V2's amplitude furthest from 100 mV over the runs at codes 2 to 61. Writes model_params.json into
+the run folder.
 """
 import json
 import math
@@ -38,7 +39,8 @@ from bacora.waveform import read_wrdata
 
 AC_CODES = (0, 63)
 SHIFT_CODES = (0, 16, 32, 48, 56, 60, 63)
-CHECK_CODES = (2, 36, 52, 58, 61)
+CHECK_CODES = (2, 36, 61)
+BEND_CODES = (52, 58)
 ALL_CODES = tuple(range(64))
 AMPLITUDE_MV = 100.0
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
@@ -249,7 +251,7 @@ def main():
         with ThreadPoolExecutor(WORKERS) as pool:
             ohms = pool.submit(bank, temp, vdd, ALL_CODES)
             ac = {c: pool.submit(resonance, c, temp, vdd, netlist) for c in AC_CODES}
-            first = {c: pool.submit(running, c, temp, vdd, netlist) for c in SHIFT_CODES + CHECK_CODES}
+            first = {c: pool.submit(running, c, temp, vdd, netlist) for c in SHIFT_CODES + CHECK_CODES + BEND_CODES}
             ohms = ohms.result()
             ac = {c: job.result() for c, job in ac.items()}
             runs |= {c: job.result() for c, job in first.items()}
@@ -283,10 +285,12 @@ def main():
     except (SimulationError, MeasurementError, OSError, ValueError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         return 1
+    bend = {code: errors.pop(code) for code in BEND_CODES}
     worst = max(errors.values(), key=abs)
     for code in CHECK_CODES:
         print(f"error_code{code}_pct = {errors[code]:.4f}")
     print(f"freq_error_pct = {worst:.4f}")
+    print(f"bend_error_pct = {max(bend.values(), key=abs):.4f}")
     print(f"checked_codes = {len(errors)}")
     print(f"code_model = {code_model}")
     print(f"code_transistors = {code_transistors}")

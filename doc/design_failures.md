@@ -535,25 +535,26 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   `signoff sim signoff/bacora.toml startup --corner tt`, extracted core).
 - Cause: the comparator ran through the hold and followed V2 - VG (-143 to +7 mV while VG came up and
   overshot to 1.18 V), and once released, the kick's first half cycle of V2 was 3 us long.
-- Fix: a HOLD input to comp: OUT held low, the INP-side load preset to vdd (the latch leaves the hold
-  on the OUT-low side), the pair's gates held at VG, and CLK armed only after OUT's first high and the
-  low after it. The new devices follow comp's old ones, so that every old device keeps its mismatch
-  draw. Schematic blocks with the extracted core, `signoff sim signoff/bacora.toml startup --corner
-  tt` on the circuit of 554610b: 0 early edges at both enables, shortest
-  high 49.0%, shortest low 49.4%, longest 51.5%; settle 88.3 us, envelope 0.029%. At ss_cold and
-  ff_hot (`... --corner ss_cold,ff_hot` on 5a34d77, the same circuit before the reordering and the
-  LOW inverter): 0 early edges at both enables, shortest high and low 48.6% and 49.0%, longest 52.2%;
-  settle at most 67.9 and 122.6 us, envelope at most 0.018% and 0.19%. Duty at tt, mismatch sample 1
-  (signoff's deck of `duty --corner tt` rerun by hand with each comp): 50.736% with 9dc0f83's comp,
-  50.747% with this one.
+- Fix, first form (commits 5a34d77 and 554610b): a HOLD input to comp: OUT held low, the INP-side
+  load preset to vdd (the latch leaves the hold on the OUT-low side), the pair's gates held at VG, and
+  CLK armed only after OUT's first high and the low after it. `signoff sim signoff/bacora.toml
+  startup --corner tt` on 554610b: 0 early edges at both enables, shortest high 49.0%, shortest low
+  49.4%, longest 51.5%; at ss_cold and ff_hot on 5a34d77: 0 early edges, shortest high and low 48.6%
+  and 49.0%, longest 52.2%. Duty at tt, mismatch sample 1: 50.736% with 9dc0f83's comp, 50.747% with
+  this one.
 - Failed on the way: two cross-coupled nor latches of 0.15 to 0.3 um devices for the arming flipped
-  inside one time step before their set input moved, in the macro and in a 20-device deck alike (gear,
-  trtol=15 and trtol=7; a 1 ns step does not flip them), so CLK armed at the first OUT rise. 13 fF
-  and 54 fF on the latch nodes did not stop it. Each state is now charge on 96 fF moved by 20 to
-  100 nA of bias current, so that no step can move it past the inverter's threshold.
-- Open: |V2 - VG| while held still reaches 137 and 120 mV at tt, 108 and 117 mV at ss_cold, 12.7 and
-  11.9 mV at ff_hot (first enable and re-enable), when VG comes up and overshoots; the hold switches in
-  start are unchanged. The comparator no longer acts on it.
+  inside one time step before their set input moved (gear, trtol=15 and trtol=7), so the arming
+  states were made charge on 96 fF moved by 20 to 100 nA. That form then stopped ngspice:
+  `signoff sim signoff/bacora_core.toml core_clock --corner tt,ss_cold,ff_hot` on c387493's comp (with
+  the start block's stronger hold switches below) ended in "timestep too small" at node iref at 29.1
+  us at tt and 31.9 us at ss_cold, near the arming's first set. With the doubled-R core (below) the
+  same bench stopped so at ff_hot at 32.8 us, and its deck ran through with 9dc0f83's comp in place.
+- Fix, as built: the hold alone (OUT low, the INP-side load to vdd, the pair's gates at VG), without
+  the arming stage, and CLK from the buffer as before. The start block's hold switches are four times
+  as strong (1/0.5 um in place of 0.5/1 um, the same gate area and so the same charge). Figures in the
+  README and the datasheet (startup bench: early_edges, shortest_high_pct, shortest_low_pct,
+  hold_offset_mv, rows clean_start, clock_high_time, clock_low_time and hold_offset).
+
 ## range: the untrimmed frequency's mismatch spread
 - Failed: the range row's samples spread more than the passives explain. On the clean-clone run of
   9dc0f83 (`signoff run`, extracted core, the row at 27 C and 1.2 V), tt sample 10 has f(61)
