@@ -2,7 +2,7 @@ CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
 .PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
-	model logic reset flow production params plots
+	model logic reset flow production params plots iref
 
 all: test
 
@@ -27,6 +27,10 @@ crossings: layout
 budget: layout
 	signoff sim benches/design.toml drift_parts --corner tt --schematic
 	signoff sim benches/design.toml drift_supply --corner ss_cold --samples 0 --at temp=85
+
+# the clock at the reset code against the reference current, 0.8 to 1.2 uA (outside CI)
+iref: layout
+	signoff sim benches/design.toml iref --corner tt,ss_cold,ff_hot
 
 # the runs that CI makes against the release's: simulator options, the two-code range run and the
 # shorter start-up run (outside CI)

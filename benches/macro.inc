@@ -11,7 +11,8 @@
 V_vdd VDD 0 {vdd}
 
 * 1 uA reference with 9.7 Mohm of output resistance, from its own rail so that V_vdd carries the macro alone
-V_ref REF 0 10
+.param vref=10
+V_ref REF 0 {vref}
 R_ref REF IREF 9.7meg
 
 * enable and trim from cmos drivers, 1 kohm source resistance, 10 ns edges

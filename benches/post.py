@@ -33,6 +33,17 @@ def clock():
     say("freq_khz", measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES) / 1e3)
 
 
+def reference():
+    # the clock at each reference current, and the largest move from the 1.0 uA run
+    hertz = {}
+    for tag in ("0p8", "1p0", "1p2"):
+        run = record(f"iref_{tag}.txt", ["clk", "i_ref"])
+        hertz[tag] = measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES)
+        say(f"iref_ua_{tag}", -measure.late_mean(run["time"], run["i_ref"]) * 1e6)
+        say(f"freq_khz_{tag}", hertz[tag] / 1e3)
+    say("iref_shift_pct", measure.worst_deviation_pct([hertz["0p8"], hertz["1p2"]], hertz["1p0"]))
+
+
 def current():
     run = record("current.txt", ["clk", "i_vdd"])
     measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES)
@@ -148,4 +159,4 @@ def startup():
 if __name__ == "__main__":
     {"clock": clock, "current": current, "duty": duty, "range": trim_range, "startup": startup,
      "amploop": amplitude_loop, "oscillation": oscillation,
-     "growth": growth}[sys.argv[1]]()
+     "growth": growth, "iref": reference}[sys.argv[1]]()
