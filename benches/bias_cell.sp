@@ -29,6 +29,9 @@ meas tran io6 avg i(V_o6) from=40u to=55u
 meas tran io7 avg i(V_o7) from=40u to=55u
 meas tran idd avg i(V_vdd) from=40u to=55u
 meas tran iref_pin avg v(IREF) from=40u to=55u
+* the conveyors' lines start through the multiplier's start-up: time from EN to 90% of the line's current
+let on1 = 0.9*io1
+meas tran t_on1 when i(V_o1)=$&on1 rise=1
 meas tran ioff avg i(V_o1) from=90u to=100u
 meas tran vref_off avg v(IREF) from=90u to=100u
 meas tran idd_off avg i(V_vdd) from=90u to=100u
@@ -48,6 +51,8 @@ let x = io7*1e9
 echo "iout7_at_0v2_na = $&x"
 let x = -idd*1e9
 echo "idd_na = $&x"
+let x = (t_on1-10u)*1e6
+echo "iout1_start_us = $&x"
 echo "vref_on_v = $&iref_pin"
 let x = ioff*1e9
 echo "iout_off_na = $&x"
