@@ -19,14 +19,14 @@ XOC6 IB6 NG S6 VSS sg13_lv_nmos w=10u l=2u ng=1
 XO7 S7 NG VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XOC7 IB7 NG S7 VSS sg13_lv_nmos w=10u l=2u ng=1
 * the conveyors' lines come from a beta multiplier in weak inversion on rppd, not from IREF: its
-* current, n UT ln 5 / R, gives each conveyor's pairs a gm that holds against R over the reference,
+* current, n UT ln 6 / R, gives each conveyor's pairs a gm that holds against R over the reference,
 * the corners and temperature, as the lead resistors in the core need
 XMB1 NA GP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  $ mirror into the diode side; long: little vds error
 XMB2 GP GP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  $ pmos diode, as XMB1
 XMN1 NAS NA VSS VSS sg13_lv_nmos w=4u l=8u ng=1  $ unit bottom: weak inversion at 100 nA
 XMN1C NA NA NAS VSS sg13_lv_nmos w=20u l=2u ng=1  $ unit top: 20 times the bottom's W/L, holds it near 0.09 V
-XMN2 NBS NA NR VSS sg13_lv_nmos w=20u l=8u ng=5  $ five units: n UT ln 5, about 43 mV, across R
-XMN2C GP NA NBS VSS sg13_lv_nmos w=100u l=2u ng=5  $ five unit tops
+XMN2 NBS NA NR VSS sg13_lv_nmos w=24u l=8u ng=6  $ six units: n UT ln 6, about 52 mV, across R: 115 nA, so that the lines keep 100 nA at ss and wcs passives
+XMN2C GP NA NBS VSS sg13_lv_nmos w=120u l=2u ng=6  $ six unit tops
 XRB1 NR NR1 VSS rppd w=0.5u l=98.2u b=0  $ R: ten of the core's R3 and R4 unit, 506 kohm, so that it tracks them
 XRB2 NR1 NR2 VSS rppd w=0.5u l=98.2u b=0
 XRB3 NR2 NR3 VSS rppd w=0.5u l=98.2u b=0
@@ -53,6 +53,12 @@ XST GP STG STG VDD sg13_lv_pmos w=0.5u l=2u ng=1  $ start device: off once STG i
 XPDA NA ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: NA to vss; short: least leakage on NA
 XPUG GP EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: GP to vdd; narrow, long: little leakage
 XPUS STG EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: STG to vdd, so XST is off
+* the stacks' middle nodes to vdd, not vss: left on leakage alone they kept the disabled operating
+* point from converging at ss_cold with mismatch, and at vss the wide tops would leak into GP and the lines
+XPUN NBS EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: XMN2's stack middle to vdd; narrow, long: little leakage
+XPUS1 SG1 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ as XPUN, the conveyor outputs' middles
+XPUS2 SG2 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XPUS3 SG3 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
 * disabled: the bias lines of the blocks without a pull-up of their own go to vdd, so their pmos
 * mirrors are off; the output stacks float, since a source node pulled to vss lets the short
 * cascode leak about 150 nA at ff_hot
