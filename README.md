@@ -18,7 +18,8 @@ conveyors and the amplitude loop add between 0 and 85 C.
 ## Block diagram
 
 ```
- IREF --> bias --(100 nA sinks)--> every block          EN --> start: hold, delayed release, kick
+ IREF --> bias --(100 nA sinks)--> vgnd, ampctl, start, comp     EN --> start: hold, delayed release, kick
+ bias: beta multiplier on rppd --(n UT ln 6 / R, 115 nA)--> CC1..CC3
  vgnd: level-shifted FVF --> VG, the return of R1..R4 and Mp
 
             +---------- CC1 ----------+

@@ -527,3 +527,47 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Third clean-clone run (commit af7623a, switches at eight fingers): 32.4 min, 230 min of user CPU,
   every row met; the rows took 29.4 min and the faults 1.6 min, the flow 4.9 min. The miss of the
   30 min aimed at stands in `signoff/pending` with what the rest would take (README, run cost).
+
+## bias: the clock followed the reference current
+- Failed: with IREF at 0.8, 1.0 and 1.2 uA the clock at the reset code moved -3.76% and +2.03% at tt
+  (97.35, 101.16, 103.21 kHz at 0.813, 1.012, 1.210 uA), -2.42% and +1.25% at ss_cold (81.37, 83.39,
+  84.44 kHz) and -6.53% and +3.51% at ff_hot (113.03, 120.92, 125.16 kHz), against 1% (`make iref`'s
+  `signoff sim benches/design.toml iref --corner tt,ss_cold,ff_hot` on commit 89000f1, extracted
+  core; the tt run's source was 0.12 V higher, hence its currents).
+- Cause: the conveyors. With one block's lines at a time fed from a second bias cell on its own
+  reference (`signoff sim benches/design.toml iref_parts --corner tt` on 89000f1, extracted core):
+  conveyors alone at 0.8 and 1.2 uA -3.46% and +1.82%, amplitude loop -0.36% and +0.32%, signal
+  ground -0.07% and +0.05%, start and comparator +0.02% and -0.01%. The amplitude moved little:
+  108.7 mV at 1.0 uA, 112.7 and 106.1 mV with the conveyors at 0.8 and 1.2 uA, 109.6 and 108.1 mV with
+  the amplitude loop's. Every current of a conveyor (pairs, output, copy, Z) comes from its one line,
+  so their lag and class-A range both follow IREF, and the lead resistors cancel the lag at one bias.
+- First attempt (commit 6f822fd): the conveyors' three lines from a beta multiplier in weak inversion
+  in the bias block, five units against one with ten of the core's 50.6 kohm rppd units in the
+  source of the five, so the lines carry n UT ln 5 / R (103 nA at tt, 83 nA at ss_cold, 149 nA at
+  ff_hot, bias_cell bench) and the pairs' gm times R holds; a start-up from IREF's gate line that
+  the multiplier's own copy turns off. The clock moved -0.43% and +0.33% at tt, -0.34% and +0.21%
+  at ss_cold, -0.30% and +0.23% at ff_hot (`make iref`'s runs). But the reset code's clock went to
+  101.29, 82.17 and 128.12 kHz, against 101.02, 83.41 and 120.98 kHz before (clock bench), and the
+  untrimmed range at ss_cold lost its margin: with no mismatch (`signoff sim signoff/bacora.toml range
+  --corner ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.2`) f(61) at ss_cold fell from 104.98 to
+  102.36 kHz (spare 4.98 to 2.36%) and f(2) at ff_hot rose from 94.17 to 95.28 kHz (spare 5.83 to
+  4.72%); with 10 seeds at ss_cold samples 7 and 10 missed the row, -9.22% (f(61) 90.78 kHz) and
+  -1.15%. The multiplier's current falls about 10% with wcs rppd at 27 C, and f(61) at ss follows
+  the conveyors' current steeply there. Not kept.
+- Second attempt (working copy of 6f822fd): six units in place of five, n UT ln 6 / R: 115 nA at tt,
+  92 nA at ss_cold, 165 nA at ff_hot (bias_cell), about 100 nA at ss with wcs passives and 27 C, as
+  from IREF before. Range at ss_cold, 10 seeds: samples 2 to 10 spare 3.20 to 6.92%, but sample 1's
+  disabled operating point failed every stepping and the transient fallback. Op-only decks from
+  that sample's folder: with the multiplier's stack middles (NBS, SG1 to SG3) left on leakage,
+  dynamic gmin failed and source stepping converged; pulled to vdd while disabled, dynamic gmin
+  converged at once. At vss those middles would let the wide tops leak into GP and the lines.
+- Third attempt (commit ab834ad): the second with NBS and SG1 to SG3 pulled to vdd while disabled.
+  IREF at 0.8, 1.0 and 1.2 uA: 102.01, 102.40, 102.70 kHz at tt (-0.38%, +0.29%), 82.79, 83.00,
+  83.12 kHz at ss_cold (-0.26%, +0.15%), 128.93, 129.30, 129.56 kHz at ff_hot (-0.29%, +0.20%)
+  (`make iref`'s runs). Clock bench: 102.40, 83.00 and 129.29 kHz (0.55% under the 130 kHz row at
+  ff_hot). Supply current 11.40 uA at tt (10.10 before), 9.58 at ss_cold, 15.67 at ff_hot; idle
+  53.3, 5.8 and 631 nA (46.6, 5.2 and 538 before). Loop phase margin at least 56.8, 62.6 and 46.8
+  deg (CC3 at ff_hot, crossing 1.54 MHz). `signoff sim signoff/bacora.toml clock current loops
+  --corner tt,ss_cold,ff_hot`. Range at ss_cold, 10 seeds: spare 3.68 to 7.85%, every disabled
+  operating point converged without the transient fallback (`signoff sim signoff/bacora.toml range
+  --corner ss_cold`). Kept. The rest of the 1% is the amplitude loop's share (about 0.35% at tt).
