@@ -46,8 +46,8 @@ XG3 SG3 NA VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 XGC3 IB3 NA SG3 VSS sg13_lv_nmos w=20u l=2u ng=1
 * start-up: with the multiplier off, a sink on IREF's line pulls STG low and draws its current out
 * of GP through XST; once it runs, its copy XSC outruns the sink and holds STG at vdd, so XST is off
-XSS STG NG VSS VSS sg13_lv_nmos w=0.3u l=20u ng=1  $ start sink, about 30 nA at IREF's 1 uA
-XSC STG GP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  $ copy of the multiplier, 100 nA: three times the sink
+XSS STG NG VSS VSS sg13_lv_nmos w=1u l=20u ng=1  $ start sink, about 100 nA at IREF's 1 uA: the lines settle within the start block's hold at ss_cold
+XSC STG GP VDD VDD sg13_lv_pmos w=6u l=10u ng=1  $ copy of the multiplier, three units: three times the sink once it runs
 XST GP STG STG VDD sg13_lv_pmos w=0.5u l=2u ng=1  $ start device: off once STG is above GP
 * disabled: the multiplier and its start-up held off
 XPDA NA ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: NA to vss; short: least leakage on NA

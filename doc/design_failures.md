@@ -571,3 +571,12 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   --corner tt,ss_cold,ff_hot`. Range at ss_cold, 10 seeds: spare 3.68 to 7.85%, every disabled
   operating point converged without the transient fallback (`signoff sim signoff/bacora.toml range
   --corner ss_cold`). Kept. The rest of the 1% is the amplitude loop's share (about 0.35% at tt).
+- Start-up of the third attempt: its lines took 36 us to reach 90% at ss_cold (bias_cell bench,
+  `signoff sim signoff/bacora.toml bias_cell --corner tt,ss_cold,ff_hot`), since the stack middles
+  now start from vdd, and the start-up bench's lowest signal node fell to 0.206 V at ss_cold (0.358 V
+  with the first attempt), settling in 86.4 to 88.3 us. A start sink of 100 nA in place of 30 nA,
+  with a copy of three units so that it still outruns the sink: the lines reach 90% in 20.6, 25.6
+  and 12.5 us at tt, ss_cold and ff_hot, and at ss_cold the start-up settles in 47.6 to 61.3 us with
+  the lowest signal node at 0.413 V (`signoff sim signoff/bacora.toml startup current --corner
+  ss_cold`); supply current 11.48 uA at tt (`... current --corner tt`). The start-up bench at tt and
+  ff_hot ran before this change: 83.3 to 93.5 us, lowest node 0.469 and 0.541 V.
