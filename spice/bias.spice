@@ -23,7 +23,7 @@ XOC7 IB7 NG S7 VSS sg13_lv_nmos w=10u l=2u ng=1
 * the corners and temperature, as the lead resistors in the core need
 XMB1 NA GP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  $ mirror into the diode side; long: little vds error
 XMB2 GP GP VDD VDD sg13_lv_pmos w=2u l=10u ng=1  $ pmos diode, as XMB1
-XMN1 NAS NA VSS VSS sg13_lv_nmos w=4u l=8u ng=1  $ unit bottom: weak inversion at 100 nA
+XMN1 NAS NA VSS VSS sg13_lv_nmos w=4u l=8u ng=1  $ unit bottom: weak inversion at 115 nA
 XMN1C NA NA NAS VSS sg13_lv_nmos w=20u l=2u ng=1  $ unit top: 20 times the bottom's W/L, holds it near 0.09 V
 XMN2 NBS NA NR VSS sg13_lv_nmos w=24u l=8u ng=6  $ six units: n UT ln 6, about 52 mV, across R: 115 nA, so that the lines keep 100 nA at ss and wcs passives
 XMN2C GP NA NBS VSS sg13_lv_nmos w=120u l=2u ng=6  $ six unit tops
@@ -54,7 +54,7 @@ XPDA NA ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: NA to vss; short: 
 XPUG GP EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: GP to vdd; narrow, long: little leakage
 XPUS STG EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: STG to vdd, so XST is off
 * the stacks' middle nodes to vdd, not vss: left on leakage alone they kept the disabled operating
-* point from converging at ss_cold with mismatch, and at vss the wide tops would leak into GP and the lines
+* point from converging at ss with mismatch, and at vss the wide tops would leak into GP and the lines
 XPUN NBS EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: XMN2's stack middle to vdd; narrow, long: little leakage
 XPUS1 SG1 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ as XPUN, the conveyor outputs' middles
 XPUS2 SG2 EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1

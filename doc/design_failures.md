@@ -580,3 +580,10 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   the lowest signal node at 0.413 V (`signoff sim signoff/bacora.toml startup current --corner
   ss_cold`); supply current 11.48 uA at tt (`... current --corner tt`). The start-up bench at tt and
   ff_hot ran before this change: 83.3 to 93.5 us, lowest node 0.469 and 0.541 V.
+  The clock after it: 102.40 kHz at tt and 129.28 kHz at ff_hot (`signoff sim signoff/bacora.toml
+  clock --corner tt,ff_hot` on commit 2838a9c). Not run after the start-up change: iref, loops,
+  range, and the clock at ss_cold; the drift rows were not run on any attempt.
+- Open: the reset code's clock at ff_hot is 0.55% under the clock_all row's 130 kHz, 6.9% above its
+  value with the conveyors on IREF, since the multiplier's lines rise to 165 nA there; the untrimmed
+  range at ff_hot and the drift with the banks' rhigh section, which was sized against the
+  conveyors' drift on IREF, need their runs on this bias.
