@@ -2,10 +2,10 @@
 set n_r4 10
 set n_r3a 5
 set n_r3b 8
-set r_unit 98.2
+set r_unit 196.4
 set n_c1 13
 set n_c2 14
-set c_unit 12.10
+set c_unit 8.56
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 
@@ -469,10 +469,10 @@ foreach k {5 4 3 2 1 0} {
     lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
     lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
 }
-lappend nmos [turn [bent A NH rppd 34.51 11]] [turn [bent NH N6 rhigh 25.5 0]]
+lappend nmos [turn [bent A NH rppd 87.8 11]] [turn [bent NH N6 rhigh 30.2 0]]
 set long {}
 set short {}
-foreach k {5 4 3 2 1 0} l {264.60 132.30 66.15 33.08 16.54 8.27} {
+foreach k {5 4 3 2 1 0} l {411.14 205.57 102.79 51.39 25.70 12.85} {
     set r [turn [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]]
     if {$k == 5} {lappend long $r} else {lappend short $r}
 }
@@ -515,7 +515,7 @@ foreach s $order {
     if {$i % 2} {set nodes [lreverse $nodes]}
     lappend row [rppd {*}$nodes $r_unit]
 }
-lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 43.6 1] [bent V2 P2 rppd 43.6 1]
+lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 87.2 1] [bent V2 P2 rppd 87.2 1]
 dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
 
 # c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its

@@ -7,9 +7,9 @@ import pya
 # that fails Rhi.a, so every bent resistor comes from them
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
-    ("rppd", "0.5u", "43.6u", 1),
-    ("rppd", "0.5u", "34.51u", 11),
-    ("rhigh", "0.5u", "25.5u", 0),
+    ("rppd", "0.5u", "87.2u", 1),
+    ("rppd", "0.5u", "87.8u", 11),
+    ("rhigh", "0.5u", "30.2u", 0),
 ]
 
 base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")

@@ -29,7 +29,7 @@ XMH1P V1 REL VG VDD sg13_lv_pmos w=0.5u l=1u ng=1 $ equal area: charge injection
 XMH2N V2 HOLD VG VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ as for V1
 XMH2P V2 REL VG VDD sg13_lv_pmos w=0.5u l=1u ng=1 $ as for V1
 * kick capacitor, held at VSS until the release
-XCK KICK_PLATE VSS cap_cmim w=14u l=14u $ 0.3 pF: 38 to 46 mV of step over the corners
+XCK KICK_PLATE VSS cap_cmim w=9.90u l=9.90u $ 0.3 pF: 38 to 46 mV of step over the corners
 XMG1 KICK_PLATE HOLD STACK_GROUND VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked short devices: low leakage from V1 later
 XMG2 STACK_GROUND HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked short devices: low leakage from V1 later
 XMKN V1 KICK KICK_PLATE VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ kick switch
