@@ -515,7 +515,7 @@ foreach s $order {
     if {$i % 2} {set nodes [lreverse $nodes]}
     lappend row [rppd {*}$nodes $r_unit]
 }
-lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 87.2 1] [bent V2 P2 rppd 87.2 1]
+lappend row [rppd VG VG $r_unit] [bent V1 P1 rppd 21.8 1] [bent V2 P2 rppd 21.8 1]
 dict set cells rarray [build_cell rarray [list $row] {X3 VG V2 T3 V1 P1 P2}]
 
 # c1 and c2 from one cmim unit, rows in c_pattern: each row on a TopMetal1 bar to its

@@ -28,7 +28,7 @@ XCR G VDD VDD VDD sg13_lv_pmos w=4u l=8u  $ 0.5 pF ripple capacitor
 * 0.5 pF: takes the detector's pulses off G
 
 * while the start block holds the core, G is set near where mp conducts about 2 uS: a replica of mp at 50 nA
-XMR R R VG VG sg13_lv_pmos w=12u l=2u  $ half of mp
+XMR R R VG VG sg13_lv_pmos w=6u l=2u  $ half of mp
 * half mp's width at 25 nA; its current is drawn from vg, so it is kept small
 XMRN R NB VSS VSS sg13_lv_nmos w=1u l=24u  $ 25 nA
 XMPC G HOLD R VSS sg13_lv_nmos w=1u l=0.5u  $ preset switch
@@ -37,7 +37,7 @@ XMCL G G VG VSS sg13_lv_nmos w=1u l=1u
 * clamp: G never far above vg
 
 * amplitude device across r3b, n-well at vg
-XMP T3 G MS VG sg13_lv_pmos w=24u l=2u  $ wide: at ss and 85 C it holds with G 0.2 V below vg, and G's ripple is smaller
-XRS MS VG VSS rppd w=0.5u l=38.76u b=4
+XMP T3 G MS VG sg13_lv_pmos w=12u l=2u  $ wide: at ss and 85 C it holds with G 0.2 V below vg, and G's ripple is smaller
+XRS MS VG VSS rppd w=0.5u l=77.52u b=4
 * 100 kohm in series bounds mp's reach and flattens its exponential control
 .ends ampctl

@@ -39,8 +39,8 @@ XR3B_8 R3B_N7 VG VSS rppd w=0.5u l=196.40u b=0
 
 * integrating capacitors from one 12.10 um cmim unit, 0.22 pF each
 * the lead resistors cancel the conveyors' lag: omega rc c equals rc / r at the oscillation, so the lead tracks the code
-XRC1 V1 P1 VSS rppd w=0.5u l=87.20u b=1  $ 45 kohm lead: the measured lag over 2 omega c, with the drawn core's node capacitance
-XRC2 V2 P2 VSS rppd w=0.5u l=87.20u b=1  $ as XRC1
+XRC1 V1 P1 VSS rppd w=0.5u l=21.80u b=1  $ 45 kohm lead: the measured lag over 2 omega c, with the drawn core's node capacitance
+XRC2 V2 P2 VSS rppd w=0.5u l=21.80u b=1  $ as XRC1
 XC1_1 P1 VSS cap_cmim w=8.56u l=8.56u  $ c1: thirteen units, 3.2 pF with the kick capacitor's 0.3 pF on V1
 XC1_2 P1 VSS cap_cmim w=8.56u l=8.56u
 XC1_3 P1 VSS cap_cmim w=8.56u l=8.56u
