@@ -7,6 +7,7 @@ import pya
 # that fails Rhi.a, so every bent resistor comes from them
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
+    ("rhigh", "0.5u", "90u", 1),
     ("rppd", "0.5u", "21.8u", 1),
     ("rppd", "0.5u", "87.8u", 11),
     ("rhigh", "0.5u", "30.2u", 0),

@@ -32,7 +32,8 @@ XRB SB1 SB2 VSS rhigh w=0.5u l=180u b=1  $ 1 Mohm
 * mirror load: one finger of the output device at a third of its current, so D and O sit together; its mismatch is divided by the degenerated gm
 XML1 D D VDD VDD sg13_lv_pmos w=0.9u l=4.5u  $ 200 nA
 XML2 O D VDD VDD sg13_lv_pmos w=0.9u l=4.5u  $ as XML1
-XCO O VDD cap_cmim w=10.5u l=10.5u  $ dominant pole at O
+XCO O OZ cap_cmim w=14.85u l=14.85u  $ dominant pole at O
+XRZ OZ VDD VSS rhigh w=0.5u l=90u b=1  $ 500 kohm: a zero near the x node's pole, which 800 kohm of bank puts below the crossing
 * 165 fF with the output devices' gates sets the X loop crossing near 1.3 MHz: 45 deg at X3 with its loads at ff_hot
 
 * class-a output at x, cascoded so that the copy sees the same vds
