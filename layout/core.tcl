@@ -5,7 +5,7 @@ set n_r3b 8
 set r_unit 196.4
 set n_c1 13
 set n_c2 14
-set c_unit 8.56
+set c_unit 8.47
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 

@@ -27,7 +27,7 @@ XCG GC VDD VDD VDD sg13_lv_pmos w=30u l=30u  $ about 10 pF integrator
 XCR G VDD VDD VDD sg13_lv_pmos w=4u l=8u  $ 0.5 pF ripple capacitor
 * 0.5 pF: takes the detector's pulses off G
 
-* while the start block holds the core, G is set near where mp conducts about 2 uS: a replica of mp at 50 nA
+* while the start block holds the core, G is set near where mp conducts about 1 uS: a replica of mp at 25 nA
 XMR R R VG VG sg13_lv_pmos w=6u l=2u  $ half of mp
 * half mp's width at 25 nA; its current is drawn from vg, so it is kept small
 XMRN R NB VSS VSS sg13_lv_nmos w=1u l=24u  $ 25 nA
@@ -37,7 +37,7 @@ XMCL G G VG VSS sg13_lv_nmos w=1u l=1u
 * clamp: G never far above vg
 
 * amplitude device across r3b, n-well at vg
-XMP T3 G MS VG sg13_lv_pmos w=12u l=2u  $ wide: at ss and 85 C it holds with G 0.2 V below vg, and G's ripple is smaller
+XMP T3 G MS VG sg13_lv_pmos w=12u l=2u  $ half the first release's width: r3b is twice, so the same gate voltage takes the same share of it
 XRS MS VG VSS rppd w=0.5u l=77.52u b=4
-* 100 kohm in series bounds mp's reach and flattens its exponential control
+* 200 kohm in series bounds mp's reach and flattens its exponential control
 .ends ampctl

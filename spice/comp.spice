@@ -2,11 +2,11 @@
 * inputs coupled through cmim (behind a series rhigh) and biased at VG through rhigh: the dc of V2,
 * which the conveyors' offset currents move by tens of mV, no longer sets the crossing; the pair sees
 * only the swing. The macro ties INN to VG, so each gate sees the same network
-XRSP INP SP VSS rhigh w=0.5u l=73.52u b=3  $ 400 kohm: keeps the 2 pF off the core's node above 200 kHz (on X3 it took CC3's X loop, crossing near 1 MHz, to 47.5 deg at ff_hot with 200 kohm); the same on both inputs
+XRSP INP SP VSS rhigh w=0.5u l=73.52u b=3  $ 800 kohm: keeps the 1 pF off the core's node above 200 kHz (on X3 it took CC3's X loop, crossing near 1 MHz, to 47.5 deg at ff_hot with a quarter of it); twice the first release's with the core's R
 XRSN INN SN VSS rhigh w=0.5u l=73.52u b=3  $ as XRSP
-XCCP SP GP cap_cmim w=25.81u l=25.81u  $ 2 pF: 95% of the swing reaches the pair's 0.1 pF gate
+XCCP SP GP cap_cmim w=25.81u l=25.81u  $ 1 pF: half the first release's with the core's C; 90% of the swing reaches the pair's 0.1 pF gate
 XCCN SN GN cap_cmim w=25.81u l=25.81u  $ as XCCP
-XRBP GP VG VSS rhigh w=0.5u l=36.76u b=99  $ 10 Mohm: 8 kHz corner with 2 pF, V2 loaded by 1.5% of R3's conductance
+XRBP GP VG VSS rhigh w=0.5u l=36.76u b=99  $ 10 Mohm: 16 kHz corner with 1 pF, V2 loaded by 3% of R3's conductance
 XRBN GN VG VSS rhigh w=0.5u l=36.76u b=99  $ as XRBP
 * bias from the 100 nA sink at IB
 XMPB IB IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 $ diode for 100 nA, long L for matching

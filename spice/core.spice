@@ -11,8 +11,8 @@ XR2 X2 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS rbank
 * cc3: y = v2, x = x3, z -> n1
 XCC3 V2 X3 X3S N1 VG IB3 EN VDD VSS iccii_n
 
-* r3 and r4 from one 50.6 kohm rppd unit, so that the oscillation condition holds across the corners
-XR4_1 X3 R4_N1 VSS rppd w=0.5u l=196.40u b=0  $ r4: ten units, 506 kohm
+* r3 and r4 from one 101 kohm rppd unit, so that the oscillation condition holds across the corners
+XR4_1 X3 R4_N1 VSS rppd w=0.5u l=196.40u b=0  $ r4: ten units, 1.01 Mohm: twice the first release's, so a peak signal current is at most half its class-a branch's bias
 XR4_2 R4_N1 R4_N2 VSS rppd w=0.5u l=196.40u b=0
 XR4_3 R4_N2 R4_N3 VSS rppd w=0.5u l=196.40u b=0
 XR4_4 R4_N3 R4_N4 VSS rppd w=0.5u l=196.40u b=0
@@ -37,35 +37,35 @@ XR3B_7 R3B_N6 R3B_N7 VSS rppd w=0.5u l=196.40u b=0
 XR3B_8 R3B_N7 VG VSS rppd w=0.5u l=196.40u b=0
 * r3 = 1.3 r4 starts it where the conveyors lag least; mp takes r3b down as the amplitude grows
 
-* integrating capacitors from one 12.10 um cmim unit, 0.22 pF each
+* integrating capacitors from one 8.47 um cmim unit, 0.11 pF each: half the first release's, as R is twice
 * the lead resistors cancel the conveyors' lag: omega rc c equals rc / r at the oscillation, so the lead tracks the code
-XRC1 V1 P1 VSS rppd w=0.5u l=21.80u b=1  $ 45 kohm lead: the measured lag over 2 omega c, with the drawn core's node capacitance
+XRC1 V1 P1 VSS rppd w=0.5u l=21.80u b=1  $ 23 kohm lead: with R twice and C half, the lag is no longer the first release's; at ss_cold 90 and 68 kohm did not start and 45 kohm grew slowly
 XRC2 V2 P2 VSS rppd w=0.5u l=21.80u b=1  $ as XRC1
-XC1_1 P1 VSS cap_cmim w=8.56u l=8.56u  $ c1: thirteen units, 3.2 pF with the kick capacitor's 0.3 pF on V1
-XC1_2 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_3 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_4 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_5 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_6 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_7 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_8 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_9 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_10 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_11 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_12 P1 VSS cap_cmim w=8.56u l=8.56u
-XC1_13 P1 VSS cap_cmim w=8.56u l=8.56u
-XC2_1 P2 VSS cap_cmim w=8.56u l=8.56u  $ c2: fourteen units, 3.1 pF: codes 2 and 61 both past 100 kHz at ff_hot and ss_cold with mismatch, with the drawn core's wiring
-XC2_2 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_3 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_4 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_5 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_6 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_7 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_8 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_9 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_10 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_11 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_12 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_13 P2 VSS cap_cmim w=8.56u l=8.56u
-XC2_14 P2 VSS cap_cmim w=8.56u l=8.56u
+XC1_1 P1 VSS cap_cmim w=8.47u l=8.47u  $ c1: thirteen units, 1.6 pF with the kick capacitor's 0.15 pF on V1
+XC1_2 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_3 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_4 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_5 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_6 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_7 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_8 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_9 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_10 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_11 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_12 P1 VSS cap_cmim w=8.47u l=8.47u
+XC1_13 P1 VSS cap_cmim w=8.47u l=8.47u
+XC2_1 P2 VSS cap_cmim w=8.47u l=8.47u  $ c2: fourteen units, 1.6 pF: codes 2 and 61 both past 100 kHz at ff_hot and ss_cold with mismatch, with the drawn core's wiring
+XC2_2 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_3 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_4 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_5 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_6 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_7 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_8 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_9 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_10 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_11 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_12 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_13 P2 VSS cap_cmim w=8.47u l=8.47u
+XC2_14 P2 VSS cap_cmim w=8.47u l=8.47u
 .ends core

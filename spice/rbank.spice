@@ -1,12 +1,12 @@
 .subckt rbank A B T0 T1 T2 T3 T4 T5 VDD VSS
-* fixed part at the signal end, 301 kohm: the conveyors compress the span at the high codes, so the
-* step is 4.2 kohm, 1.40% of R at code 63 and 0.74% at code 0, for frequency steps near 0.9%
-* (0.96% from code 55 to 56 at ss_cold, 0 C and 1.08 V, where the bit-3 carry meets the compression)
-XRF A NH VSS rppd w=0.5u l=87.80u b=11  $ 217 kohm
-XRH NH N6 VSS rhigh w=0.5u l=30.20u b=0  $ 84 kohm of rhigh, a fifth of R at code 36: its -2300 ppm/K takes up most of the conveyors' drift
+* fixed part at the signal end, 652 kohm, and a step of 6.5 kohm: 1.0% of R at code 63 and 0.63% at
+* code 0. The conveyors no longer compress the span, so the frequency steps as R does; 0.9% at
+* code 63 would leave R(2) / R(61) at 1.52, against about 1.45 for the corners alone and the spread
+XRF A NH VSS rppd w=0.5u l=87.80u b=11  $ 552 kohm
+XRH NH N6 VSS rhigh w=0.5u l=30.20u b=0  $ 100 kohm of rhigh, an eighth of R at code 36: its -2300 ppm/K takes up the conveyors' drift, half the first release's with R twice
 * 0.5 um wide: least distributed capacitance at the conveyor's X node
 
-* binary segments at the vg end, each its weight of 4.2 kohm plus one switch's typical 144 ohm
+* binary segments at the vg end, each its weight of 6.5 kohm plus one switch's typical 144 ohm
 XR5 N6 N5 VSS rppd w=0.5u l=411.14u  $ 32 steps plus a switch
 XR4 N5 N4 VSS rppd w=0.5u l=205.57u  $ 16 steps plus a switch
 XR3 N4 N3 VSS rppd w=0.5u l=102.79u  $ 8 steps plus a switch

@@ -24,12 +24,12 @@ XMK4N STACK_KICK DELAY2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nand
 XMK5P KICK KICKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ buffer
 XMK5N KICK KICKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ buffer
 * hold switches: channel near VG, full-rail gate drive
-XMH1N V1 HOLD VG VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ 35 kohm at ss_cold with the pmos
-XMH1P V1 REL VG VDD sg13_lv_pmos w=0.5u l=1u ng=1 $ equal area: charge injection cancels in part
-XMH2N V2 HOLD VG VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ as for V1
-XMH2P V2 REL VG VDD sg13_lv_pmos w=0.5u l=1u ng=1 $ as for V1
+XMH1N V1 HOLD VG VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ 9 kohm at ss_cold with the pmos: V2 and V1 stay near VG while it comes up; the gate area of the 0.5/1 switch, so the same charge
+XMH1P V1 REL VG VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ equal area: charge injection cancels in part
+XMH2N V2 HOLD VG VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ as for V1
+XMH2P V2 REL VG VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ as for V1
 * kick capacitor, held at VSS until the release
-XCK KICK_PLATE VSS cap_cmim w=9.90u l=9.90u $ 0.3 pF: 38 to 46 mV of step over the corners
+XCK KICK_PLATE VSS cap_cmim w=9.90u l=9.90u $ 0.15 pF: a tenth of c1, as in the first release
 XMG1 KICK_PLATE HOLD STACK_GROUND VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked short devices: low leakage from V1 later
 XMG2 STACK_GROUND HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked short devices: low leakage from V1 later
 XMKN V1 KICK KICK_PLATE VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ kick switch
