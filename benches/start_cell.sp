@@ -41,10 +41,10 @@ XDUT V1 V2 VG EN HOLD IB VDD 0 start
 * hold drives the amplitude loop's two preset switches
 XLH1 0 HOLD 0 0 sg13_lv_nmos w=1u l=0.5u
 XLH2 0 HOLD 0 0 sg13_lv_nmos w=1u l=0.5u
-* and the comparator's two gate switches, its hold inverter and three resets
+* and the comparator's two gate switches, its hold inverter and its output hold
 XLH3 0 HOLD 0 0 sg13_lv_nmos w=1u l=2u
 XLH4 0 HOLD 0 0 sg13_lv_nmos w=1u l=2u
-XLH5 0 HOLD 0 0 sg13_lv_nmos w=0.75u l=0.13u
+XLH5 0 HOLD 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XLH6 VDD HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .control
 save v(v1) v(v2) v(vg) v(en) v(vdd) i(V_vdd) v(hold) v(xdut.kick) v(xdut.ramp)
