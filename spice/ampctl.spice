@@ -10,9 +10,9 @@ XMT1 S1 NB VSS VSS sg13_lv_nmos w=2.4u l=30u  $ about 80 nA
 XMT2 S2 NB VSS VSS sg13_lv_nmos w=2.4u l=30u  $ as XMT1
 * tails about 80 nA: with cg they set the integrator's gain
 XMA1 VDD V2 S1 VSS sg13_lv_nmos w=0.5u l=2u  $ one sixteenth of XMB1
-XMB1 D VG S1 VSS sg13_lv_nmos w=8u l=2u ng=2  $ 16 times XMA1, small gate on vg
+XMB1 D REF S1 VSS sg13_lv_nmos w=8u l=2u ng=2  $ 16 times XMA1, small gate on the reference
 XMA2 VDD X3 S2 VSS sg13_lv_nmos w=0.5u l=2u  $ as XMA1
-XMB2 D VG S2 VSS sg13_lv_nmos w=8u l=2u ng=2  $ as XMB1
+XMB2 D REF S2 VSS sg13_lv_nmos w=8u l=2u ng=2  $ as XMB1
 XMPD D D VDD VDD sg13_lv_pmos w=4u l=6u  $ diode of the summed vg sides
 XMPU G D VDD VDD sg13_lv_pmos w=4u l=6u  $ pull-up copy
 XMND1 G NB VSS VSS sg13_lv_nmos w=2.12u l=30u  $ 0.88 of a tail
@@ -40,4 +40,11 @@ XMCL G G VG VSS sg13_lv_nmos w=1u l=1u
 XMP T3 G MS VG sg13_lv_pmos w=12u l=2u  $ half the first release's width: r3b is twice, so the same gate voltage takes the same share of it
 XRS MS VG VSS rppd w=0.5u l=77.52u b=4
 * 200 kohm in series bounds mp's reach and flattens its exponential control
+
+* reference: V2's own dc through a low-pass, in place of vg. The conveyors' offset currents move the
+* dc of V2 and X3 together by tens of mV through r3 and r4; against vg the pairs took it for amplitude
+* and turned mp on (27 mV of it stops the oscillation), against V2's dc they see the swing alone
+XRF V2 REF VSS rhigh w=0.5u l=36.76u b=199  $ 20 Mohm: loads V2 by 6% of r3's conductance
+XCF REF VSS cap_cmim w=36.5u l=36.5u  $ 2 pF: 4 kHz corner, 4% of the swing left on the reference, in quadrature
+XMGF REF HOLD VG VSS sg13_lv_nmos w=1u l=0.5u  $ held: the reference starts at V2's level, vg
 .ends ampctl

@@ -6,8 +6,8 @@ XRSP INP SP VSS rhigh w=0.5u l=73.52u b=3  $ 800 kohm: keeps the 1 pF off the co
 XRSN INN SN VSS rhigh w=0.5u l=73.52u b=3  $ as XRSP
 XCCP SP GP cap_cmim w=25.81u l=25.81u  $ 1 pF: half the first release's with the core's C; 90% of the swing reaches the pair's 0.1 pF gate
 XCCN SN GN cap_cmim w=25.81u l=25.81u  $ as XCCP
-XRBP GP VG VSS rhigh w=0.5u l=36.76u b=99  $ 10 Mohm: 16 kHz corner with 1 pF, V2 loaded by 3% of R3's conductance
-XRBN GN VG VSS rhigh w=0.5u l=36.76u b=99  $ as XRBP
+XRBP GP VG VSS rhigh w=0.5u l=36.76u b=199  $ 20 Mohm: 8 kHz corner with 1 pF; 10 Mohm loaded V2 by 13% of r3's conductance and left too little excess gain at code 2
+XRBN GN VG VSS rhigh w=0.5u l=36.76u b=199  $ as XRBP
 * bias from the 100 nA sink at IB
 XMPB IB IB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 $ diode for 100 nA, long L for matching
 XMPE IB EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ pulls IB to VDD when disabled

@@ -68,7 +68,7 @@ XNS16 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XNS17 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XNSC VG NB NSS VSS sg13_lv_nmos w=25u l=1u ng=1  $ one shared top: a quarter of the units' W/L ratio, small drain at VG
 * compensation
-XCX GATE CXR cap_cmim w=5u l=5u  $ about 38 fF at M2's gate: sets Zout at 100 kHz, which grows with it
+XCX GATE CXR cap_cmim w=10u l=10u  $ about 150 fF at M2's gate: sets Zout at 100 kHz, which grows with it; 38 fF left 47 deg at ff_hot with the core's load at VG
 XRX CXR VDD VSS rhigh w=0.5u l=400u b=0  $ about 1.1 Mohm: zero near 4 MHz, lead against the pole of VG's load
 XCI VI VSS cap_cmim w=16u l=16u  $ about 0.4 pF, six times M1's gate: VI stays put near the crossover; larger slows the start
 XCD VG CD cap_cmim w=73u l=73u  $ decoupling, about 8 pF: with XRD it is resistive at the crossover
