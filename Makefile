@@ -18,7 +18,8 @@ typical: layout
 checks: layout
 	signoff sim $(CONFIG) cell bank growth oscillation comp_cell start_cell bias_cell --corner tt,ss_cold,ff_hot
 
-# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+# each block's shortest bench, and the model bench for f(code)'s steps, at the crossings of the
+# specification's ranges (outside CI)
 crossings: layout
 	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock model --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
 

@@ -248,6 +248,27 @@ work beyond it; its findings are covered as below as each part is built.
      - Failing case
      - Fix
      - Covered by
+   * - R3-D3
+     - serious
+     - A linear bank with every step at most 0.9% spans R(2)/R(61) of at most 1.52 against the
+       passives' 1.494, and the rhigh section's corner raises the need to 1.59 before mismatch; at
+       the released R the class-A rule needs about 3 uA more bias.
+     - Tried on a branch, not landed: R1 to R4 twice and C1, C2 half, the rhigh section an eighth of
+       R(36), a 1.0% bank. It met the class-A rule, the hold, 0.85 to 0.86% steps and a drift within
+       -1.82%, but doubled the offsets at V2 and X3 that the amplitude detector reads, and one seed
+       in ten stopped oscillating; three attempts are in ``doc/design_failures.md``. The released
+       core's steps (0.93%), fold and class-A figures stand in ``signoff/pending``.
+     - Rows trim_step, trim_monotonic, model_bend and amplitude_codes (model bench, every corner in
+       CI); ``make classa``, ``make drift_codes``, ``make crossings`` (model bench at the
+       crossings), untrimmed_range; ``make yield`` (not run on the final commit)
+   * - R3-D4
+     - serious
+     - The comparator takes V2 against VG and sees A, down to 85 mV: 17 mV of offset gives 43.6%
+       duty; the budget was written for 2A.
+     - Budget at the floor: at most 4.4 mV of offset sigma in total. The comparator's offset is
+       unchanged in this release.
+     - duty_cycle row (ten seeds at every corner, extracted core); ``make yield`` (duty at ss_cold
+       and ff_hot over 100 seeds with sigma and margin; not run on the final commit)
    * - R3-D5
      - serious
      - About 250 oscillator runs of 60 to 110 s each on 8 cores take 31 to 57 minutes of transients

@@ -180,9 +180,14 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | `make layout` | draws the core into `build/layout/core.gds` (`layout/core.tcl`, with the bent resistors from the kit's PCells) |
 | `make plot` | `doc/core_layout.png` from the drawn core |
 | `make checks` | the design checks that no row holds: conveyor cell, banks, growth from 1 mV, the oscillation condition against Mp's reach, comparator, start and bias blocks |
-| `make crossings` | each block's shortest bench at the corner crossings, outside CI (`doc/crossings.md`) |
+| `make crossings` | each block's shortest bench, and the model bench for f(code)'s steps, at the corner crossings, outside CI (`doc/crossings.md`) |
 | `make budget` | the drift at code 36 by contributor, each group heated alone with the others at 27 C, and the supply's share at ss and 85 C, each group on its own rail, outside CI |
 | `make accuracy` | the runs that CI makes against their release forms on the same netlist (simulator options, the two-code range run, the shorter start-up run), outside CI |
+| `make classa` | each class-A branch's least current over a settled cycle against its mean (VG's source and fold, each conveyor's X stage, copy and Z mirror) at codes 2, 36 and 61, on the schematic core, outside CI |
+| `make drift_codes` | the drift over the box (0 and 85 C, 1.08 and 1.32 V) at codes 2, 36 and 61 at each sign-off corner, outside CI |
+| `make iref` | the clock at the reset code with IREF at 0.8, 1.0 and 1.2 uA at each sign-off corner, outside CI (`iref_parts` in `benches/design.toml` feeds one block's bias lines at a time from a second reference) |
+| `make yield` | the range and duty benches over 100 fixed seeds at ss_cold and ff_hot, with each row's mean, sigma and margin in sigma (`bacora/yield_stats.py`); `SAMPLES=` and `CORNERS=` change the run, outside CI |
+| `make mismatch` | each device group's share of a range run's frequency: the group's mismatch held at the kit's nominal while every other device keeps its draw of the same seed (`benches/mismatch_groups.py`), outside CI |
 | `make latchup`, `make widemetal` | the project's own layout measures on the drawn core: LU.b, and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 | `make model` | the model bench at tt: the Verilog-A model's parameters from block runs, the model against the transistors |
 | `make logic`, `make reset`, `make flow` | the trim search's benches: around the model in ngspice with d_cosim, the Icarus reset run, the stock OpenROAD flow |
@@ -200,8 +205,8 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 |---|---|
 | `spice/` | one hand-written subcircuit a file: `iccii_n`, `rbank`, `vgnd`, `bias`, `ampctl`, `start`, `comp`, `core` and `bacora_top` |
 | `layout/` | `core.tcl` (Magic), `pcells.py` (the bent resistors), `fix_gds.py` (EXTBlock and nSD that Magic leaves out), `png.py`, and the project's own layout measures, `latchup.py` (LU.b) and `wide_spacing.py` (the space beside wide metal) |
-| `benches/` | ngspice decks, their post-processing (`post.py`), the command benches `trim.py`, `drift.py`, `model.py`, `model_bank.py`, `jitter.py`, `logic.py`, `reset.py` and `flow.py` with `macro.py`, the budget, sweep and accuracy benches `drift_parts.py`, `drift_sweep.py` and `accuracy.py`, `design.toml` for the runs outside CI, and `run_cost.py`, which tabulates the runs of a finished `signoff run` |
-| `bacora/` | measurement code (frequency, duty, cycle amplitude, settling and envelope spread from ngspice output), `search.py`, the benches' search for the code nearest 100 kHz, and `production.py`, the production procedure |
+| `benches/` | ngspice decks, their post-processing (`post.py`), the command benches `trim.py`, `drift.py`, `model.py`, `model_bank.py`, `jitter.py`, `logic.py`, `reset.py` and `flow.py` with `macro.py`, the budget, sweep and accuracy benches `drift_parts.py`, `drift_sweep.py` and `accuracy.py`, the design benches `classa.py`, `drift_codes.py`, `iref.sp`, `iref_parts.py` and `mismatch_groups.py`, `design.toml` for the runs outside CI, and `run_cost.py`, which tabulates the runs of a finished `signoff run` |
+| `bacora/` | measurement code (frequency, duty, cycle amplitude, settling and envelope spread from ngspice output), `search.py`, the benches' search for the code nearest 100 kHz, `steps.py`, f(code) at every code from the banks' R and the run codes, `yield_stats.py`, the summary of `make yield`, and `production.py`, the production procedure |
 | `model/` | `bacora.va`, the Verilog-A model for OpenVAF; `params/`, its fitted parameters at each corner (generated) with their generator `params.py` |
 | `rtl/`, `tb/` | `trim_search.sv`, the trim search; its Icarus benches (`reset_tb.sv`, `trim_search_tb.sv`) and the d_cosim wrapper |
 | `flow/` | `config.mk` and `constraint.sdc` for the stock OpenROAD flow |

@@ -611,3 +611,127 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   does. Such a shift follows a threshold, for example a class-A branch reaching its bias at code 61
   (R3-1's peak currents), which the conveyors' offsets move; this was not measured.
 - Fix: open. The share to reduce is the conveyors' Z copy (XMC against XMO), at the high codes.
+
+## bias: the clock followed the reference current
+- Failed: with IREF at 0.8, 1.0 and 1.2 uA the clock at the reset code moved -3.76% and +2.03% at tt
+  (97.35, 101.16, 103.21 kHz at 0.813, 1.012, 1.210 uA), -2.42% and +1.25% at ss_cold (81.37, 83.39,
+  84.44 kHz) and -6.53% and +3.51% at ff_hot (113.03, 120.92, 125.16 kHz), against 1% (`make iref`'s
+  `signoff sim benches/design.toml iref --corner tt,ss_cold,ff_hot` on commit 89000f1, extracted
+  core; the tt run's source was 0.12 V higher, hence its currents).
+- Cause: the conveyors. With one block's lines at a time fed from a second bias cell on its own
+  reference (`signoff sim benches/design.toml iref_parts --corner tt` on 89000f1, extracted core):
+  conveyors alone at 0.8 and 1.2 uA -3.46% and +1.82%, amplitude loop -0.36% and +0.32%, signal
+  ground -0.07% and +0.05%, start and comparator +0.02% and -0.01%. The amplitude moved little:
+  108.7 mV at 1.0 uA, 112.7 and 106.1 mV with the conveyors at 0.8 and 1.2 uA, 109.6 and 108.1 mV with
+  the amplitude loop's. Every current of a conveyor (pairs, output, copy, Z) comes from its one line,
+  so their lag and class-A range both follow IREF, and the lead resistors cancel the lag at one bias.
+- First attempt (commit 6f822fd): the conveyors' three lines from a beta multiplier in weak inversion
+  in the bias block, five units against one with ten of the core's 50.6 kohm rppd units in the
+  source of the five, so the lines carry n UT ln 5 / R (103 nA at tt, 83 nA at ss_cold, 149 nA at
+  ff_hot, bias_cell bench) and the pairs' gm times R holds; a start-up from IREF's gate line that
+  the multiplier's own copy turns off. The clock moved -0.43% and +0.33% at tt, -0.34% and +0.21%
+  at ss_cold, -0.30% and +0.23% at ff_hot (`make iref`'s runs). But the reset code's clock went to
+  101.29, 82.17 and 128.12 kHz, against 101.02, 83.41 and 120.98 kHz before (clock bench), and the
+  untrimmed range at ss_cold lost its margin: with no mismatch (`signoff sim signoff/bacora.toml range
+  --corner ss_cold,ff_hot --samples 0 --at temp=27 --at vdd=1.2`) f(61) at ss_cold fell from 104.98 to
+  102.36 kHz (spare 4.98 to 2.36%) and f(2) at ff_hot rose from 94.17 to 95.28 kHz (spare 5.83 to
+  4.72%); with 10 seeds at ss_cold samples 7 and 10 missed the row, -9.22% (f(61) 90.78 kHz) and
+  -1.15%. The multiplier's current falls about 10% with wcs rppd at 27 C, and f(61) at ss follows
+  the conveyors' current steeply there. Not kept.
+- Second attempt (working copy of 6f822fd): six units in place of five, n UT ln 6 / R: 115 nA at tt,
+  92 nA at ss_cold, 165 nA at ff_hot (bias_cell), about 100 nA at ss with wcs passives and 27 C, as
+  from IREF before. Range at ss_cold, 10 seeds: samples 2 to 10 spare 3.20 to 6.92%, but sample 1's
+  disabled operating point failed every stepping and the transient fallback. Op-only decks from
+  that sample's folder: with the multiplier's stack middles (NBS, SG1 to SG3) left on leakage,
+  dynamic gmin failed and source stepping converged; pulled to vdd while disabled, dynamic gmin
+  converged at once. At vss those middles would let the wide tops leak into GP and the lines.
+- Third attempt (commit ab834ad): the second with NBS and SG1 to SG3 pulled to vdd while disabled.
+  IREF at 0.8, 1.0 and 1.2 uA: 102.01, 102.40, 102.70 kHz at tt (-0.38%, +0.29%), 82.79, 83.00,
+  83.12 kHz at ss_cold (-0.26%, +0.15%), 128.93, 129.30, 129.56 kHz at ff_hot (-0.29%, +0.20%)
+  (`make iref`'s runs). Clock bench: 102.40, 83.00 and 129.29 kHz (0.55% under the 130 kHz row at
+  ff_hot). Supply current 11.40 uA at tt (10.10 before), 9.58 at ss_cold, 15.67 at ff_hot; idle
+  53.3, 5.8 and 631 nA (46.6, 5.2 and 538 before). Loop phase margin at least 56.8, 62.6 and 46.8
+  deg (CC3 at ff_hot, crossing 1.54 MHz). `signoff sim signoff/bacora.toml clock current loops
+  --corner tt,ss_cold,ff_hot`. Range at ss_cold, 10 seeds: spare 3.68 to 7.85%, every disabled
+  operating point converged without the transient fallback (`signoff sim signoff/bacora.toml range
+  --corner ss_cold`). Kept. The rest of the 1% is the amplitude loop's share (about 0.35% at tt).
+- Start-up of the third attempt: its lines took 36 us to reach 90% at ss_cold (bias_cell bench,
+  `signoff sim signoff/bacora.toml bias_cell --corner tt,ss_cold,ff_hot`), since the stack middles
+  now start from vdd, and the start-up bench's lowest signal node fell to 0.206 V at ss_cold (0.358 V
+  with the first attempt), settling in 86.4 to 88.3 us. A start sink of 100 nA in place of 30 nA,
+  with a copy of three units so that it still outruns the sink: the lines reach 90% in 20.6, 25.6
+  and 12.5 us at tt, ss_cold and ff_hot, and at ss_cold the start-up settles in 47.6 to 61.3 us with
+  the lowest signal node at 0.413 V (`signoff sim signoff/bacora.toml startup current --corner
+  ss_cold`); supply current 11.48 uA at tt (`... current --corner tt`). The start-up bench at tt and
+  ff_hot ran before this change: 83.3 to 93.5 us, lowest node 0.469 and 0.541 V.
+  The clock after it: 102.40 kHz at tt and 129.28 kHz at ff_hot (`signoff sim signoff/bacora.toml
+  clock --corner tt,ff_hot` on commit 2838a9c). Not run after the start-up change: iref, loops,
+  range, and the clock at ss_cold; the drift rows were not run on any attempt.
+- Not landed: the third attempt stays on its branch (commit 0b55231 records it), and the
+  conveyors' lines still come from IREF, so the row stands in `signoff/pending` with the first
+  figures above. Its reset-code clock at ff_hot is 0.55% under the clock_all row's 130 kHz, 6.9% above its
+  value with the conveyors on IREF, since the multiplier's lines rise to 165 nA there; the untrimmed
+  range at ff_hot and the drift with the banks' rhigh section, which was sized against the
+  conveyors' drift on IREF, need their runs on this bias, and the architecture's bias block takes
+  every current from IREF with no self-biased loop, which this departs from.
+
+## core: the class-A branches and the hold at the high codes (three attempts, not landed)
+- Failed: on 9dc0f83 the class-A branches starve at the high codes. Least current over a settled
+  cycle against its mean (`signoff sim benches/design.toml classa --corner tt,ff_hot --schematic`,
+  make classa, schematic core; the rule is 50%): at tt 43.3% in CC1's X stage at code 36 and 22.9%
+  in VG's source at code 61; at ff_hot and code 61 0.19% in VG's source, 0.51% in CC1's X stage and
+  2.4% in its Z copy. The model bench at ff_hot (`signoff sim signoff/bacora.toml model --corner
+  ff_hot` on e1fcf51, extracted core): V2's amplitude rises from 116.5 mV at code 48 to 175.9 mV at
+  code 61, f folds from 136.64 kHz at code 52 to 128.45 kHz at code 63, the model misses code 52 by
+  -2.49%, and f(code) steps at most 0.93% (code 31) and at least -0.63% (code 57).
+- Cause: the signal currents, the amplitude over the small R of the high codes, against class-A
+  branches of 600 nA; at ff_hot the amplitude loop's reach ends where the branches clip.
+- First attempt (R1 to R4 and the leads twice, C1 and C2 half; commits b705a4a to ff03932 on the
+  trial branch). On the schematic, R 1.5 times left 40.6% (VG's source) and 43.4% (CC1's X stage) at
+  ff_hot and code 61, R twice 58.6% and 59.7% (`classa --corner ff_hot --schematic`), and f(61) over
+  f(2) rose from 1.52 to 1.84, with no compression. On the extracted core three things followed:
+  ss_cold stopped oscillating, since the lead tuned for the first release over-compensated (ss_cold,
+  code 36: 90 and 68 kohm decayed, 45 kohm grew slowly, 23 kohm settled at the set point); the X
+  loops' phase margin fell to 27.5 deg at ff_hot (CC3), the X node's pole with 800 kohm of bank lying
+  below the crossing (CO doubled 34.1 deg, a 500 kohm zero resistor in series with it 46.0 to 48.6
+  deg); mp was halved with the doubled R3b. With the rhigh section at an eighth of R(36), a step of
+  6.5 kohm (1.0% of R at code 63), the comparator's coupling at 800 kohm and 1 pF, a 0.15 pF kick and
+  the hold without arming, `signoff run signoff/bacora.toml` in that branch's worktree on ff03932
+  (extracted core, 367,270 um2) gave: steps at most 0.863% (tt, code 55) and 0.847% (ff_hot, code
+  31), at least 0.638% and 0.642%; the model within 0.05% at codes 2, 36, 52, 58, 61 and the searched
+  codes; amplitude 93.2 to 106.2 mV (tt) and 90.3 to 108.2 mV (ff_hot) over the run codes; the drift
+  rows within -1.82 and +0.77% (9dc0f83: -3.00 and +1.24%); trimmed codes 35, 57 and 8; supply current
+  10.12 uA; start-up 65.7 to 88.8 us with no early CLK edge at any corner. The drift at codes 2, 36 and
+  61 at tt stayed within -1.55% (`signoff sim benches/design.toml drift_codes --corner tt` on
+  0460f9e).
+- It failed the range and duty rows: mismatch sample 4 stops oscillating at code 2 (range gave no
+  value at tt with 7 CLK rises in 280 us, nor at ss_cold and ff_hot; duty none at ss_cold), and the
+  model bench's ac run at ss_cold found a railed operating point at code 0 (V2 at 0.81 V, V1 and X3
+  at 0.06 V) where the impedance at V2 never turns real. The other samples' range spare was 18.8 to
+  22.3% at tt, 1.99 to 5.36% at ss_cold and 1.13 to 5.85% at ff_hot; duty 46.69 to 52.98%. In sample
+  4, V2's dc sits 60 mV above VG, the conveyors' Z offset through R3, now twice, and X3 follows V2.
+  The amplitude detector compares V2 and X3 with VG, so it reads that offset as amplitude: G stays
+  100 mV below VG and mp kills the oscillation. About 27 mV of offset on both stops it with no swing.
+- Second attempt (ff03932 with R3 and R4 back to the 50.6 kohm unit and mp as before, a working copy):
+  sample 4 oscillates, but f(61) over f(2) at tt falls back to 1.49, f(2) spreads from 73.1 to 79.9
+  kHz over ten seeds (`signoff sim signoff/bacora.toml range --corner tt --samples 10`), the reset
+  code's clock drops to 91.4 kHz at tt and the signal ground's loop margin to 42.1 deg at ff_hot.
+- Third attempt (7c9469e): the detector's reference from V2's own dc through 20 Mohm of rhigh and
+  2 pF, preset to VG while held; the comparator's bias resistors at 20 Mohm, since 10 Mohm took 13% of
+  R3's conductance at V2; the signal ground's compensation at 150 fF. Sample 4 oscillates at tt, but
+  the rhigh bodies on V2 take the reset code's clock from 99.2 to 90.8 kHz, samples 2 and 3 give no
+  clock at all, f(2) spreads from 69.9 to 76.2 kHz (range, tt, ten seeds) and the loops' worst margin
+  is 45.3 deg (signal ground at ff_hot).
+- Not landed: the released core stays, and its misses stand in `signoff/pending` (trim_step,
+  trim_monotonic, model_bend, amplitude_codes, and the class-A rule). The doubled-R core needs a
+  detector whose reference follows V2's dc without loading V2, or a dc servo of the conveyors' Z
+  offset, before the range and duty rows hold at every seed.
+
+## trim: steps against span
+- A linear bank with every step at most s spans R(2) / R(61) of (1 + 61 s) / (1 + 2 s), 1.521 at
+  0.9%. The released core's compression at the high codes lets its bank step 1.40% of R at code 63
+  with frequency steps near 0.9% (0.93% at ff_hot, model bench), and its clock at the reset code is
+  83.4 and 121.0 kHz at ss_cold and ff_hot, 1.451 apart, before mismatch. With the compression gone
+  (the doubled-R core above), a 1.0% bank gave 0.85 to 0.86% steps at tt and ff_hot, and the range
+  row's least spare over ten seeds was 1.99% at ss_cold and 1.13% at ff_hot: a 0.9% bank would
+  leave less.
