@@ -265,8 +265,9 @@ work beyond it; its findings are covered as below as each part is built.
      - serious
      - The comparator takes V2 against VG and sees A, down to 85 mV: 17 mV of offset gives 43.6%
        duty; the budget was written for 2A.
-     - Budget at the floor: at most 4.4 mV of offset sigma in total. The comparator's offset is
-       unchanged in this release.
+     - Budget at the floor: at most 4.4 mV of offset sigma in total. The comparator is unchanged
+       but for its hold; over ten seeds at ss_cold the duty's sigma is 0.79 points at 118 mV of
+       amplitude, about 2.9 mV of offset in all (``signoff run`` on commit ec6f89e).
      - duty_cycle row (ten seeds at every corner, extracted core); ``make yield`` (duty at ss_cold
        and ff_hot over 100 seeds with sigma and margin; not run on the final commit)
    * - R3-D5

@@ -67,31 +67,40 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on commit af7623a (`signoff run signoff/bacora.toml`,
-whose tables it leaves in `build/signoff/bacora/spec`), the core being the extracted layout in every
-bench (the bias, signal ground, amplitude loop, start block and comparator are schematics). Both
-configurations' last lines in that run are `SIGNOFF PASS`.
+Figures from `signoff run signoff/bacora.toml` on commit ec6f89e in the working tree (not a clean
+clone; the tables it leaves in `build/signoff/bacora/spec`), the core being the extracted layout in
+every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics). The
+configuration's last line in that run is `SIGNOFF OPEN`: every locked row is met, and the project's
+rows that the released core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last line
+in the same working tree is `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 101.02 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.41 kHz (120.98 kHz at ff_hot) | ss_cold | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 100.98 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.39 kHz (120.94 kHz at ff_hot) | ss_cold | met |
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
 | startup_time | at most 200 us | 122.6 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.176% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 51.7 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 48.44% (range 48.44 to 51.71%) | ss_cold, seed 3 | met |
-| trim_error | -0.8 to 0.8% | +0.132% (code 35) | tt | met (ss -0.105% at code 55, ff -0.121% at code 10) |
-| trim_neighbours | at least 0% | 0.522% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.81% | ss_cold, seed 3 | met |
-| drift | -4 to 4% | -3.00% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
-| model_freq | -1 to 1% | -0.246% | ff_hot, code 36 | met |
+| envelope_spread | at most 2% | 0.181% | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 48.3 deg (signal ground) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 48.42% (range 48.42 to 51.70%) | ss_cold | met |
+| trim_error | -0.8 to 0.8% | -0.152% (code 10) | ff_hot | met (tt +0.107% at code 35, ss -0.132% at code 55) |
+| trim_neighbours | at least 0% | 0.461% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.78% | ss_cold | met |
+| drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.252% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0680% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
+| clean_start: CLK edges before the first whole cycle | 0 | 2 at each enable | tt, ss_cold | pending (0 at ff_hot) |
+| clock_high_time, clock_low_time | at least 40% of the period | 31.5%, 48.9% | tt, ff_hot | pending (high), met (low) |
+| hold_offset: V2 against VG while held | at most 5 mV | 52.6 mV | tt | pending (3.5 mV at ff_hot) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.083% (code 47) | ss_cold | pending (tt 0.955%, ff_hot 0.931%) |
+| trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -2.47% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.9% (code 61) | ff_hot | pending (tt +19.5%, ss_cold +34.4%) |
 
 Source of every figure above: the extracted core with the other blocks as schematics, except
 model_freq and model_code (the model against the extracted core) and the logic and flow rows (the
@@ -150,24 +159,23 @@ is +0.62% to -1.88% from 27 C; 100.56 and 101.47 kHz at 1.08 and 1.32 V (27 C), 
 
 ## Start-up, duty and supply current
 
-From the clean-clone CI run of commit af7623a (clock, current and startup rows, extracted core, reset
-code 36, no mismatch):
+From the same run (clock, current and startup rows, extracted core, reset code 36, no mismatch):
 
-| corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude |
-|---|---|---|---|---|
-| tt | 101.02 kHz | 88.2 to 88.3 us | 0.022 to 0.036% | 108.7 mV |
-| ss_cold | 83.41 kHz | 43.8 and 67.8 us | 0.025 to 0.029% | 118.5 mV |
-| ff_hot | 120.98 kHz | 122.6 us | 0.16 to 0.18% | 109.6 mV |
+| corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude | CLK edges before the first whole cycle | shortest CLK high | V2 against VG while held |
+|---|---|---|---|---|---|---|---|
+| tt | 100.98 kHz | 88.2 to 88.4 us | 0.022 to 0.029% | 108.7 mV | 2 | 31.5% | 52.6 mV |
+| ss_cold | 83.39 kHz | 68.0 and 68.1 us | 0.022 to 0.030% | 118.5 mV | 2 | 33.8% | 50.3 mV |
+| ff_hot | 120.94 kHz | 122.6 us | 0.15 to 0.18% | 109.6 mV | 0 | 49.4% | 3.5 mV |
 
 The two start-up figures at each corner are the first start and the restart after EN has been low for
 1 us; the start-up run ends 300 us after each enable, so at ff_hot the envelope's last ripple is still
-in its spread. The supply current is 10.10 uA at tt with the oscillator running and 46.6 nA with EN
-low, before enable (same run); at the other corners it was 9.84 uA (ss_cold) and 10.55 uA (ff_hot)
-running (`signoff sim signoff/bacora.toml current --corner ss_cold,ff_hot` on commit 18a55cd, before
-the disabled state's pull-ups). Duty over ten mismatch seeds at each corner (the duty row of the same
-CI run, extracted core): 49.02 to 51.14% at tt, 48.44 to 50.85% at ss_cold, 49.79 to 51.71% at
-ff_hot (limit 45 to 55%). The devices added to the disabled state change which mismatch sample each
-seed draws: on commit 18a55cd the same seeds gave 45.97 to 52.83%.
+in its spread. The comparator is held with CLK low until the start block releases the core, its latch
+leaving the hold on the OUT-low side, so no edge comes inside the hold; at tt and ss_cold the first
+high after the release is still short, two edges before the first whole cycle (in `signoff/pending`).
+The supply current is 10.10 uA at tt with the oscillator running and 48.5 nA with EN low, before
+enable (same run). Duty over ten mismatch seeds at each corner (the duty row of the same run,
+extracted core): 49.01 to 51.14% at tt, 48.42 to 50.83% at ss_cold, 49.78 to 51.70% at ff_hot (limit
+45 to 55%).
 
 ![start-up](startup.png)
 
@@ -217,7 +225,8 @@ amplitude loop's reach at the top codes is an open item in `signoff/pending`.
 large-signal shift, V2's amplitude with a start-up envelope (time constant 20 us, not fitted), and CLK
 as a smooth step of the sine with the comparator's offset from the duty at code 32. `benches/model.py`
 fits its parameters at the corner that signoff hands over and compares it with the transistors at
-codes 2, 36 and 61, which no fit uses.
+codes 2, 36 and 61, which no fit uses, and at the codes that the transistors' search visits
+(model_freq); codes 52 and 58, in the bend of f(code), are compared apart (model_bend).
 
 Model against the transistors at codes 2, 36 and 61 (model bench, extracted core; runs as in the
 table above):
@@ -255,6 +264,20 @@ runs above; Icarus in ngspice through d_cosim):
 
 These corners are the sign-off corners of the model (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and
 1.32 V); the trim rows of the specification trim at 27 C and 1.2 V (Results).
+
+## Every code
+
+The rows hold at the codes that parts trim to, but the released core runs out at the high codes.
+The class-A branches' least current over a settled cycle (`make classa`, schematic core, commit
+ec6f89e) is at least half its mean at code 2 at tt and ss_cold only: at code 61 it falls to 22.9% at
+tt, 26.5% at ss_cold and 0.19% at ff_hot, where the amplitude loop loses its hold above code 48 and
+V2 reaches 175.9 mV at code 61. The untrimmed drift over the box (`make drift_codes`, same commit,
+extracted core) is within -2.64% at code 2 and -3.36% at code 36 at every corner, but -11.7% at tt,
+-4.85% at ss_cold and +6.91% at ff_hot at code 61. The clock at the reset code moves -3.76% and
++2.03% at tt, -2.42% and +1.25% at ss_cold and -6.53% and +3.51% at ff_hot for IREF at 0.8 and 1.2 uA
+(`make iref` on commit 89000f1, the same core and bias), since every current of the conveyors comes
+from IREF. Trial designs that met the class-A rule and the reference's 1% are described in
+doc/design_failures.md; they are not in this release.
 
 ## Open items
 
