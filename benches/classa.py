@@ -1,11 +1,11 @@
 import os
 import re
-import subprocess
 import sys
 
 import numpy
 
-from macro import CYCLES, STOP, SimulationError, _fixture, _header, _spiceinit, corner
+from macro import CYCLES, STOP, SimulationError, _fixture, _header, corner
+from model import _run
 from bacora import MeasurementError, measure
 from bacora.waveform import read_wrdata
 
@@ -44,16 +44,7 @@ wrdata branches.txt v(CLK) {probes}
 .end
 """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], f"code_{code}")
-    os.makedirs(folder, exist_ok=True)
-    _spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(text)
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
-        raise SimulationError(f"ngspice failed in {folder}")
+    _run(folder, deck)
     run = read_wrdata(os.path.join(folder, "branches.txt"), ["clk"] + names)
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     rises = measure.crossings(run["time"], run["clk"], vdd / 2, "rise")
