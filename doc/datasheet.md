@@ -273,10 +273,9 @@ ec6f89e) is at least half its mean at code 2 at tt and ss_cold only: at code 61 
 tt, 26.5% at ss_cold and 0.19% at ff_hot, where the amplitude loop loses its hold above code 48 and
 V2 reaches 175.9 mV at code 61. The untrimmed drift over the box (`make drift_codes`, same commit,
 extracted core) is within -2.64% at code 2 and -3.36% at code 36 at every corner, but -11.7% at tt,
--4.85% at ss_cold and +6.91% at ff_hot at code 61. The clock at the reset code moves -3.76% and
-+2.03% at tt, -2.42% and +1.25% at ss_cold and -6.53% and +3.51% at ff_hot for IREF at 0.8 and 1.2 uA
-(`make iref` on commit 89000f1, the same core and bias), since every current of the conveyors comes
-from IREF. Trial designs that met the class-A rule and the reference's 1% are described in
+-4.85% at ss_cold and +6.91% at ff_hot at code 61. The clock at the reset code moves -3.94% and
++2.10% at tt, -2.42% and +1.25% at ss_cold and -6.52% and +3.50% at ff_hot for IREF at 0.8 and 1.2 uA
+(`make iref`, same commit, extracted core), since every current of the conveyors comes from IREF. Trial designs that met the class-A rule and the reference's 1% are described in
 doc/design_failures.md; they are not in this release.
 
 ## Open items
