@@ -18,6 +18,9 @@ not run them. Commands and commits:
   clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`) on commit 18a55cd.
 - Earlier runs on commits 54e7fa2 and 3a50e7c found the start block's bench out of step with the block
   (doc/design_failures.md); the bench was repaired there.
+- `make crossings` now also runs the model bench, whose figures give the steps of f(code) at each
+  crossing; that run was started on commit ec7a755 and stopped before it finished, so no crossing has
+  its steps yet.
 
 ## Results
 
