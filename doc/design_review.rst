@@ -260,7 +260,8 @@ work beyond it; its findings are covered as below as each part is built.
        core's steps (0.93%), fold and class-A figures stand in ``signoff/pending``.
      - Rows trim_step, trim_monotonic, model_bend and amplitude_codes (model bench, every corner in
        CI); ``make classa``, ``make drift_codes``, ``make crossings`` (model bench at the
-       crossings), untrimmed_range; ``make yield`` (not run on the final commit)
+       crossings, started and not finished), untrimmed_range; ``make yield`` (range over 100 seeds:
+       2.69 sigma at ss_cold, 2.36 sigma and two misses at ff_hot)
    * - R3-D4
      - serious
      - The comparator takes V2 against VG and sees A, down to 85 mV: 17 mV of offset gives 43.6%
@@ -268,8 +269,8 @@ work beyond it; its findings are covered as below as each part is built.
      - Budget at the floor: at most 4.4 mV of offset sigma in total. The comparator is unchanged
        but for its hold; over ten seeds at ss_cold the duty's sigma is 0.79 points at 118 mV of
        amplitude, about 2.9 mV of offset in all (``signoff run`` on commit ec6f89e).
-     - duty_cycle row (ten seeds at every corner, extracted core); ``make yield`` (duty at ss_cold
-       and ff_hot over 100 seeds with sigma and margin; not run on the final commit)
+     - duty_cycle row (ten seeds at every corner, extracted core); ``make yield`` (its duty runs
+       over 100 seeds not made yet)
    * - R3-D5
      - serious
      - About 250 oscillator runs of 60 to 110 s each on 8 cores take 31 to 57 minutes of transients

@@ -81,8 +81,9 @@ The model bench prints the steps of f(code) at its corner's own temperature and 
 transistor runs (codes 0, 2, 16, 32, 36, 48, 52, 56, 58, 60, 61, 63 and the searched codes) and the
 schematic bank's R at every code (`bacora/steps.py`: log f linear in log R between run codes, the bank
 carrying the carries). The class-A rule, the drift at codes 2, 36 and 61 and the clock's move with
-IREF are design runs outside CI (`make classa`, `make drift_codes`, `make iref`); their figures and
-the runs of `make yield`, which were not made on this commit, stand in `signoff/pending`. A trial core
+IREF are design runs outside CI (`make classa`, `make drift_codes`, `make iref`), as is `make yield`,
+whose range runs over 100 seeds give 2.69 sigma of spare at ss_cold and 2.36 sigma at ff_hot, where
+two seeds miss (its duty runs were not made); their figures stand in `signoff/pending`. A trial core
 with R1 to R4 twice and C1, C2 half met the class-A rule, the hold, 0.85 to 0.86% steps and a drift
 within -1.82%, but one mismatch seed in ten stopped oscillating, and a trial bias for the conveyors
 held the clock within 0.38% over IREF but left the range and drift unproven: neither is landed
