@@ -13,7 +13,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from macro import CYCLES, SimulationError, _fixture, _header, corner
-from model import _run
+from macro import run_deck
 from bacora import MeasurementError, measure
 from bacora.waveform import read_wrdata
 
@@ -44,7 +44,7 @@ wrdata run.txt v(CLK) v(xdut.v2) v(xdut.vg)
 .end
 """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
-    _run(folder, deck)
+    run_deck(folder, deck)
     return read_wrdata(os.path.join(folder, "run.txt"), NODES)
 
 

@@ -4,8 +4,7 @@ import sys
 
 import numpy
 
-from macro import CYCLES, STOP, SimulationError, _fixture, _header, corner
-from model import _run
+from macro import CYCLES, STOP, SimulationError, _fixture, _header, corner, run_deck
 from bacora import MeasurementError, measure
 from bacora.waveform import read_wrdata
 
@@ -44,7 +43,7 @@ wrdata branches.txt v(CLK) {probes}
 .end
 """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], f"code_{code}")
-    _run(folder, deck)
+    run_deck(folder, deck)
     run = read_wrdata(os.path.join(folder, "branches.txt"), ["clk"] + names)
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     rises = measure.crossings(run["time"], run["clk"], vdd / 2, "rise")

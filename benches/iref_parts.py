@@ -1,9 +1,8 @@
 import os
 import re
-import subprocess
 import sys
 
-from macro import SimulationError, STOP, _fixture, _header, _spiceinit
+from macro import SimulationError, STOP, _fixture, _header, run_deck
 from bacora import MeasurementError, measure
 from bacora.waveform import read_wrdata
 
@@ -51,7 +50,6 @@ def run(netlist, group, current):
     tag = f"{group}_{current:g}"
     folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
     os.makedirs(folder, exist_ok=True)
-    _spiceinit(folder)
     deck = f"""Bacora clock, {group} fed from {current} uA
 {_header()}
 .include {netlist}
@@ -65,13 +63,7 @@ wrdata run.txt v(CLK) v(V2) v(VG) i(V_refg)
 .endc
 .end
 """
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise SimulationError(f"ngspice failed in {folder}")
+    run_deck(folder, deck)
     wave = read_wrdata(os.path.join(folder, "run.txt"), ["clk", "v2", "vg", "i_ref"])
     hertz = measure.clock_frequency(wave["time"], wave["clk"], vdd, CYCLES)
     _, amplitudes = measure.cycle_amplitudes(wave["time"], wave["v2"],

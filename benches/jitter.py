@@ -17,7 +17,8 @@ import sys
 import numpy
 
 from macro import SimulationError, _fixture, _header, corner
-from model import _run, running
+from macro import run_deck
+from model import running
 from bacora import MeasurementError
 
 CODE = 36
@@ -46,7 +47,7 @@ wrdata density.txt onoise_spectrum
 .end
 """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], "noise")
-    _run(folder, deck)
+    run_deck(folder, deck)
     data = numpy.loadtxt(os.path.join(folder, "density.txt"))
     if data.ndim != 2 or data.shape[0] < 10:
         raise MeasurementError("the noise run wrote no spectrum")

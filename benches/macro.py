@@ -50,12 +50,26 @@ def _spiceinit(folder):
         init.write("\n".join(lines) + "\n")
 
 
+def run_deck(folder, deck, models=True):
+    """Write the deck into its folder, run ngspice there, keep its log, and fail on any error."""
+    os.makedirs(folder, exist_ok=True)
+    if models:
+        _spiceinit(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as out:
+        out.write(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        log.write(text)
+    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+        raise SimulationError(f"ngspice failed in {folder}")
+    return text
+
+
 def frequency(code, temp, vdd, tag, netlist=None, fixture=None):
     # fixture: the bench around the macro, when a run needs its own (macro.inc by default)
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
-    os.makedirs(folder, exist_ok=True)
-    _spiceinit(folder)
     deck = f"""Bacora clock frequency, code {code}, {temp} C, {vdd} V
 {_header()}
 .include {netlist}
@@ -69,13 +83,7 @@ wrdata clock.txt v(CLK)
 .endc
 .end
 """
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise SimulationError(f"ngspice failed in {folder}")
+    run_deck(folder, deck)
     run = read_wrdata(os.path.join(folder, "clock.txt"), ["clk"])
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     print(f"run {tag}: code {code}, {temp} C, {vdd} V: {hertz / 1e3:.4f} kHz", file=sys.stderr)

@@ -1,11 +1,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from macro import ROOT, _spiceinit
+from macro import ROOT, SimulationError, run_deck
 from bacora import measure
 from bacora.errors import MeasurementError
 from bacora.waveform import read_wrdata
@@ -198,20 +197,12 @@ def held_netlist(text, where, chosen, path):
 
 
 def range_run(run, folder, netlist, library):
-    os.makedirs(folder, exist_ok=True)
-    _spiceinit(folder)
     deck = open(os.path.join(run, "run.sp")).read()
     if deck.count(".include cells.spice") != 1:
         raise ValueError(f"{run}/run.sp does not include cells.spice once")
     deck = deck.replace(".include cells.spice", f".include {library}\n.include {netlist}")
     vdd = float(re.search(r"^\.param vdd=(\S+)", deck, re.M).group(1))
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise RuntimeError(f"ngspice failed in {folder}")
+    run_deck(folder, deck)
     record = read_wrdata(os.path.join(folder, "range.txt"), ["clk"])
     before = record["time"] <= post.T_TRIM_STEP
     low = measure.clock_frequency(record["time"][before], record["clk"][before], vdd, post.CYCLES)
@@ -266,7 +257,7 @@ def main():
         tag, name, run, folder, netlist = job
         try:
             return job, range_run(run, folder, netlist, library)
-        except (RuntimeError, MeasurementError, ValueError) as failure:
+        except (SimulationError, MeasurementError, ValueError) as failure:
             return job, failure
 
     status = 0

@@ -30,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from macro import (CYCLES, ROOT, STOP, TARGET_HZ, SimulationError, _fixture, _header, _spiceinit,
+from macro import (CYCLES, ROOT, STOP, TARGET_HZ, SimulationError, _fixture, _header, run_deck,
                    corner, error_pct, production_search)
 from bacora import MeasurementError, measure
 from bacora.search import nearest_code, predicted_code
@@ -46,21 +46,6 @@ AMPLITUDE_MV = 100.0
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 WORKERS = 5   # ngspice runs at once, one thread each: the ten fit and check runs in two rounds
 MODEL = os.path.join(ROOT, "model", "bacora.va")
-
-
-def _run(folder, deck, models=True):
-    os.makedirs(folder, exist_ok=True)
-    if models:
-        _spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(text)
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
-        raise SimulationError(f"ngspice failed in {folder}")
-    return text
 
 
 def _bits(code):
@@ -88,7 +73,7 @@ XBANK A VG T0 T1 T2 T3 T4 T5 VDD 0 rbank
 """ + "".join(f"V_t{bit} t{bit}_s 0 0\nR_t{bit} t{bit}_s T{bit} 1k\n" for bit in range(6)) + """
 .control
 """ + "\n".join(lines) + "\n.endc\n.end\n"
-    text = _run(os.path.join(os.environ["SIGNOFF_DIR"], "bank"), deck)
+    text = run_deck(os.path.join(os.environ["SIGNOFF_DIR"], "bank"), deck)
     currents = {}
     for code, name, value in re.findall(r"^bank (\d+) ([pm]) (\S+)", text, re.M):
         currents[(int(code), name)] = float(value)
@@ -118,7 +103,7 @@ wrdata impedance.txt v(xdut.v2)
 .end
 """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], f"ac_{code}")
-    _run(folder, deck)
+    run_deck(folder, deck)
     data = numpy.loadtxt(os.path.join(folder, "impedance.txt"))
     if data.ndim != 2 or data.shape[1] != 3:
         raise MeasurementError(f"ac run at code {code} wrote no complex impedance")
@@ -150,7 +135,7 @@ wrdata clock.txt v(CLK) v(xdut.v2) v(xdut.vg)
 .end
 """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], f"code_{code}")
-    _run(folder, deck)
+    run_deck(folder, deck)
     run = read_wrdata(os.path.join(folder, "clock.txt"), ["clk", "v2", "vg"])
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     _, amplitudes = measure.cycle_amplitudes(run["time"], run["v2"] - run["vg"])
@@ -230,7 +215,7 @@ wrdata clock.txt v(CLK)
 .endc
 .end
 """
-    _run(folder, deck, models=False)
+    run_deck(folder, deck, models=False)
     run = read_wrdata(os.path.join(folder, "clock.txt"), ["clk"])
     return measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
 

@@ -13,7 +13,8 @@ import re
 import sys
 
 from macro import _header, corner
-from model import BANK_CODES, CHECK_CODES, SimulationError, _bits, _run, bank, bank_params, ohms_at
+from macro import run_deck
+from model import BANK_CODES, CHECK_CODES, SimulationError, _bits, bank, bank_params, ohms_at
 from bacora import MeasurementError
 
 CODES = sorted(set(BANK_CODES) | set(CHECK_CODES))
@@ -57,7 +58,7 @@ XBANKS N1 X2 VG TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD 0 banks
 """ + "".join(f"V_t{bit} t{bit}_s 0 0\nR_t{bit} t{bit}_s TRIM{bit} 1k\n" for bit in range(6)) + """
 .control
 """ + "\n".join(lines) + "\n.endc\n.end\n"
-    text = _run(os.path.join(os.environ["SIGNOFF_DIR"], "drawn"), deck)
+    text = run_deck(os.path.join(os.environ["SIGNOFF_DIR"], "drawn"), deck)
     currents = {}
     for code, name, n1, x2 in re.findall(r"^drawn (\d+) ([pm]) (\S+) (\S+)", text, re.M):
         currents[(int(code), name)] = (float(n1), float(x2))
