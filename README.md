@@ -133,7 +133,10 @@ min and 230 min of user CPU: 0.3 min for the set-up and the unit tests, 0.1 min 
 its measures, 1.1 min for the drawn core's configuration, 29.4 min for the rows of
 `signoff/bacora.toml` and 1.6 min for its planted faults. The same run on a clean clone of commit
 fc43059, whose circuit and benches are those of af7623a, took 31.9 min and 226 min of user CPU. On a clean clone of commit 9dc0f83, with the same circuit and benches, it took 31.6 min and 223
-min of user CPU. The
+min of user CPU. On a clean clone of commit ed9f3a2 (the comparator's hold, the model bench at 64 bank
+codes and codes 52 and 58, the rows of every code) it took 36.9 min and 267 min of user CPU, with
+`SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for `signoff/bacora.toml`, whose open rows
+are all on the pending list. The
 specification aims at 30 min; the miss stands in `signoff/pending`. The runs of its rows (`python3 benches/run_cost.py
 build/signoff/bacora` on that run's folder; a run's time is from its deck to its log, with up to eight
 runs at once, and more while the model bench runs five of its own):
