@@ -115,6 +115,7 @@ widemetal: layout
 
 # both configurations run even when the first one fails
 signoff: layout
+	rm -rf build/runs
 	status=0; signoff run signoff/bacora_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:

@@ -1,5 +1,8 @@
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,6 +17,11 @@ TRIM_POINT = (27.0, 1.2)
 CYCLES = 10
 STOP = "280u"
 MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+# finished runs by bench and input: a bench's runs at one corner repeat the same decks (the drift
+# bench's trim search at 27 C and 1.2 V, once for each of its four box points), and ngspice gives
+# the same output for the same input, so a deck whose text and included files match a finished run
+# of the same bench takes that run's files in place of a run of its own; benches share no runs
+RUNS = os.path.join(ROOT, "build", "runs")
 
 
 class SimulationError(RuntimeError):
@@ -50,13 +58,39 @@ def _spiceinit(folder):
         init.write("\n".join(lines) + "\n")
 
 
-def run_deck(folder, deck, models=True):
-    """Write the deck into its folder, run ngspice there, keep its log, and fail on any error."""
-    os.makedirs(folder, exist_ok=True)
-    if models:
-        _spiceinit(folder)
-    with open(os.path.join(folder, "run.sp"), "w") as out:
-        out.write(deck)
+INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)['\"]?([^\s'\"]+)['\"]?", re.M | re.I)
+
+
+def _deck_key(deck, init, folder):
+    """The deck's input, whatever folder it runs in: its text with the comment lines after the title
+    dropped, each file it includes given by its own key in place of its path (a file of the kit by
+    path, size and date), and the models ngspice loads."""
+    keys = {}
+
+    def text_key(text, keep_title, base):
+        lines = text.splitlines()
+        head, rest = (lines[:1], lines[1:]) if keep_title else ([], lines)
+        body = "\n".join(head + [line for line in rest if not line.lstrip().startswith("*")])
+        return INCLUDE.sub(lambda match: match.group(1) + file_key(os.path.join(base, match.group(2))), body)
+
+    def file_key(path):
+        path = os.path.abspath(path)
+        if path not in keys:
+            if not os.path.isfile(path):
+                raise SimulationError(f"included file not found: {path}")
+            if not path.startswith(os.path.abspath(os.environ["PDK_ROOT"]) + os.sep):
+                keys[path] = "<cycle>"
+                text = text_key(open(path).read(), False, os.path.dirname(path))
+                keys[path] = hashlib.sha256(text.encode()).hexdigest()
+            else:
+                state = os.stat(path)
+                keys[path] = f"{path}:{state.st_size}:{state.st_mtime_ns}"
+        return keys[path]
+
+    return hashlib.sha256((init + "\n" + text_key(deck, True, folder)).encode()).hexdigest()
+
+
+def _ngspice(folder):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as log:
@@ -66,8 +100,46 @@ def run_deck(folder, deck, models=True):
     return text
 
 
-def frequency(code, temp, vdd, tag, netlist=None, fixture=None):
-    # fixture: the bench around the macro, when a run needs its own (macro.inc by default)
+def run_deck(folder, deck, models=True, reuse=False):
+    """Write the deck into its folder, run ngspice there, keep its log, and fail on any error.
+
+    With reuse, for a deck whose every input is its text and the files it includes: a deck with the
+    same input as a finished run of the same bench (RUNS) takes that run's files and log, and says so
+    at the log's end; runs of the same deck at once wait for the first."""
+    os.makedirs(folder, exist_ok=True)
+    if models:
+        _spiceinit(folder)
+    with open(os.path.join(folder, "run.sp"), "w") as out:
+        out.write(deck)
+    if not reuse:
+        return _ngspice(folder)
+    init_path = os.path.join(folder, ".spiceinit")
+    key = _deck_key(deck, open(init_path).read() if models else "", folder)
+    # signoff runs a bench's corners and points in folders CHECK/BENCH/POINT
+    bench = os.path.basename(os.path.dirname(os.path.abspath(os.environ["SIGNOFF_DIR"])))
+    os.makedirs(os.path.join(RUNS, bench), exist_ok=True)
+    stored = os.path.join(RUNS, bench, key)
+    with open(stored + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isdir(stored):
+            text = _ngspice(folder)
+            partial = stored + ".partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            shutil.copytree(folder, partial, ignore=shutil.ignore_patterns("run.sp", ".spiceinit"))
+            os.rename(partial, stored)
+            return text
+    for name in os.listdir(stored):
+        source = os.path.join(stored, name)
+        if os.path.isfile(source):
+            shutil.copy(source, os.path.join(folder, name))
+    with open(os.path.join(folder, "run.log"), "a") as log:
+        log.write(f"\n[bench] the same input as a finished run: its files copied from {stored}\n")
+    return open(os.path.join(folder, "run.log")).read()
+
+
+def clock_run(code, temp, vdd, tag, netlist=None, fixture=None):
+    """The whole macro's transient at one code: CLK, V2 and VG from enable on. fixture: the bench
+    around the macro, when a run needs its own (macro.inc by default)."""
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     folder = os.path.join(os.environ["SIGNOFF_DIR"], tag)
     deck = f"""Bacora clock frequency, code {code}, {temp} C, {vdd} V
@@ -77,14 +149,18 @@ def frequency(code, temp, vdd, tag, netlist=None, fixture=None):
 .param vdd={vdd}
 {fixture or _fixture(code, netlist)}
 .control
-save v(CLK)
+save v(CLK) v(xdut.v2) v(xdut.vg)
 tran 0.1u {STOP} 0 0.1u
-wrdata clock.txt v(CLK)
+wrdata clock.txt v(CLK) v(xdut.v2) v(xdut.vg)
 .endc
 .end
 """
-    run_deck(folder, deck)
-    run = read_wrdata(os.path.join(folder, "clock.txt"), ["clk"])
+    run_deck(folder, deck, reuse=True)
+    return read_wrdata(os.path.join(folder, "clock.txt"), ["clk", "v2", "vg"])
+
+
+def frequency(code, temp, vdd, tag, netlist=None, fixture=None):
+    run = clock_run(code, temp, vdd, tag, netlist, fixture)
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     print(f"run {tag}: code {code}, {temp} C, {vdd} V: {hertz / 1e3:.4f} kHz", file=sys.stderr)
     return hertz

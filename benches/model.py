@@ -30,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
-from macro import (CYCLES, ROOT, STOP, TARGET_HZ, SimulationError, _fixture, _header, run_deck,
+from macro import (CYCLES, ROOT, STOP, TARGET_HZ, SimulationError, _fixture, _header, clock_run, run_deck,
                    corner, error_pct, production_search)
 from bacora import MeasurementError, measure
 from bacora.search import nearest_code, predicted_code
@@ -120,23 +120,9 @@ wrdata impedance.txt v(xdut.v2)
 
 
 def running(code, temp, vdd, netlist):
-    """The whole circuit's transient, as benches/macro.py runs it: frequency, V2's amplitude, duty."""
-    deck = f"""Bacora model bench: running circuit at code {code}
-{_header()}
-.include {netlist}
-.temp {temp}
-.param vdd={vdd}
-{_fixture(code, netlist)}
-.control
-save v(CLK) v(xdut.v2) v(xdut.vg)
-tran 0.1u {STOP} 0 0.1u
-wrdata clock.txt v(CLK) v(xdut.v2) v(xdut.vg)
-.endc
-.end
-"""
-    folder = os.path.join(os.environ["SIGNOFF_DIR"], f"code_{code}")
-    run_deck(folder, deck)
-    run = read_wrdata(os.path.join(folder, "clock.txt"), ["clk", "v2", "vg"])
+    """The whole circuit's transient, the run that the trim search makes (benches/macro.py):
+    frequency, V2's amplitude, duty."""
+    run = clock_run(code, temp, vdd, f"code_{code}", netlist)
     hertz = measure.clock_frequency(run["time"], run["clk"], vdd, CYCLES)
     _, amplitudes = measure.cycle_amplitudes(run["time"], run["v2"] - run["vg"])
     duty = measure.duty(run["time"], run["clk"], vdd / 2, CYCLES)

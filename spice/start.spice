@@ -3,7 +3,7 @@
 XMPB IB IB VDD VDD sg13_lv_pmos w=1u l=4u ng=5 $ diode of five 0.2 um units
 XMPE IB EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ pulls IB to VDD when disabled
 XMPC RAMP IB VDD VDD sg13_lv_pmos w=0.2u l=4u ng=1 $ one unit: 20 nA
-XCD RAMP VSS cap_cmim w=24.5u l=24.5u $ 0.9 pF: 18 us to the trip point at 20 nA
+XCD RAMP VSS cap_cmim w=30u l=30u $ 1.35 pF: 27 us to the trip point at 20 nA, so the release comes after VG is down from its power-up overshoot (at 23 us at tt), which slews at the sink's current as this ramps at IB's
 XMNR RAMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ resets the delay within 1 us of EN low
 * trip detector: a plain long-L inverter; the ramp goes on to VDD after the trip
 XMD1P HOLD_EARLY RAMP VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ long L limits crowbar on the slow ramp
@@ -24,10 +24,10 @@ XMK4N STACK_KICK DELAY2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ nand
 XMK5P KICK KICKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ buffer
 XMK5N KICK KICKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ buffer
 * hold switches: channel near VG, full-rail gate drive
-XMH1N V1 HOLD VG VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ 9 kohm at ss_cold with the pmos: V2 and V1 stay nearer VG while it comes up; the gate area of a 0.5/1 switch, so the same charge
-XMH1P V1 REL VG VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ equal area: charge injection cancels in part
-XMH2N V2 HOLD VG VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ as for V1
-XMH2P V2 REL VG VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ as for V1
+XMH1N V1 HOLD VG VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ short and wide: V1 and V2 lag VG's power-up edge (1.1 V/us) by at most 26 mV at ss_cold and then stay within 2.4 mV; a 0.5/1 switch's gate area, so the same charge
+XMH1P V1 REL VG VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ equal area: charge injection cancels in part
+XMH2N V2 HOLD VG VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ as for V1
+XMH2P V2 REL VG VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ as for V1
 * kick capacitor, held at VSS until the release
 XCK KICK_PLATE VSS cap_cmim w=14u l=14u $ 0.3 pF: 38 to 46 mV of step over the corners
 XMG1 KICK_PLATE HOLD STACK_GROUND VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ stacked short devices: low leakage from V1 later

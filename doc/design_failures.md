@@ -555,6 +555,32 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   README and the datasheet (startup bench: early_edges, shortest_high_pct, shortest_low_pct,
   hold_offset_mv, rows clean_start, clock_high_time, clock_low_time and hold_offset).
 
+## start-up: the first CLK high cut short, and V2 off VG while held
+- Failed: with the comparator's hold (above), at tt and ss_cold the first CLK high after the release
+  was 31.5 to 35.2% of the period, 2 edges before the first whole cycle at each enable, and |V2 - VG|
+  reached 45 to 53 mV while held (startup bench, `signoff run signoff/bacora.toml` on ec6f89e,
+  extracted core); ff_hot was clean.
+- Cause: VG overshoots to near VDD at power-up (1.18 V at 14 us at tt, EN at 5 us) and comes down at
+  the sink's current into its own and the held core's capacitance, reaching 0.60 V at about 27 us;
+  the release came at 25.3 us at tt (26.6 us at ss_cold) while VG still fell 50 mV, so V2 - VG, which
+  the comparator sees, rose by it and cut the first high short. The 45 to 53 mV while held is V1 and
+  V2 lagging VG's power-up edge (1.1 to 1.25 V/us) through the hold switches.
+- Attempt 1 (4/0.13 um hold switches, the same gate area, delay unchanged): hold offset 7.6 mV at tt
+  and 26.4 mV at ss_cold, still 2 early edges, shortest high 31.9 to 36.0% (`signoff sim
+  signoff/bacora.toml startup --corner tt,ss_cold`).
+- Fix: the delay capacitor 1.35 pF in place of 0.9 pF, so the release comes at 29.8 us (tt), 31.6 us
+  (ss_cold) and 27.6 us (ff_hot) after enable, when VG is down; the ramp's current and the sink's both
+  come from IREF, so the two times track. With it: 0 early edges at every corner at both enables,
+  shortest high 49.4 to 49.9%, shortest low 48.6 to 49.3%, start-up 84.6 us (tt), 86.4 us (ss_cold),
+  131.5 us (ff_hot) against 200 us (`signoff sim signoff/bacora.toml startup --corner
+  tt,ss_cold,ff_hot`, 4/0.13 um switches). With the 1/0.5 um switches and the new delay the edges were
+  clean as well (0 early edges, shortest high 49.4%), and the hold offset 45 to 53 mV.
+- Still open, hold offset: with 8/0.13 um switches 3.6 mV at tt and 11.8 mV at ss_cold; with 4/0.13
+  um 7.6 and 26.4 mV, and 0.75 mV at ff_hot. Each peak is at VG's power-up edge; after it, V2 stays
+  within 0.84 mV (tt) and 2.36 mV (ss_cold). Built with 4/0.13 um, half the junction capacitance on
+  V1 and V2 of the 8 um switch; the row stays pending. What would meet it: VG rising without the
+  overshoot (vgnd's M2 sources without limit while its loop comes up), not a larger switch.
+
 ## range: the untrimmed frequency's mismatch spread
 - Failed: the range row's samples spread more than the passives explain. On the clean-clone run of
   9dc0f83 (`signoff run`, extracted core, the row at 27 C and 1.2 V), tt sample 10 has f(61)
