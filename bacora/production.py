@@ -17,9 +17,12 @@ import argparse
 import dataclasses
 import json
 import math
+import os
 import re
+import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from bacora.errors import MeasurementError
@@ -57,6 +60,14 @@ CODE_STOP = 405e-6
 CODE_STEP = 20e-9
 CODE_CYCLES = 20      # the last 200 us of the run at one code
 RUN_TIMEOUT_S = 1200
+# ngspice's Icarus bridge (ivlng.so) can stop for good in its start-up handshake: its set-up and the
+# Icarus thread each wait on a condition variable that the other has already signalled (seen under
+# a heavy load, both threads in pthread_cond_wait from Cosim_setup and run_vvp). A run that has used
+# under STALL_CPU_S of processor time after STALL_WALL_S is taken as stopped there, ended and run
+# again, at most STALL_TRIES times in all; a working run uses a share of a core from its start.
+STALL_WALL_S = 60
+STALL_CPU_S = 0.5
+STALL_TRIES = 3
 
 # d_cosim vectors of tb/cosim/trim_search_cosim.sv, most significant bit first
 LOGIC_IN = ("d_ref", "d_rstn", "d_start", "d_osc")
@@ -353,14 +364,69 @@ def build_logic(work, rtl=None, wrapper=None):
 ERROR_LINE = re.compile(r"\berror\b|no such|not found|cannot|can't|unknown", re.IGNORECASE)
 
 
+def _cpu_seconds(pid):
+    # user and system time of a process and its threads, from /proc (clock ticks)
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def _end(run):
+    # the run's own process group: ngspice and anything it started
+    try:
+        os.killpg(run.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    return run.communicate()[0]
+
+
+def _ngspice_once(folder, timeout):
+    # (finished, output): finished is False for a run stopped in the bridge's start-up handshake
+    try:
+        run = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    except FileNotFoundError:
+        raise ProductionError("ngspice is not installed") from None
+    started = time.monotonic()
+    while True:
+        try:
+            output, _ = run.communicate(timeout=1)
+            break
+        except subprocess.TimeoutExpired:
+            pass
+        waited = time.monotonic() - started
+        if waited > timeout:
+            _end(run)
+            raise ProductionError(f"ngspice in {folder}: timed out after {timeout} s")
+        try:
+            stalled = waited > STALL_WALL_S and _cpu_seconds(run.pid) < STALL_CPU_S
+        except (OSError, IndexError, ValueError):
+            stalled = False   # the process has just ended: communicate() collects it
+        if stalled:
+            return False, _end(run)
+    if run.returncode != 0:
+        tail = output.strip().splitlines()[-5:]
+        raise ProductionError(f"ngspice in {folder} failed (exit {run.returncode}): {' | '.join(tail)}")
+    return True, output
+
+
 def run_ngspice(deck, folder, osdi, timeout=RUN_TIMEOUT_S):
-    """Runs a deck in its own folder on one thread; returns ngspice's output."""
+    """Runs a deck in its own folder on one thread; returns ngspice's output. A run stopped in the
+    Icarus bridge's start-up handshake (STALL_*) is run again, and the log says so."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {Path(osdi).resolve()}\n")
     (folder / "deck.sp").write_text(deck)
-    done = _tool(["ngspice", "-b", "deck.sp"], folder, f"ngspice in {folder}", timeout)
-    output = done.stdout + done.stderr
+    notes = []
+    for attempt in range(1, STALL_TRIES + 1):
+        finished, output = _ngspice_once(folder, timeout)
+        if finished:
+            break
+        notes.append(f"[production] run {attempt} used under {STALL_CPU_S} s of processor time in its first "
+                     f"{STALL_WALL_S} s (stopped in the Icarus bridge's start-up): ended and run again\n")
+    else:
+        (folder / "ngspice.log").write_text("".join(notes) + output)
+        raise ProductionError(f"ngspice in {folder}: stopped in the Icarus bridge's start-up {STALL_TRIES} times")
+    output = "".join(notes) + output
     (folder / "ngspice.log").write_text(output)
     bad = [line.strip() for line in output.splitlines()
            if ERROR_LINE.search(line) and "Reference value" not in line]

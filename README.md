@@ -42,40 +42,43 @@ conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Results
 
-Figures from `signoff run signoff/bacora.toml` on commit ec6f89e in the working tree (not a clean
-clone; the tables it leaves in `build/signoff/bacora/spec`), the core being the extracted layout in
-every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics). The
-configuration's last line in that run is `SIGNOFF OPEN`: every locked row is met, and the project's
-rows that the released core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last line
-in the same working tree is `SIGNOFF PASS`.
+Figures from `.ci/run` on a clean clone of commit 25d2c88 with an empty HOME (`signoff run
+signoff/bacora.toml` inside it; the tables it leaves in `build/signoff/bacora/spec`), the core being the
+extracted layout in every bench (the bias, signal ground, amplitude loop, start block and comparator
+are schematics). In that run the logic bench gave no value: three of its ngspice runs stopped in the
+Icarus bridge's start-up handshake and the bench timed out; the runner now ends and repeats such a
+run (`bacora/production.py`, doc/design_failures.md), and the logic_bench figure is from `signoff sim
+signoff/bacora.toml logic` on the commit that does so. Every other locked row is met, and the
+project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
+line in the same run is `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 100.98 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.39 kHz (120.94 kHz at ff_hot) | ss_cold | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 100.87 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.28 kHz (120.78 kHz at ff_hot) | ss_cold | met |
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
-| startup_time | at most 200 us | 122.6 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.181% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 48.3 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 48.42% (range 48.42 to 51.70%) | ss_cold | met |
-| trim_error | -0.8 to 0.8% | -0.152% (code 10) | ff_hot | met (tt +0.107% at code 35, ss -0.132% at code 55) |
-| trim_neighbours | at least 0% | 0.461% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.78% | ss_cold | met |
+| startup_time | at most 200 us | 131.5 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.164% | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 47.3 deg (signal ground) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 51.70% (range 48.45 to 51.70%) | ff_hot | met |
+| trim_error | -0.8 to 0.8% | -0.287% (code 10) | ff_hot | met (tt -0.018% at code 35, ss -0.247% at code 55) |
+| trim_neighbours | at least 0% | 0.190% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.67% | ss_cold | met |
 | drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
-| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.252% | ff_hot | met |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.246% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
 | jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
-| clean_start: CLK edges before the first whole cycle | 0 | 2 at each enable | tt, ss_cold | pending (0 at ff_hot) |
-| clock_high_time, clock_low_time | at least 40% of the period | 31.5%, 48.9% | tt, ff_hot | pending (high), met (low) |
-| hold_offset: V2 against VG while held | at most 5 mV | 52.6 mV | tt | pending (3.5 mV at ff_hot) |
-| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.083% (code 47) | ss_cold | pending (tt 0.955%, ff_hot 0.931%) |
+| clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
+| clock_high_time, clock_low_time | at least 40% of the period | 49.4%, 48.6% | ff_hot, tt | met |
+| hold_offset: V2 against VG while held | at most 5 mV | 26.4 mV (at VG's power-up edge) | ss_cold | pending (tt 7.6 mV, ff_hot 0.75 mV) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.084% (code 47) | ss_cold | pending (tt 0.950%, ff_hot 0.931%) |
 | trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
-| model_bend: model at codes 52 and 58 | -1 to 1% | -2.47% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
-| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.9% (code 61) | ff_hot | pending (tt +19.5%, ss_cold +34.4%) |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -2.42% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.8% (code 61) | ff_hot | pending (tt +19.6%, ss_cold +34.4%) |
 
 The model bench prints the steps of f(code) at its corner's own temperature and supply, from its
 transistor runs (codes 0, 2, 16, 32, 36, 48, 52, 56, 58, 60, 61, 63 and the searched codes) and the
@@ -90,7 +93,7 @@ held the clock within 0.38% over IREF but left the range and drift unproven: nei
 (`doc/design_failures.md`).
 
 model_bank holds the model's trim bank, which the model takes from the schematic, against the drawn
-banks of the extracted core at the model's fit and check codes. With EN low the macro draws 48.5 nA at
+banks of the extracted core at the model's fit and check codes. With EN low the macro draws 48.3 nA at
 tt, from the same run's transient before enable (`current.idle_na`), and its operating point
 converges without ngspice's transient fallback at every corner (the run notes none).
 

@@ -67,40 +67,43 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 
 ## Results
 
-Figures from `signoff run signoff/bacora.toml` on commit ec6f89e in the working tree (not a clean
-clone; the tables it leaves in `build/signoff/bacora/spec`), the core being the extracted layout in
-every bench (the bias, signal ground, amplitude loop, start block and comparator are schematics). The
-configuration's last line in that run is `SIGNOFF OPEN`: every locked row is met, and the project's
-rows that the released core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last line
-in the same working tree is `SIGNOFF PASS`.
+Figures from `.ci/run` on a clean clone of commit 25d2c88 with an empty HOME (`signoff run
+signoff/bacora.toml` inside it; the tables it leaves in `build/signoff/bacora/spec`), the core being the
+extracted layout in every bench (the bias, signal ground, amplitude loop, start block and comparator
+are schematics). In that run the logic bench gave no value: three of its ngspice runs stopped in the
+Icarus bridge's start-up handshake and the bench timed out; the runner now ends and repeats such a
+run (`bacora/production.py`, doc/design_failures.md), and the logic_bench figure is from `signoff sim
+signoff/bacora.toml logic` on the commit that does so. Every other locked row is met, and the
+project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
+line in the same run is `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 100.98 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.39 kHz (120.94 kHz at ff_hot) | ss_cold | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 100.87 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 83.28 kHz (120.78 kHz at ff_hot) | ss_cold | met |
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
-| startup_time | at most 200 us | 122.6 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.181% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 48.3 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 48.42% (range 48.42 to 51.70%) | ss_cold | met |
-| trim_error | -0.8 to 0.8% | -0.152% (code 10) | ff_hot | met (tt +0.107% at code 35, ss -0.132% at code 55) |
-| trim_neighbours | at least 0% | 0.461% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.78% | ss_cold | met |
+| startup_time | at most 200 us | 131.5 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.164% | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 47.3 deg (signal ground) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 51.70% (range 48.45 to 51.70%) | ff_hot | met |
+| trim_error | -0.8 to 0.8% | -0.287% (code 10) | ff_hot | met (tt -0.018% at code 35, ss -0.247% at code 55) |
+| trim_neighbours | at least 0% | 0.190% | ff_hot | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.67% | ss_cold | met |
 | drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
-| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.252% | ff_hot | met |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.246% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
 | jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
-| clean_start: CLK edges before the first whole cycle | 0 | 2 at each enable | tt, ss_cold | pending (0 at ff_hot) |
-| clock_high_time, clock_low_time | at least 40% of the period | 31.5%, 48.9% | tt, ff_hot | pending (high), met (low) |
-| hold_offset: V2 against VG while held | at most 5 mV | 52.6 mV | tt | pending (3.5 mV at ff_hot) |
-| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.083% (code 47) | ss_cold | pending (tt 0.955%, ff_hot 0.931%) |
+| clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
+| clock_high_time, clock_low_time | at least 40% of the period | 49.4%, 48.6% | ff_hot, tt | met |
+| hold_offset: V2 against VG while held | at most 5 mV | 26.4 mV (at VG's power-up edge) | ss_cold | pending (tt 7.6 mV, ff_hot 0.75 mV) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.084% (code 47) | ss_cold | pending (tt 0.950%, ff_hot 0.931%) |
 | trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
-| model_bend: model at codes 52 and 58 | -1 to 1% | -2.47% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
-| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.9% (code 61) | ff_hot | pending (tt +19.5%, ss_cold +34.4%) |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -2.42% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.8% (code 61) | ff_hot | pending (tt +19.6%, ss_cold +34.4%) |
 
 Source of every figure above: the extracted core with the other blocks as schematics, except
 model_freq and model_code (the model against the extracted core) and the logic and flow rows (the
@@ -163,19 +166,23 @@ From the same run (clock, current and startup rows, extracted core, reset code 3
 
 | corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude | CLK edges before the first whole cycle | shortest CLK high | V2 against VG while held |
 |---|---|---|---|---|---|---|---|
-| tt | 100.98 kHz | 88.2 to 88.4 us | 0.022 to 0.029% | 108.7 mV | 2 | 31.5% | 52.6 mV |
-| ss_cold | 83.39 kHz | 68.0 and 68.1 us | 0.022 to 0.030% | 118.5 mV | 2 | 33.8% | 50.3 mV |
-| ff_hot | 120.94 kHz | 122.6 us | 0.15 to 0.18% | 109.6 mV | 0 | 49.4% | 3.5 mV |
+| tt | 100.87 kHz | 84.6 us | 0.022 to 0.030% | 108.7 mV | 0 | 49.9% | 7.6 mV |
+| ss_cold | 83.28 kHz | 86.4 us | 0.011 to 0.013% | 118.5 mV | 0 | 49.7% | 26.4 mV |
+| ff_hot | 120.78 kHz | 131.5 us | 0.16% | 109.6 mV | 0 | 49.4% | 0.75 mV |
 
 The two start-up figures at each corner are the first start and the restart after EN has been low for
 1 us; the start-up run ends 300 us after each enable, so at ff_hot the envelope's last ripple is still
 in its spread. The comparator is held with CLK low until the start block releases the core, its latch
-leaving the hold on the OUT-low side, so no edge comes inside the hold; at tt and ss_cold the first
-high after the release is still short, two edges before the first whole cycle (in `signoff/pending`).
-The supply current is 10.10 uA at tt with the oscillator running and 48.5 nA with EN low, before
-enable (same run). Duty over ten mismatch seeds at each corner (the duty row of the same run,
-extracted core): 49.01 to 51.14% at tt, 48.42 to 50.83% at ss_cold, 49.78 to 51.70% at ff_hot (limit
-45 to 55%).
+leaving the hold on the OUT-low side, so no edge comes inside the hold. The release comes 29.8 us (tt),
+31.6 us (ss_cold) and 27.6 us (ff_hot) after EN rises, when the signal ground is down from its
+power-up overshoot, so the first CLK high is a whole one: no edge before the first whole cycle, and
+the shortest high and low are 48.6% of the period or more at every corner. V2 is held within 2.4 mV
+of VG once the signal ground has come up; the largest offset while held, in the table, comes at VG's
+power-up edge (about 1.1 V/us), where V1 and V2 lag VG through the hold switches (in
+`signoff/pending`). The supply current is 10.10 uA at tt with the oscillator running and 48.3 nA with
+EN low, before enable (same run). Duty over ten mismatch seeds at each corner (the duty row of the
+same run, extracted core): 49.02 to 51.15% at tt, 48.45 to 50.86% at ss_cold, 49.78 to 51.70% at
+ff_hot (limit 45 to 55%).
 
 ![start-up](startup.png)
 

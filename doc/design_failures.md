@@ -555,6 +555,19 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   README and the datasheet (startup bench: early_edges, shortest_high_pct, shortest_low_pct,
   hold_offset_mv, rows clean_start, clock_high_time, clock_low_time and hold_offset).
 
+## sim: the logic bench's ngspice stopped in the Icarus bridge's start-up
+- Failed: in `.ci/run` on a clean clone of 25d2c88, run beside other work on the machine (more than
+  twenty ngspice processes on eight cores), three of the logic bench's eight runs used no processor
+  time from their start, and the bench timed out after 20 minutes, so logic_bench gave no value.
+- Cause: ngspice's Icarus bridge (ivlng.so) stopped for good in its start-up handshake: gdb on a
+  stopped run showed the main thread in pthread_cond_wait under Cosim_setup and the Icarus thread in
+  pthread_cond_wait under run_vvp, each waiting for the other. The earlier clean-clone runs, with
+  only their own load, never met it.
+- Fix: `bacora/production.py`'s run_ngspice (the logic bench's and production's runner) ends a run
+  that has used under 0.5 s of processor time in its first 60 s, notes it in the run's log, and runs
+  it again, at most three times in all before it fails (tests/test_cosim_stall.py with a stand-in
+  ngspice). A working run uses a share of a core from its start.
+
 ## start-up: the first CLK high cut short, and V2 off VG while held
 - Failed: with the comparator's hold (above), at tt and ss_cold the first CLK high after the release
   was 31.5 to 35.2% of the period, 2 edges before the first whole cycle at each enable, and |V2 - VG|
