@@ -260,17 +260,21 @@ work beyond it; its findings are covered as below as each part is built.
        core's steps (0.93%), fold and class-A figures stand in ``signoff/pending``.
      - Rows trim_step, trim_monotonic, model_bend and amplitude_codes (model bench, every corner in
        CI); ``make classa``, ``make drift_codes``, ``make crossings`` (model bench at the
-       crossings, started and not finished), untrimmed_range; ``make yield`` (range over 100 seeds:
-       2.69 sigma at ss_cold, 2.36 sigma and two misses at ff_hot)
+       crossings on commit 25d2c88: largest steps 0.93 to 1.01%, the fold above code 55 at
+       ff_hot_low and ss_bcs_cold), untrimmed_range; ``make yield`` (range over 100 seeds: 2.69
+       sigma at ss_cold, 2.36 sigma and two misses at ff_hot)
    * - R3-D4
      - serious
      - The comparator takes V2 against VG and sees A, down to 85 mV: 17 mV of offset gives 43.6%
        duty; the budget was written for 2A.
      - Budget at the floor: at most 4.4 mV of offset sigma in total. The comparator is unchanged
        but for its hold; over ten seeds at ss_cold the duty's sigma is 0.79 points at 118 mV of
-       amplitude, about 2.9 mV of offset in all (``signoff run`` on commit ec6f89e).
-     - duty_cycle row (ten seeds at every corner, extracted core); ``make yield`` (its duty runs
-       over 100 seeds not made yet)
+       amplitude, about 2.9 mV of offset in all (``signoff run`` on commit ec6f89e); over 100 seeds
+       1.25 points, about 4.6 mV, above the budget written for the 85 mV floor, while the duty holds
+       3.98 sigma at ss_cold and 5.93 sigma at ff_hot at the amplitude the loop sets (duty runs of
+       ``make yield`` on commit 25d2c88).
+     - duty_cycle row (ten seeds at every corner, extracted core); ``make yield`` (duty over 100
+       seeds at ss_cold and ff_hot)
    * - R3-D5
      - serious
      - About 250 oscillator runs of 60 to 110 s each on 8 cores take 31 to 57 minutes of transients

@@ -86,7 +86,8 @@ schematic bank's R at every code (`bacora/steps.py`: log f linear in log R betwe
 carrying the carries). The class-A rule, the drift at codes 2, 36 and 61 and the clock's move with
 IREF are design runs outside CI (`make classa`, `make drift_codes`, `make iref`), as is `make yield`,
 whose range runs over 100 seeds give 2.69 sigma of spare at ss_cold and 2.36 sigma at ff_hot, where
-two seeds miss (its duty runs were not made); their figures stand in `signoff/pending`. A trial core
+two seeds miss, and whose duty runs over 100 seeds give 3.98 sigma at ss_cold and 5.93 sigma at
+ff_hot (commit 25d2c88); their figures stand in `signoff/pending`. A trial core
 with R1 to R4 twice and C1, C2 half met the class-A rule, the hold, 0.85 to 0.86% steps and a drift
 within -1.82%, but one mismatch seed in ten stopped oscillating, and a trial bias for the conveyors
 held the clock within 0.38% over IREF but left the range and drift unproven: neither is landed

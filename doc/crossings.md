@@ -18,9 +18,9 @@ not run them. Commands and commits:
   clock --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot`) on commit 18a55cd.
 - Earlier runs on commits 54e7fa2 and 3a50e7c found the start block's bench out of step with the block
   (doc/design_failures.md); the bench was repaired there.
-- `make crossings` now also runs the model bench, whose figures give the steps of f(code) at each
-  crossing; that run was started on commit ec7a755 and stopped before it finished, so no crossing has
-  its steps yet.
+- The model bench at the crossings, whose figures give the steps of f(code): `signoff sim
+  benches/design.toml model --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot` (the model part of `make
+  crossings`) on commit 25d2c88, extracted core.
 
 ## Results
 
@@ -40,6 +40,22 @@ not run them. Commands and commits:
 | start_cell | release after enable, us | 15.3 | 17.9 | 22.8 |
 | start_cell | kick at V1, mV | 49.2 | 49.2 | 59.9 |
 | bias_cell | output currents, nA | 101.3 | 100.2 | 101.4 |
+
+The model bench at the crossings (commit 25d2c88; the steps from its transistor runs and the bank's R
+at every code, as in the sign-off configuration):
+
+| figure | ff_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|
+| largest step of f(code), % (code) | 0.931 (31) | 0.963 (31) | 1.012 (47) |
+| smallest step of f(code), % (code) | -0.830 (55) | -1.287 (55) | 0.706 (0) |
+| model against the transistors, codes 2, 36, 61 and the searched codes, % | -0.308 | -0.818 | -0.071 |
+| model at codes 52 and 58, % | -2.465 | +0.184 | -0.077 |
+| V2's amplitude over codes 2 to 61, mV | 102.2 to 178.9 | 118.4 to 190.0 | 98.1 to 113.3 |
+| best code, model and transistors | 14, 14 | 10, 10 | 55, 55 |
+
+At ff_hot_low and ss_bcs_cold (fast passives, 1.08 V) the clock folds above code 55, where the
+amplitude loop loses its hold, as at ff_hot; at ff_wcs_hot the largest step is the bit-4 carry, as at
+ss_cold. These stand with the sign-off corners' steps in `signoff/pending`.
 
 No block stopped working at a crossing, and the clock and the loops' margins hold their rows there.
 The conveyors' gain error is widest at ss_bcs_cold, where Vx/Vy runs from -1.017 to -0.921 over

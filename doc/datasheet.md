@@ -283,10 +283,12 @@ extracted core) is within -2.64% at code 2 and -3.36% at code 36 at every corner
 -4.85% at ss_cold and +6.91% at ff_hot at code 61. The clock at the reset code moves -3.94% and
 +2.10% at tt, -2.42% and +1.25% at ss_cold and -6.52% and +3.50% at ff_hot for IREF at 0.8 and 1.2 uA
 (`make iref`, same commit, extracted core), since every current of the conveyors comes from IREF. Over 100 fixed mismatch seeds (`make yield`'s range runs on commit ec7a755, the
-circuit of ec6f89e, extracted core; its duty runs were not made) the untrimmed range's spare is 4.61%
-on average with a sigma of 1.72% at ss_cold (2.69 sigma, least 0.34%) and 5.32% with 2.26% at ff_hot
-(2.36 sigma), where seeds 53 and 65 miss it (-3.37% and -0.67%, their f(61) compressed to 134.3 and
-131.1 kHz). Trial designs that met the class-A rule and the reference's 1% are described in
+circuit of ec6f89e, extracted core) the untrimmed range's spare is 4.61% on average with a sigma of
+1.72% at ss_cold (2.69 sigma, least 0.34%) and 5.32% with 2.26% at ff_hot (2.36 sigma), where seeds
+53 and 65 miss it (-3.37% and -0.67%, their f(61) compressed to 134.3 and 131.1 kHz). The duty over
+100 seeds (its runs of `make yield` on commit 25d2c88, extracted core) is 50.02% on average with a
+sigma of 1.25 points at ss_cold (3.98 sigma from 55%, least 46.85%) and 50.70% with 0.72 at ff_hot
+(5.93 sigma). Trial designs that met the class-A rule and the reference's 1% are described in
 doc/design_failures.md; they are not in this release.
 
 ## Open items
