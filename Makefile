@@ -2,7 +2,7 @@ CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
 .PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
-	model logic reset flow production params plots classa drift_codes yield mismatch iref
+	model logic reset flow production params plots classa drift_codes yield mismatch iref fuse_checks
 
 all: test
 
@@ -22,6 +22,15 @@ checks: layout
 # specification's ranges (outside CI)
 crossings: layout
 	signoff sim benches/design.toml cell bank loops comp_cell start_cell bias_cell clock model --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot
+
+# the fuse store's design checks (outside CI): power-up with vpp open, vpp raised before vdd, EN
+# dropped during a read, links at 300, 550 and 1000 ohm at each MREAD reference, the highest voltage
+# on the sg13_lv nets while programming at fs_hot, and the static current after a read at ff_hot
+# (the fuse bench's static_na)
+fuse_checks:
+	signoff sim benches/fuse_design.toml fuse_powerup fuse_vppfirst fuse_toggle fuse_margin --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim benches/fuse_design.toml fuse_stress --corner fs_hot --samples 0
+	signoff sim signoff/bacora_fuse.toml fuse --corner ff_hot --samples 0
 
 # drift at the reset code by contributor, each group hot while the others are held at 27 C, and the
 # supply's share at ss and 85 C, each group on its own rail (outside CI)

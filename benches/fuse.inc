@@ -16,14 +16,15 @@
 .param c0='code-2*floor(code/2)' c1='floor(code/2)-2*floor(code/4)' c2='floor(code/4)-2*floor(code/8)'
 .param c3='floor(code/8)-2*floor(code/16)' c4='floor(code/16)-2*floor(code/32)' c5='floor(code/32)-2*floor(code/64)'
 
-* the store's supply alone, and the loads' own
-V_vdd VDD 0 {vdd}
-V_load VLOAD 0 {vdd}
+* the store's supply alone, and the loads' own; vdd0=0 ramps both up from 0 at tvdd in tramp
+.param vdd0=1 tvdd=0.5u tramp=10u fselon=1
+V_vdd VDD 0 pwl(0 {vdd*vdd0} {tvdd} {vdd*vdd0} {tvdd+tramp} {vdd})
+V_load VLOAD 0 pwl(0 {vdd*vdd0} {tvdd} {vdd*vdd0} {tvdd+tramp} {vdd})
 
 * vpp: a tester supply behind 1 ohm of probe card and bond while programming, ramped in 1 us;
 * open while reading (the pad's leakage and 1 pF), or at vss through the tester when vppopen=0
-.param vppon='(1-phase)*vpp' rpp='phase*vppopen*100meg+1'
-V_pp vpp_s 0 pwl(0 0 0.5u 0 1.5u {vppon})
+.param vppon='(1-phase)*vpp' rpp='phase*vppopen*100meg+1' tvpp=0.5u
+V_pp vpp_s 0 pwl(0 0 {tvpp} 0 {tvpp+1u} {vppon})
 R_pp vpp_s VPP {rpp}
 C_pp VPP 0 1p
 
@@ -58,7 +59,7 @@ V_m1 m1_s 0 pwl(0 {vdd*mb1} {toff1+0.3u} {vdd*mb1} {toff1+0.31u} {vdd*mb2} {toff
 + {toff2+0.31u} {vdd*mb3})
 R_m0 m0_s MREAD0 1k
 R_m1 m1_s MREAD1 1k
-V_fsel fsel_s 0 {vdd}
+V_fsel fsel_s 0 {vdd*fselon}
 R_fsel fsel_s FSEL 1k
 V_t0 t0_s 0 {vdd*c0}
 V_t1 t1_s 0 {vdd*c1}

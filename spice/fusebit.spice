@@ -26,6 +26,7 @@ XMI D RD SF VSS sg13_hv_nmos w=20u l=0.45u ng=4  $ four 5 um fingers, the refere
 * read current: the shared source steered into this bit while it reads
 XMS IS RD SF VSS sg13_lv_nmos w=2u l=0.13u  $ steering switch: an nmos, since the sense node sits near vss
 XMZ SF GOB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ holds the sense node at vss until this bit reads; after it the node keeps its sample, so the latch's inputs do not move while it completes
+XMZ2 SF NEXT VSS VSS sg13_lv_nmos w=0.15u l=4u  $ then holds it near vss against the input's gate leakage, too slowly (about 17 ns) to move it while the latch completes
 
 * sense delay: the strobe fires one rc after this bit's read starts
 XGI1P GOB GO VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ inverter
@@ -48,10 +49,10 @@ XSTL TAIL GOB VDD VDD sg13_lv_pmos w=0.3u l=6u  $ tail, about 2 uA: on from the 
 XSTS TAIL NEXTB VDD VDD sg13_lv_pmos w=1u l=0.13u  $ strong tail once an output has crossed: completes the decision within 1 ns at sf_cold
 XSA1 A1 SF TAIL VDD sg13_lv_pmos w=10u l=2u ng=2  $ 20 um2: 0.5 mV of offset sigma a device
 XSA2 A2 REFS TAIL VDD sg13_lv_pmos w=10u l=2u ng=2  $ as XSA1
-XSC1 OUTF OUTR A1 VDD sg13_lv_pmos w=1u l=0.5u  $ cross-coupled pair
-XSC2 OUTR OUTF A2 VDD sg13_lv_pmos w=1u l=0.5u  $ cross-coupled pair
-XSN1 OUTF OUTR VSS VSS sg13_lv_nmos w=1u l=0.5u  $ cross-coupled pair
-XSN2 OUTR OUTF VSS VSS sg13_lv_nmos w=1u l=0.5u  $ cross-coupled pair
+XSC1 OUTF OUTR A1 VDD sg13_lv_pmos w=4u l=1u  $ cross-coupled pair, 4 um2: at 1 um2 its mismatch alone flipped 6.5 mV of signal (seed 6)
+XSC2 OUTR OUTF A2 VDD sg13_lv_pmos w=4u l=1u  $ as XSC1
+XSN1 OUTF OUTR VSS VSS sg13_lv_nmos w=4u l=1u  $ as XSC1
+XSN2 OUTR OUTF VSS VSS sg13_lv_nmos w=4u l=1u  $ as XSC1
 XSR1 OUTF SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ reset
 XSR2 OUTR SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ reset
 XSR3 A1 SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ reset

@@ -761,3 +761,74 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   (the doubled-R core above), a 1.0% bank gave 0.85 to 0.86% steps at tt and ff_hot, and the range
   row's least spare over ten seeds was 1.99% at ss_cold and 1.13% at ff_hot: a 0.9% bank would
   leave less.
+
+## fuse: the link's stand-in duplicated by a conditional
+- Failed: the first fuse bench read 81 mA through a programmed link at tt (`signoff sim
+  signoff/bacora_fuse.toml fuse --corner tt`, schematic).
+- Cause: the bit chose its link with `.if (blown > 0)`, but signoff writes a cell's lines out of order
+  around `.if`, `.else` and `.endif`, so both branches stood: a 0 ohm resistor beside every link.
+- Fix: no conditional in a cell. The intact link is the kit's rsil (link scales it through its m, heads
+  included); a blown one is a plain resistor beside it, the rsil then cut off by 1 Gohm. A blown stand-in
+  with the rsil at m = 1e-9 or 1e-4 beside it stopped the read on a step too small at tt and ss_cold.
+
+## fuse: a pmos steering switch that followed
+- Failed: the bit's read current was 12 uA for 24 uA aimed at (the reference side took 6 uA), tt.
+- Cause: the steering pmos sat below the source resistor, its source at the resistor's low end: it ran
+  as a source follower with 0.6 V of Vsg and set the current itself.
+- Fix: an nmos steering switch, since the sense node sits within 60 mV of vss; the reference side
+  has a quarter-width copy in series.
+
+## fuse: the first bit read before the read bias settled
+- Failed: bit 0 of pattern 73 read intact with a blown link (tt).
+- Cause: a pmos mirror bias of 2 uA took 140 ns to bring 0.5 pF of source gates down; bit 0 fired at
+  60 ns.
+- Fix: the read current is vdd over 76 kohm of rppd (and the reference's over four times that): no
+  bias to settle, and both sides track vdd and the sheet resistance.
+
+## fuse: the sense latch flipped by its own inputs' channels
+- Failed: bits 4 and 5 of pattern 73, intact, read blown at tt with 9.6 mV of signal the right way.
+- Cause: the tail switched on at the strobe; the 20 um2 input pmos formed their channels then, pulling
+  A1 and A2 to -0.8 V, the side with more overdrive furthest, against the decision.
+- Fix: the tail (2 uA) is on from the start of the bit's read, so the channels exist before the
+  strobe and the resets take their charge; a strong tail joins once an output has crossed.
+
+## fuse: slow decisions at sf_cold
+- Failed: at sf_cold a decision crossed the completion gate at 0.66 V with both outputs still moving,
+  and the read of that bit ended at once (slow nmos cross pair, 2 uA tail).
+- Cause: the end of the read pulled the sense node to vss, which favours the fuse side: a pull toward
+  intact while the latch completes.
+- Fix: the sense node keeps its sample after the read (held at vss only until the bit starts), and a
+  strong tail switches on when an output crosses.
+
+## fuse: read transients stopped on a step too small at VPP
+- Failed: the read transients stopped with 'timestep too small, trouble with node vpp' at sf_cold,
+  and at tt with 20 ns steps; with steps of at most 5 ns, vntol 10 uV and abstol 10 pA all five
+  corners completed without mismatch, but 15 of 50 mismatch runs still stopped (`signoff sim
+  signoff/bacora_fuse.toml fuse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 10`, commit
+  8009aa1, schematic).
+- Cause: not a circuit fault: the clamp and the program devices, sg13_hv_nmos with a few mV across
+  them while VPP sits near vss. Seed 7 at tt went through with the clamp replaced by a resistor, or
+  with the program device taken out, or with trapezoidal integration, or with gmin at 1 nS (which
+  would spoil the static current); gmin 10 pS, itl4, rshunt and no cshunt did not help.
+- Fix: read transients take steps of at most 5 ns; the configuration integrates by the trapezoidal
+  rule with vntol 10 uV and abstol 10 pA (the sense signals are 3 mV and more).
+
+## fuse: mismatch of the sense latch's cross-coupled pair
+- Failed: with mismatch, intact links read blown: bit 2 at seeds 6 and 7 and bit 4 at seed 10 at
+  every corner, and bits 1, 3 and 5 at ff_hot (same run as above), against 6.5 mV of signal at tt.
+- Cause: the cross-coupled pairs (1 um by 0.5 um, 5.5 mV of nmos threshold sigma) reached the input
+  with little gain: at seed 6 the signal was 7.94 mV on the fuse side against 14.42 mV on the
+  reference, and the bit read right only with the pairs' mismatch switched off (mm_ok=0, a copy of
+  that run).
+- Fix: 4 um by 1 um pairs (1.95 mV): seeds 6 and 10 read right.
+
+## fuse: static current after the read (not met)
+- Failed: 452 nA at ff_hot, 121 nA at fs_hot and 24 nA at tt against 20 nA, from the fuse bench's
+  transient after the read (static_na, schematic, commit 8009aa1).
+- Cause: leakage of the sg13_lv logic that stays powered: an off lv nmos of 1 um leaks 6.5 nA at
+  ff_hot (4.3 nA for the pmos), an sg13_hv device 11.5 pA (a dc run at each corner). About 450
+  lv devices hold a state after the read.
+- Fix not made yet: the state that stays powered (data latches, outputs, trim selection, strobe
+  inputs, clamp logic) from sg13_hv devices, and the read machinery (sense latches, timing, read
+  logic) behind an sg13_hv header that is on only in the read window, with the data latches' set and
+  reset gated by the window.
