@@ -820,11 +820,14 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   with little gain: at seed 6 the signal was 7.94 mV on the fuse side against 14.42 mV on the
   reference, and the bit read right only with the pairs' mismatch switched off (mm_ok=0, a copy of
   that run).
-- Fix: 4 um by 1 um pairs (1.95 mV): seeds 6 and 10 read right.
+- Fix: 4 um by 1 um pairs (1.95 mV): seeds 6 and 10 decided right. The sweep on 52d3e71 still read
+  one intact link blown (ff_hot seed 5, link 2 of pattern 73); 13 of its 50 runs stopped on a step too
+  small, with trapezoidal integration too, so the step failure is still open.
 
 ## fuse: static current after the read (not met)
 - Failed: 452 nA at ff_hot, 121 nA at fs_hot and 24 nA at tt against 20 nA, from the fuse bench's
-  transient after the read (static_na, schematic, commit 8009aa1).
+  transient after the read (static_na, schematic, commit 8009aa1); 989 to 1015 nA at ff_hot on
+  52d3e71, whose larger cross-coupled pairs and long hold device leak more.
 - Cause: leakage of the sg13_lv logic that stays powered: an off lv nmos of 1 um leaks 6.5 nA at
   ff_hot (4.3 nA for the pmos), an sg13_hv device 11.5 pA (a dc run at each corner). About 450
   lv devices hold a state after the read.

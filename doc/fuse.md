@@ -71,7 +71,8 @@ its voltage over the strobed link's resistance), read_us (EN to the last decisio
 decision) and static_na (the store's VDD current 2.4 to 2.9 us after EN, the read done). The loads
 have their own supply.
 
-A run takes about 75 s of one core (two 40 and 52 us programming transients and two 4 us reads).
+A run takes about 70 s of one core (two 40 and 52 us programming transients and two 4 us reads):
+58.4 core-minutes for the 50 runs of the row on 52d3e71.
 
 ## Figures
 
@@ -89,12 +90,28 @@ tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` (read_mean_ua was added to the ben
 
 The same command with `--samples 10` on 8009aa1 read intact links wrong at seeds 6, 7 and 10 at
 every corner and at more seeds at ff_hot, and 15 of its 50 runs stopped on a step too small
-(doc/design_failures.md, "fuse: mismatch of the sense latch's cross-coupled pair"); the sense
-latch's cross-coupled pairs and the simulator options were changed after it, and mean read current
-over the read was 21.8 to 30.2 uA at tt and ss_cold in that run.
+(doc/design_failures.md, "fuse: mismatch of the sense latch's cross-coupled pair").
 
-Not met: the static current after the read (452 nA at ff_hot against 20 nA: the sg13_lv logic's
-leakage, doc/design_failures.md) and the read's peak over 20 ns (78.2 uA at ff_hot against 50 uA).
+On commit 52d3e71 (4/1 um cross-coupled pairs, the sense node held near vss after the decision,
+trapezoidal integration), `signoff sim signoff/bacora_fuse.toml fuse --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 10`, schematic, 29.6 min on two cores, 58.4 core-minutes:
+13 of the 50 runs stopped on a step too small at VPP (tt 4, ss_cold 2, ff_hot 1, sf_cold 5, fs_hot
+1), so the row fuse_pattern was not measured; of the 37 runs that finished, one read a bit wrong
+(ff_hot seed 5: link 2 of pattern 73, intact, read blown). Ranges over the finished runs:
+
+| figure | limit | tt (6 runs) | ss_cold (8) | ff_hot (9) | sf_cold (5) | fs_hot (9) |
+|---|---|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 to 1 | 0 | 0 |
+| program_ma | at least 12 | 20.85 to 21.09 | 19.13 to 19.29 | 20.95 to 21.19 | 19.46 to 19.63 | 20.76 to 20.94 |
+| other_link_ma | at most 0.1 | 8.7e-5 | 4.5e-4 | 3.5e-5 | 3.4e-4 | 6.4e-5 |
+| read_us | at most 2 | 0.92 to 0.95 | 1.29 to 1.31 | 0.82 to 0.85 | 1.30 to 1.31 | 0.73 to 0.75 |
+| read_peak_ua | at most 50 | 47.7 to 65.6 | 35.5 to 36.6 | 75.0 to 100.0 | 41.2 to 45.0 | 63.7 to 69.0 |
+| read_mean_ua | | 29.6 to 30.4 | 21.6 to 21.8 | 43.0 to 45.6 | 22.9 to 23.1 | 39.2 to 39.8 |
+| static_na | at most 20 at ff_hot | 62.1 to 62.9 | 9.5 to 9.7 | 989 to 1015 | 34.7 to 34.8 | 402 to 412 |
+
+Not met: the row fuse_pattern (runs that stop, and one wrong bit at ff_hot); the static current
+after the read (1015 nA at ff_hot against 20 nA: the sg13_lv logic's leakage, doc/design_failures.md);
+the read's largest 20 ns mean (100 uA at ff_hot against 50 uA; its mean over the read is 45.6 uA).
 Not run yet: the design checks (`make fuse_checks`: power-up with VPP open, VPP before VDD, EN
 dropped during a read, the margin reads at 300, 550 and 1000 ohm, the highest voltage on the sg13_lv
 nets while programming at fs_hot), and the planted fault's run.
