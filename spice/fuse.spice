@@ -108,7 +108,7 @@ XCNN1 CNM0 NOPROGA CNM1 VSS sg13_lv_nmos w=0.3u l=0.13u  $ nand
 XCNN2 CNM1 NOPROGB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ nand
 XCIP CLAMP CLAMPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ inverter
 XCIN CLAMP CLAMPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ inverter
-XMCL VPP CLAMP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8  $ 150 ohm at vdd 1.08 V: 5 mV at the read current
+XMCL VPP CLAMP VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8  $ about 160 ohm at tt: 3 mV at the read current
 
 * outputs: six bits hold the code xor 100100b, so bits 2 and 5 take the latch's other side
 XO0P FCODE0 QB0 VDD VDD sg13_lv_pmos w=1u l=0.13u  $ output buffer

@@ -7,7 +7,7 @@ RCUT LINK D {blown > 0 ? 1e9 : 10m}
 RBLOWN VPP D {blown > 0 ? blown : 1e12}
 
 * program device and its level shifter
-XMP D PG VSS VSS sg13_hv_nmos w=96u l=0.45u ng=16  $ 60 ohm at 12 mA with its gate at vpp 2.375 V, ss_cold
+XMP D PG VSS VSS sg13_hv_nmos w=96u l=0.45u ng=16  $ about 26 ohm at 19.5 mA with its gate at vpp 2.375 V, ss_cold (the fuse bench: 121 ohm in all with the 95 ohm link)
 XIP1 PROGB PROG VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ input inverter
 XIN1 PROGB PROG VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ input inverter
 XIP2 PROGD PROGB VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ input inverter
@@ -21,7 +21,7 @@ XLPE ENABLED VDDDOWN VPP VPP sg13_hv_pmos w=0.5u l=1u  $ open while vdddown is l
 XLH PG VDDDOWN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ holds the program gate at vss while vdd is down
 
 * isolation: the drain sits at vpp through an intact link while another bit programs
-XMI D RD SF VSS sg13_hv_nmos w=20u l=0.45u ng=4  $ four 5 um fingers, the reference path's one finger times four: 300 ohm at tt
+XMI D RD SF VSS sg13_hv_nmos w=20u l=0.45u ng=4  $ four 5 um fingers, the reference path's one finger times four: about 230 ohm at tt
 
 * read current: the shared source steered into this bit while it reads
 XMS IS RD SF VSS sg13_lv_nmos w=2u l=0.13u  $ steering switch: an nmos, since the sense node sits near vss
