@@ -1,4 +1,5 @@
-"""The trim search through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME), on ihp-sg13g2.
+"""The digital block (rtl/bacora_logic.sv: the trim search and the fuse programming) through the
+kit's stock OpenROAD flow (ORFS at $FLOW_HOME), on ihp-sg13g2.
 
 Runs flow/config.mk up to and including detailed routing (`make ... route`), reads the
 detailed router's violation count from its metrics, then times the routed database in
@@ -143,7 +144,7 @@ def main():
         seconds = run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
                        "route"], folder / "make_route.log", FLOW_TIMEOUT_S, env=env)
         print(f"flow to detailed route: {seconds / 60:.1f} min", file=sys.stderr)
-        variant = Path("ihp-sg13g2") / "trim_search" / "base"
+        variant = Path("ihp-sg13g2") / "bacora_logic" / "base"
         violations = route_violations(folder / "logs" / variant)
         slacks = []
         for corner in ("slow", "fast"):

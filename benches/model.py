@@ -44,7 +44,9 @@ BEND_CODES = (52, 58)
 ALL_CODES = tuple(range(64))
 AMPLITUDE_MV = 100.0
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-WORKERS = 5   # ngspice runs at once, one thread each: the ten fit and check runs in two rounds
+# ngspice runs at once, one thread each: the ten fit and check runs in two rounds, or fewer where this
+# process may use fewer cores
+WORKERS = min(5, len(os.sched_getaffinity(0)))
 MODEL = os.path.join(ROOT, "model", "bacora.va")
 
 
@@ -188,14 +190,19 @@ def model_hertz(osdi, params, code, vdd, folder):
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
     trims = "".join(f"V_t{bit} t{bit}_s 0 {vdd * b}\nR_t{bit} t{bit}_s TRIM{bit} 1k\n"
                     for bit, b in enumerate(_bits(code)))
+    store = "".join(f"R_{pin} {pin} 0 1k\n" for pin in [f"PROG{bit}" for bit in range(7)] + ["FSEL", "MREAD0", "MREAD1"])
+    store += "R_vpp VPP 0 2\n"
+    store += "".join(f"C_{pin} {pin} 0 20f\n" for pin in [f"FCODE{bit}" for bit in range(6)] + ["FLOCK"])
     deck = f"""Bacora model at code {code}
 .model bacmod bacora {values}
 V_vdd VDD 0 {vdd}
 V_en en_s 0 pwl(0 0 5u 0 5.01u {vdd})
 R_en en_s EN 1k
-{trims}NDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK bacmod
+{trims}NDUT VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK VPP PROG0 PROG1 PROG2 PROG3 PROG4 PROG5 PROG6 FSEL
++ MREAD0 MREAD1 FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FLOCK bacmod
 C_clk CLK 0 20f
-.control
+* the code store idle: FSEL, PROG and MREAD low, VPP at VSS
+{store}.control
 tran 0.05u {STOP} 0 0.05u
 wrdata clock.txt v(CLK)
 .endc

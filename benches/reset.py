@@ -1,4 +1,5 @@
-"""Reset bench of the trim search: Icarus runs rtl/trim_search.sv under tb/reset_tb.sv.
+"""Reset bench of the digital block: Icarus runs rtl/bacora_logic.sv, with rtl/trim_search.sv and
+rtl/fuse_prog.sv, under tb/reset_tb.sv.
 
 Prints `unknown_outputs = N` (reset.unknown_outputs), the output bits that are x or z after reset and
 after a few reference cycles with rst_n high. Any failure to compile or run, or a log
@@ -12,7 +13,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "tb" / "reset_tb.sv", ROOT / "rtl" / "trim_search.sv"]
+SOURCES = [ROOT / "tb" / "reset_tb.sv"] + [ROOT / "rtl" / name for name in
+                                          ("bacora_logic.sv", "trim_search.sv", "fuse_prog.sv")]
 TIMEOUT_S = 120
 
 

@@ -1,15 +1,17 @@
-# The trim search through the kit's stock OpenROAD flow (ORFS, $FLOW_HOME), run by
-# benches/flow.py as: make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<run folder>
+# The digital block (trim search and fuse programming) through the kit's stock OpenROAD flow
+# (ORFS, $FLOW_HOME), run by benches/flow.py as:
+# make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<run folder>
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export DESIGN_NAME = trim_search
+export DESIGN_NAME = bacora_logic
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/trim_search.sv
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/bacora_logic.sv $(FLOW_DIR)/../rtl/trim_search.sv \
+                       $(FLOW_DIR)/../rtl/fuse_prog.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
-# About 680 cells, 9440 um2 after synthesis: 40 % utilisation leaves room for the clock
-# tree and the resizer; the die is then about 190 um square.
+# About 1060 cells, 14940 um2 after synthesis (the trim search and the fuse programming): 40 %
+# utilisation leaves room for the clock tree and the resizer; the die is then about 230 um square.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

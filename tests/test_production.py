@@ -1,6 +1,7 @@
 import json
 import math
 import shutil
+from dataclasses import replace as dataclasses_replace
 from pathlib import Path
 
 import numpy
@@ -9,9 +10,10 @@ import pytest
 from bacora import MeasurementError
 from bacora import production
 from bacora.production import (
-    ProductionError, clock_record_frequency, code_deck, expected_codes, load_params,
-    model_frequency, nearest_code, parse_params, parse_vcd, possible_counts, search_deck,
-    search_outcomes, search_result, window_count,
+    ProductionError, ProgramResult, Strobe, check_program, clock_record_frequency, code_deck,
+    expected_codes, fsel_frequency, high_intervals, load_params, model_frequency, nearest_code,
+    parse_params, parse_vcd, possible_counts, production_deck, program_result, search_outcomes,
+    search_result, steady, window_count,
 )
 
 CASE_DIR = Path(__file__).resolve().parent / "cases" / "production"
@@ -162,7 +164,11 @@ def test_count_on_the_target_branches_both_ways():
 
 CODE_NAMES = [f"code{bit}" for bit in range(5, -1, -1)]
 COUNT_NAMES = [f"count{bit}" for bit in range(11, -1, -1)]
-SIGNALS = CODE_NAMES + ["done"] + COUNT_NAMES
+FCODE_NAMES = [f"fcode{bit}" for bit in range(5, -1, -1)]
+PROG_NAMES = [f"prog{bit}" for bit in range(6, -1, -1)]
+PROGRAM_NAMES = (["en"] + PROG_NAMES + ["mread1", "mread0", "vpp_on", "fsel", "busy", "pdone", "pfail"]
+                 + FCODE_NAMES + ["flock", "vpp_good"])
+SIGNALS = CODE_NAMES + ["done"] + COUNT_NAMES + PROGRAM_NAMES
 SEARCH_START_PS = 401008001      # the first trial code, 32, half a reference cycle after start
 WINDOW_PS = 10397000000          # 16 oscillator cycles of settling and a window of 10240 reference cycles
 COUNT_LEAD_PS = 998000           # the count is written about one reference cycle before the code moves
@@ -171,9 +177,10 @@ SEARCH_CODE = 38                 # 39 counts farther from 1024 than 38 does
 DONE_PS = SEARCH_START_PS + len(SEARCH) * WINDOW_PS
 
 
-def search_vcd(windows=SEARCH, final=SEARCH_CODE):
+def search_vcd(windows=SEARCH, final=SEARCH_CODE, program=()):
     """VCD text of a search that sets each window's code, writes its count near the window's end
-    and then moves to the next code; after the last window the code goes to `final` and done rises."""
+    and then moves to the next code; after the last window the code goes to `final` and done rises.
+    program: further (time_ps, {signal: level}) changes after that."""
     ids = {name: chr(ord("!") + index) for index, name in enumerate(SIGNALS)}
     levels = {name: "0" for name in SIGNALS}
     lines = ["$timescale 1 ps $end"]
@@ -190,7 +197,8 @@ def search_vcd(windows=SEARCH, final=SEARCH_CODE):
     def word(names, value):
         return {name: str((value >> (len(names) - 1 - index)) & 1) for index, name in enumerate(names)}
 
-    change(1000, word(CODE_NAMES, 36))                        # reset code
+    change(1000, {**word(CODE_NAMES, 36), **word(FCODE_NAMES, 36)})   # reset code, blank store
+    change(6000000, {"en": "1"})
     change(SEARCH_START_PS, word(CODE_NAMES, windows[0][0]))
     for index, (_, count) in enumerate(windows):
         end = SEARCH_START_PS + (index + 1) * WINDOW_PS
@@ -199,7 +207,74 @@ def search_vcd(windows=SEARCH, final=SEARCH_CODE):
             change(end, word(CODE_NAMES, windows[index + 1][0]))
         else:
             change(end, {**word(CODE_NAMES, final), "done": "1"})
+    for time, values in program:
+        change(time, values)
     return "\n".join(lines) + "\n"
+
+
+US_PS = 1000000
+
+
+def sequence(code=SEARCH_CODE, vpp=True, fail_read=None, strobe_us=10):
+    """Changes of a programming sequence from done on, timed as rtl/fuse_prog.sv times them: reads
+    with EN low 10 us then high 40 us, VPP phases of 20 us settling around strobes 2 us apart. The
+    store reads each fuse blown if its strobe had VPP; read number `fail_read` (0 the blank read)
+    misreads fuse 0. A read that differs from what the sequence expects stops it with pfail."""
+    events, time, blown = [], DONE_PS + US_PS, set()
+    events.append((time, {"busy": "1"}))
+    code_fuses = [bit for bit in range(6) if (code ^ 0b100100) >> bit & 1]
+
+    def read(index, mread, fuses, expected):
+        nonlocal time
+        events.append((time, {"en": "0", "mread1": mread[0], "mread0": mread[1]}))
+        time += 10 * US_PS
+        seen = set(fuses) ^ ({0} if index == fail_read else set())
+        stored = sum(1 << bit for bit in seen if bit < 6) ^ 0b100100
+        events.append((time, {"en": "1"}))
+        events.append((time + 2 * US_PS, {**{name: str(stored >> (5 - k) & 1) for k, name in enumerate(FCODE_NAMES)},
+                                          "flock": "1" if 6 in seen else "0"}))
+        time += 40 * US_PS
+        return seen == set(expected)
+
+    def burn(fuses):
+        nonlocal time
+        events.append((time, {"en": "0", "vpp_on": "1", "mread1": "0", "mread0": "0"}))
+        if vpp:
+            events.append((time + US_PS, {"vpp_good": "1"}))
+        time += 20 * US_PS
+        for fuse in fuses:
+            events.append((time, {f"prog{fuse}": "1"}))
+            time += strobe_us * US_PS
+            events.append((time, {f"prog{fuse}": "0"}))
+            time += 2 * US_PS
+            if vpp:
+                blown.add(fuse)
+        events.append((time, {"vpp_on": "0"}))
+        if vpp:
+            events.append((time + US_PS, {"vpp_good": "0"}))
+        time += 20 * US_PS
+
+    def end(failed):
+        events.append((time, {"busy": "0", "pdone": "1", "pfail": "1" if failed else "0",
+                              "fsel": "0" if failed else "1", "mread1": "0", "mread0": "0"}))
+        return events
+
+    if not read(0, "00", blown, []):
+        return end(True)
+    burn(code_fuses)
+    for index, mread in ((1, "01"), (2, "10")):
+        if not read(index, mread, blown, code_fuses):
+            return end(True)
+    burn([6])
+    for index, mread in ((3, "01"), (4, "10"), (5, "00")):
+        if not read(index, mread, blown, code_fuses + [6]):
+            return end(True)
+    return end(False)
+
+
+def program_of(events, fsel_hz=100.01e3):
+    changes = parse_vcd(search_vcd(program=events))
+    return search_result(changes), program_result(changes, DONE_PS * 1e-12, fsel_hz)
 
 
 # --- records -------------------------------------------------------------------------------
@@ -265,16 +340,22 @@ def test_clock_record_short_of_the_rails_is_an_error(tmp_path):
 
 def test_decks_carry_the_corner():
     corner = tt()
-    deck = search_deck(corner, "/x/trim_search.vvp")
+    deck = production_deck(corner, "/x/bacora_logic.vvp")
     assert ".model bacmod bacora" in deck and "r0=562000" in deck and "ce=3.4e-12" in deck
-    assert 'sim_args=["/x/trim_search.vvp"]' in deck
-    assert "stop when v(done_a) > 0.6" in deck
+    assert 'sim_args=["/x/bacora_logic.vvp"]' in deck
+    assert "stop when v(pdone_a) > 0.6" in deck
     assert "out_high=1.2" in deck
     assert "rise_delay=1p" in deck and "t_rise=5n" in deck
+    # the tester's supply follows vpp_on; VPP is sensed at the store's least 2.375 V
+    assert "EVPP vpp_src 0 vpp_on_a 0 2.5" in deck and "in_low=2.375" in deck
+    assert "EVPP vpp_src 0 vpp_on_a 0 0\n" in production_deck(corner, "/x/l.vvp", vpp=0.0)
+    assert "fsel_high_21 when v(clk)=1.08 rise=21" in deck and "fsel_low_1 when v(clk)=0.12 rise=1" in deck
     deck = code_deck(corner, 36)
     # code 36: TRIM5 and TRIM2 high
     assert "VT5 t5_src 0 {vdd}" in deck and "VT2 t2_src 0 {vdd}" in deck
     assert "VT0 t0_src 0 0" in deck
+    # the store idle: FSEL low, VPP at VSS
+    assert "RFS fs 0 1k" in deck and "RVPP vpp 0 2" in deck
     with pytest.raises(ProductionError):
         code_deck(corner, 64)
 
@@ -307,32 +388,144 @@ def test_command_missing_model(monkeypatch, tmp_path, capsys):
     assert "missing model" in err
 
 
+def stub_runs(monkeypatch, tmp_path, run):
+    monkeypatch.setattr(production, "build_model", lambda work: tmp_path / "bacora.osdi")
+    monkeypatch.setattr(production, "build_logic", lambda work: tmp_path / "bacora_logic.vvp")
+    monkeypatch.setattr(production, "measure_code", lambda corner, code, *args: {36: 98.3e3, 38: 100.02e3}[code])
+    monkeypatch.setattr(production, "run_production", run)
+
+
+def command(tmp_path, *extra):
+    return production.main(["--corner", "tt", "--params", str(TT), "--work", str(tmp_path), *extra])
+
+
 def test_command_unsettled_search(monkeypatch, tmp_path, capsys):
     # a search whose done never rises: the run's record ends before done
     text = search_vcd()
     unsettled = parse_vcd(text[:text.index(f"#{DONE_PS}")])
-    monkeypatch.setattr(production, "build_model", lambda work: tmp_path / "bacora.osdi")
-    monkeypatch.setattr(production, "build_logic", lambda work: tmp_path / "trim_search.vvp")
-    monkeypatch.setattr(production, "measure_code", lambda *args: 98.3e3)
-    monkeypatch.setattr(production, "run_search", lambda *args: search_result(unsettled))
-    assert production.main(["--corner", "tt", "--params", str(TT), "--work", str(tmp_path)]) == 1
+    stub_runs(monkeypatch, tmp_path, lambda *args, **kw: (search_result(unsettled), None))
+    assert command(tmp_path) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert "did not settle" in err
 
 
 def test_command_figures(monkeypatch, tmp_path, capsys):
-    result = search_result(parse_vcd(search_vcd()))
-    monkeypatch.setattr(production, "build_model", lambda work: tmp_path / "bacora.osdi")
-    monkeypatch.setattr(production, "build_logic", lambda work: tmp_path / "trim_search.vvp")
-    monkeypatch.setattr(production, "measure_code", lambda corner, code, *args: {36: 98.3e3, 38: 100.02e3}[code])
-    monkeypatch.setattr(production, "run_search", lambda *args: result)
-    assert production.main(["--corner", "tt", "--params", str(TT), "--work", str(tmp_path)]) == 0
+    stub_runs(monkeypatch, tmp_path, lambda *args, **kw: program_of(sequence()))
+    assert command(tmp_path) == 0
     out = capsys.readouterr().out
     assert "production.trim_code = 38\n" in out
     assert "production.trim_count = 1023\n" in out
     assert "production.reset_error_pct = -1.7000\n" in out
     assert "production.trim_error_pct = 0.0200\n" in out
+    assert "production.fuse_code = 38\n" in out
+    assert "production.fuse_lock = 1\n" in out
+    assert "production.fuses_strobed = 2\n" in out        # fuse 1 (38 XOR 36 = 2) and FLOCK
+    assert "production.fsel_freq_khz = 100.0100\n" in out
+    assert "production.fsel_error_pct = 0.0100\n" in out
+
+
+def test_command_readback_disagrees(monkeypatch, tmp_path, capsys):
+    # the high-margin read after the code fuses misreads fuse 0
+    stub_runs(monkeypatch, tmp_path, lambda *args, **kw: program_of(sequence(fail_read=1)))
+    assert command(tmp_path) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "read-back disagrees" in err and "read code 39, FLOCK 0, for the searched code 38" in err
+
+
+def test_command_missing_vpp(monkeypatch, tmp_path, capsys):
+    seen = {}
+
+    def run(*args, vpp, **kw):
+        seen["vpp"] = vpp
+        return program_of(sequence(vpp=vpp > 0))
+
+    stub_runs(monkeypatch, tmp_path, run)
+    assert command(tmp_path, "--vpp", "0") == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert seen["vpp"] == 0
+    assert "VPP missing: below 2.375 V during the strobe of fuse 1" in err
+
+
+# --- the programming sequence's record --------------------------------------------------------
+
+def test_intervals_and_levels():
+    changes = {"a": [(0.0, "0"), (1.0, "1"), (3.0, "0"), (5.0, "1")]}
+    assert high_intervals(changes, "a") == [(1.0, 3.0), (5.0, math.inf)]
+    assert high_intervals(changes, "a", after=2.0) == [(5.0, math.inf)]
+    assert steady(changes, "a", "1", 1.0, 3.0)
+    assert not steady(changes, "a", "1", 0.5, 3.0)
+    assert not steady(changes, "a", "0", 2.0, 6.0)
+    with pytest.raises(MeasurementError):
+        high_intervals(changes, "b")
+
+
+def test_program_record():
+    search, program = program_of(sequence())
+    assert search.code == 38
+    assert not program.failed and program.fsel
+    assert program.fuse_code == 38 and program.fuse_lock == 1
+    assert [strobe.fuse for strobe in program.strobes] == [1, 6]
+    assert all(strobe.en_low and strobe.vpp_on and strobe.vpp_good for strobe in program.strobes)
+    assert [strobe.end_s - strobe.start_s for strobe in program.strobes] == pytest.approx([10e-6, 10e-6])
+    assert program.overlaps == 0
+    assert program.reads == ["00", "01", "10", "01", "10", "00"]
+    check_program(search, program)
+
+
+def test_program_record_of_a_longer_code():
+    # 9 XOR 36 = 45: fuses 0, 2, 3 and 5, in order, then FLOCK
+    search, program = program_of(sequence(code=9))
+    assert [strobe.fuse for strobe in program.strobes] == [0, 2, 3, 5, 6]
+    # the search found 38, so the fuses reading 9 disagree
+    with pytest.raises(ProductionError, match="read code 9, FLOCK 1, for the searched code 38"):
+        check_program(search, program)
+
+
+def test_program_stops_at_a_misread():
+    search, program = program_of(sequence(fail_read=2))
+    assert program.failed and not program.fsel
+    assert program.reads == ["00", "01", "10"]
+    assert [strobe.fuse for strobe in program.strobes] == [1]
+    with pytest.raises(ProductionError, match="read-back disagrees"):
+        check_program(search, program)
+
+
+def test_program_without_vpp():
+    search, program = program_of(sequence(vpp=False))
+    assert program.failed
+    assert not any(strobe.vpp_good for strobe in program.strobes)
+    with pytest.raises(ProductionError, match="VPP missing"):
+        check_program(search, program)
+
+
+def test_program_that_never_ends():
+    events = sequence()[:-1]
+    changes = parse_vcd(search_vcd(program=events))
+    with pytest.raises(ProductionError, match="did not end"):
+        program_result(changes, DONE_PS * 1e-12, 100e3)
+
+
+def test_fsel_set_is_required():
+    search, program = program_of(sequence())
+    with pytest.raises(ProductionError, match="without FSEL"):
+        check_program(search, dataclasses_replace(program, fsel=False))
+
+
+def test_fsel_frequency():
+    # 20 cycles of 10 us at 10%, of 10.2 us at 90%: the mean of both
+    output = ("fsel_low_1 = 1.000000e-04\nfsel_low_21 = 3.000000e-04\n"
+              "  fsel_high_1           =  1.010000e-04 at= 0\nfsel_high_21 = 3.050000e-04\n")
+    assert fsel_frequency(output) == pytest.approx((100e3 + 20 / 204e-6) / 2)
+    with pytest.raises(MeasurementError, match="missing"):
+        fsel_frequency(output.replace("fsel_high_21", "other"))
+    swapped = output.replace("1.000000e-04", "4.000000e-04")
+    with pytest.raises(MeasurementError, match="20 cycles in"):
+        fsel_frequency(swapped)
+    with pytest.raises(MeasurementError, match="unreadable"):
+        fsel_frequency(output.replace("3.000000e-04", "3.0e-0q"))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,

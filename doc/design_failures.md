@@ -761,3 +761,25 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   (the doubled-R core above), a 1.0% bank gave 0.85 to 0.86% steps at tt and ff_hot, and the range
   row's least spare over ten seeds was 1.99% at ss_cold and 1.13% at ff_hot: a 0.9% bank would
   leave less.
+
+## logic: `program` as a port name
+- Failed: the joined digital block with an input called `program` did not compile (iverilog: syntax
+  error in the port list).
+- Cause: `program` is a SystemVerilog keyword, as are `weak` and `sequence`.
+- Fix: the input is `burn`, fuse_prog's instance `programmer`.
+
+## production: the clock with FSEL set after a stop on pdone
+- Failed: a deck that stops the transient when the sequence's pdone rises, then resumes it for the
+  clock with FSEL set, stopped again at the first point after the resume (a scratch deck of the
+  same form, ngspice).
+- Cause: ngspice keeps a `stop when` breakpoint after it fires; its condition, a level, stays true.
+- Fix: `delete all` before the second breakpoint (`stop when time > ...`), then `resume`; the
+  clock's crossings are measured from 100 us after pdone (bacora/production.py, production_deck).
+
+## logic bench: the run stalled with a 34-bit output vector
+- Failed: the first deck of the joined block (search, programming and the clock with FSEL set) ran
+  for 20 minutes without passing 2 us of simulated time (production at tt timed out at 1200 s); the
+  same deck with the model replaced by resistors stalled too, and with the logic left out it ran.
+- Cause: the d_cosim wrapper had one output vector of 34 bits; ivlng stalls on a port wider than 32
+  bits (the trim search's wrapper had 19).
+- Fix: two output vectors, the search's 19 bits and the programming's 15 (tb/cosim/bacora_logic_cosim.sv).
