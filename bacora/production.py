@@ -580,6 +580,7 @@ class Strobe:
     en_low: bool      # EN low throughout
     vpp_on: bool      # the logic asks for VPP throughout
     vpp_good: bool    # VPP at the pin at least VPP_MIN throughout
+    cycles: int       # rising edges of the reference after its start, up to and with its end
 
 
 @dataclasses.dataclass
@@ -601,12 +602,14 @@ def program_result(changes, after, fsel_hz):
     if not rises:
         raise ProductionError("the programming sequence did not end: pdone never rose within the run")
     done_s = rises[0]
+    reference = [start for start, _ in high_intervals(changes, "d_ref", after)]
     strobes = []
     for name in PROG_BITS:
         for start, end in high_intervals(changes, name, after):
             strobes.append(Strobe(int(name[4:]), start, end, steady(changes, "en", "0", start, end),
                                   steady(changes, "vpp_on", "1", start, end),
-                                  steady(changes, "vpp_good", "1", start, end)))
+                                  steady(changes, "vpp_good", "1", start, end),
+                                  sum(1 for edge in reference if start < edge <= end)))
     strobes.sort(key=lambda strobe: strobe.start_s)
     overlaps = sum(1 for first, second in zip(strobes, strobes[1:]) if second.start_s < first.end_s)
     reads = [f"{word_at(changes, MREAD_BITS, start):02b}" for start, _ in high_intervals(changes, "en", after)

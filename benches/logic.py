@@ -17,7 +17,9 @@ after the sequence ends. Checks of each case:
     one edge of such an outcome);
   - done is high;
   - each window's count lies within 2 edges of the model's edges a window at its code;
-  - the strobes: one at a time, each 10 us, with EN low and vpp_on high throughout; the fuses
+  - the strobes: one at a time, each 10 reference cycles and 10 us within 20 ns (the logic's
+    events follow the reference's crossings, found within its 10 ns edges), with EN low and vpp_on
+    high throughout; the fuses
     strobed are the code's differences from 36 in order, then FLOCK;
   - the reads: MREAD 00 (blank), 01 and 10 after the code fuses, 01 and 10 after FLOCK, then 00;
   - at the end, no error, FCODE the searched code, FLOCK 1, FSEL high, and the clock with FSEL
@@ -53,7 +55,10 @@ from bacora.production import (  # noqa: E402
 
 COUNT_SLACK = 2      # edges between a window's count and the model's edges a window
 STROBE_S = 10e-6     # the store's program strobe
-STROBE_SLACK_S = 1e-9
+STROBE_CYCLES = 10   # of the 1 MHz reference
+# the logic's events follow the reference's crossings, which the bridge finds within the source's
+# 10 ns edges: a strobe's start and end each move by up to one edge
+STROBE_SLACK_S = 20e-9
 FSEL_SLACK = 1e-3    # the clock with FSEL set against the model's frequency at the code
 READS = ["00", "01", "10", "01", "10", "00"]
 JOBS = min(10, len(os.sched_getaffinity(0)))  # one a case, at most one a core
@@ -116,8 +121,9 @@ def check_program(case, corner, result, program):
         failures.append(f"{program.overlaps} strobes overlap another")
     for strobe in program.strobes:
         name = f"PROG{strobe.fuse} at {strobe.start_s * 1e3:.4f} ms"
-        if abs(strobe.end_s - strobe.start_s - STROBE_S) > STROBE_SLACK_S:
-            failures.append(f"{name} lasts {(strobe.end_s - strobe.start_s) * 1e6:.4f} us")
+        if strobe.cycles != STROBE_CYCLES or abs(strobe.end_s - strobe.start_s - STROBE_S) > STROBE_SLACK_S:
+            failures.append(f"{name} lasts {(strobe.end_s - strobe.start_s) * 1e6:.4f} us, {strobe.cycles}"
+                            " reference cycles")
         if not strobe.en_low:
             failures.append(f"EN is high during {name}")
         if not strobe.vpp_on:

@@ -166,7 +166,7 @@ CODE_NAMES = [f"code{bit}" for bit in range(5, -1, -1)]
 COUNT_NAMES = [f"count{bit}" for bit in range(11, -1, -1)]
 FCODE_NAMES = [f"fcode{bit}" for bit in range(5, -1, -1)]
 PROG_NAMES = [f"prog{bit}" for bit in range(6, -1, -1)]
-PROGRAM_NAMES = (["en"] + PROG_NAMES + ["mread1", "mread0", "vpp_on", "fsel", "busy", "pdone", "pfail"]
+PROGRAM_NAMES = (["d_ref", "en"] + PROG_NAMES + ["mread1", "mread0", "vpp_on", "fsel", "busy", "pdone", "pfail"]
                  + FCODE_NAMES + ["flock", "vpp_good"])
 SIGNALS = CODE_NAMES + ["done"] + COUNT_NAMES + PROGRAM_NAMES
 SEARCH_START_PS = 401008001      # the first trial code, 32, half a reference cycle after start
@@ -257,7 +257,13 @@ def sequence(code=SEARCH_CODE, vpp=True, fail_read=None, strobe_us=10):
     def end(failed):
         events.append((time, {"busy": "0", "pdone": "1", "pfail": "1" if failed else "0",
                               "fsel": "0" if failed else "1", "mread1": "0", "mread0": "0"}))
-        return events
+        # the 1 MHz reference, rising on each whole microsecond, merged in time order
+        merged = {}
+        for when in range(DONE_PS + US_PS // 2, time + US_PS, US_PS // 2):
+            merged[when] = {"d_ref": "1" if (when - DONE_PS) % US_PS == 0 else "0"}
+        for when, values in events:
+            merged[when] = {**merged.get(when, {}), **values}
+        return sorted(merged.items())
 
     if not read(0, "00", blown, []):
         return end(True)
@@ -470,6 +476,7 @@ def test_program_record():
     assert [strobe.fuse for strobe in program.strobes] == [1, 6]
     assert all(strobe.en_low and strobe.vpp_on and strobe.vpp_good for strobe in program.strobes)
     assert [strobe.end_s - strobe.start_s for strobe in program.strobes] == pytest.approx([10e-6, 10e-6])
+    assert [strobe.cycles for strobe in program.strobes] == [10, 10]
     assert program.overlaps == 0
     assert program.reads == ["00", "01", "10", "01", "10", "00"]
     check_program(search, program)
@@ -501,8 +508,13 @@ def test_program_without_vpp():
         check_program(search, program)
 
 
+def test_strobe_of_nine_cycles():
+    search, program = program_of(sequence(strobe_us=9))
+    assert [strobe.cycles for strobe in program.strobes] == [9, 9]
+
+
 def test_program_that_never_ends():
-    events = sequence()[:-1]
+    events = [(when, {k: v for k, v in values.items() if k != "pdone"}) for when, values in sequence()]
     changes = parse_vcd(search_vcd(program=events))
     with pytest.raises(ProductionError, match="did not end"):
         program_result(changes, DONE_PS * 1e-12, 100e3)
