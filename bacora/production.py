@@ -19,6 +19,7 @@ import json
 import math
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -258,6 +259,18 @@ def _model_lines(corner):
     ]
 
 
+# ngspice lowercases a d_cosim model's arguments, so the compiled logic is copied into each run's
+# folder and named there, in lower case, relative to it (ngspice runs in that folder)
+RUN_VVP = "logic.vvp"
+
+
+def _cosim_name(vvp):
+    name = str(vvp)
+    if name != name.lower():
+        raise ProductionError(f"the compiled logic's name {name} has upper case, which ngspice lowercases")
+    return name
+
+
 def search_deck(corner, vvp, stop=SEARCH_STOP):
     """A deck that runs the trim search on the model and stops when done rises; it writes
     the logic's outputs to logic.vcd."""
@@ -279,7 +292,7 @@ def search_deck(corner, vvp, stop=SEARCH_STOP):
         f".model inbridge adc_bridge in_low={corner.vdd / 2:.6g} in_high={corner.vdd / 2:.6g}"
         " rise_delay=1p fall_delay=1p",
         f"ALOGIC [{' '.join(LOGIC_IN)}] [{' '.join(LOGIC_OUT)}] trimlogic",
-        f'.model trimlogic d_cosim simulation="ivlng" sim_args=["{Path(vvp).resolve()}"]',
+        f'.model trimlogic d_cosim simulation="ivlng" sim_args=["{_cosim_name(vvp)}"]',
         "* code and done back to the supply's levels with 5 ns edges",
         f"AOUT [{' '.join(CODE_BITS)} done] [a5 a4 a3 a2 a1 a0 done_a] outbridge",
         f".model outbridge dac_bridge out_low=0 out_high={corner.vdd:.6g} out_undef={corner.vdd / 2:.6g}"
@@ -552,7 +565,9 @@ def search_result(changes, start=T_START, ref_period=1 / REF_HZ):
 
 
 def run_search(corner, osdi, vvp, folder, stop=SEARCH_STOP):
-    output = run_ngspice(search_deck(corner, vvp, stop), folder, osdi)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(vvp, Path(folder) / RUN_VVP)
+    output = run_ngspice(search_deck(corner, RUN_VVP, stop), folder, osdi)
     record = Path(folder) / "logic.vcd"
     if not record.is_file():
         raise ProductionError(f"ngspice wrote no {record}")

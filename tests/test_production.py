@@ -344,3 +344,10 @@ def test_model_at_reset_code_runs(tmp_path):
     measured = production.measure_code(corner, 36, osdi, tmp_path / "reset_code")
     assert measured == pytest.approx(model_frequency(corner.params, 36), rel=1e-3)
     assert window_count(corner.params, 36) == pytest.approx(1007, abs=0.5)
+
+
+def test_the_logic_is_named_in_lower_case():
+    # ngspice lowercases a d_cosim model's arguments: a name with upper case would not open
+    with pytest.raises(ProductionError, match="upper case"):
+        search_deck(tt(), "/tmp/Work/trim_search.vvp")
+    assert 'sim_args=["logic.vvp"]' in search_deck(tt(), "logic.vvp")

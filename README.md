@@ -45,10 +45,11 @@ conveyors and the amplitude loop add between 0 and 85 C.
 Figures from `.ci/run` on a clean clone of commit 25d2c88 with an empty HOME (`signoff run
 signoff/bacora.toml` inside it; the tables it leaves in `build/signoff/bacora/spec`), the core being the
 extracted layout in every bench (the bias, signal ground, amplitude loop, start block and comparator
-are schematics). In that run the logic bench gave no value: three of its ngspice runs stopped in the
-Icarus bridge's start-up handshake and the bench timed out; the runner now ends and repeats such a
-run (`bacora/production.py`, doc/design_failures.md), and the logic_bench figure is from `signoff sim
-signoff/bacora.toml logic` on the commit that does so. Every other locked row is met, and the
+are schematics). In that run the logic bench gave no value: the clone's path had upper case, which
+ngspice lowercased in the name of the compiled logic, so the logic never started; the runner now
+copies the logic into each run's folder under a lower-case name (`bacora/production.py`,
+doc/design_failures.md), and the logic_bench figure is from `signoff sim signoff/bacora.toml logic
+--out /tmp/LogicUpper` on the commit that does so. Every other locked row is met, and the
 project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
 line in the same run is `SIGNOFF PASS`.
 
@@ -140,7 +141,12 @@ fc43059, whose circuit and benches are those of af7623a, took 31.9 min and 226 m
 min of user CPU. On a clean clone of commit ed9f3a2 (the comparator's hold, the model bench at 64 bank
 codes and codes 52 and 58, the rows of every code) it took 36.9 min and 267 min of user CPU, with
 `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for `signoff/bacora.toml`, whose open rows
-are all on the pending list. The
+are all on the pending list. Since then the drift bench's four box points at a corner share one trim
+search: a run whose deck, included files and models match a finished run of the same bench takes its
+files (`benches/macro.py`, run_deck with reuse; benches share no runs), which takes 27 of the
+bench's 48 runs; on a clean clone of f3da19b the whole job took 240.7 min of user CPU and 44.9 min,
+with other simulations on the machine for its first 30 min and its logic bench failing (the path's
+upper case, doc/design_failures.md), so its time is not this design's. The
 specification aims at 30 min; the miss stands in `signoff/pending`. The runs of its rows (`python3 benches/run_cost.py
 build/signoff/bacora` on that run's folder; a run's time is from its deck to its log, with up to eight
 runs at once, and more while the model bench runs five of its own):

@@ -70,10 +70,11 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 Figures from `.ci/run` on a clean clone of commit 25d2c88 with an empty HOME (`signoff run
 signoff/bacora.toml` inside it; the tables it leaves in `build/signoff/bacora/spec`), the core being the
 extracted layout in every bench (the bias, signal ground, amplitude loop, start block and comparator
-are schematics). In that run the logic bench gave no value: three of its ngspice runs stopped in the
-Icarus bridge's start-up handshake and the bench timed out; the runner now ends and repeats such a
-run (`bacora/production.py`, doc/design_failures.md), and the logic_bench figure is from `signoff sim
-signoff/bacora.toml logic` on the commit that does so. Every other locked row is met, and the
+are schematics). In that run the logic bench gave no value: the clone's path had upper case, which
+ngspice lowercased in the name of the compiled logic, so the logic never started; the runner now
+copies the logic into each run's folder under a lower-case name (`bacora/production.py`,
+doc/design_failures.md), and the logic_bench figure is from `signoff sim signoff/bacora.toml logic
+--out /tmp/LogicUpper` on the commit that does so. Every other locked row is met, and the
 project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
 line in the same run is `SIGNOFF PASS`.
 
