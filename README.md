@@ -144,7 +144,7 @@ codes and codes 52 and 58, the rows of every code) it took 36.9 min and 267 min 
 are all on the pending list. Since then the drift bench's four box points at a corner share one trim
 search: a run whose deck, included files and models match a finished run of the same bench takes its
 files (`benches/macro.py`, run_deck with reuse; benches share no runs), which takes 30 of the
-bench's 64 runs (`benches/run_cost.py` on the run below). On a clean clone of f3da19b the whole job
+bench's 64 runs (`benches/run_cost.py` on f3da19b's run, next). On a clean clone of f3da19b the whole job
 took 240.7 min of user CPU and 44.9 min,
 with other simulations on the machine for its first 30 min and its logic bench failing (the path's
 upper case, doc/design_failures.md), so its time is not this design's. The
