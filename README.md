@@ -144,35 +144,41 @@ codes and codes 52 and 58, the rows of every code) it took 36.9 min and 267 min 
 are all on the pending list. Since then the drift bench's four box points at a corner share one trim
 search: a run whose deck, included files and models match a finished run of the same bench takes its
 files (`benches/macro.py`, run_deck with reuse; benches share no runs), which takes 30 of the
-bench's 64 runs (`benches/run_cost.py` on f3da19b's run, next). On a clean clone of f3da19b the whole job
-took 240.7 min of user CPU and 44.9 min,
-with other simulations on the machine for its first 30 min and its logic bench failing (the path's
-upper case, doc/design_failures.md), so its time is not this design's. The
-specification aims at 30 min; the miss stands in `signoff/pending`. The runs of its rows (`python3 benches/run_cost.py
-build/signoff/bacora` on that run's folder; a run's time is from its deck to its log, with up to eight
-runs at once, and more while the model bench runs five of its own):
+bench's 64 runs. On a clean clone of commit 9fac230 (that, the start block's later release and the
+logic's file name in lower case), with an empty HOME and nothing else running on the machine, it took
+34.9 min and 230.5 min of user CPU: `SIGNOFF PASS` for the drawn core, `SIGNOFF OPEN` for
+`signoff/bacora.toml` (21 of 26 rows met, the 5 open ones on the pending list, 4 of 4 faults caught),
+31.4 min for the rows and 1.6 min for the faults. An earlier clean clone of f3da19b took 44.9 min
+with other simulations on the machine and its logic bench failing (the path's upper case,
+doc/design_failures.md). The specification aims at 30 min; the miss stands in `signoff/pending`. The
+runs of its rows in the run of 9fac230 (`python3 benches/run_cost.py build/signoff/bacora` on that
+run's folder; a run's time is from its deck to its log, with up to eight runs at once, and more while
+the model bench runs five of its own; a run taken from a finished run of the same bench is counted
+apart and costs nothing):
 
-| bench | jobs | runs a job | runs | transient, us | mean run, s (slowest corner) | total, min |
-|---|---|---|---|---|---|---|
-| clock | 3 | 1 | 3 | 280 | 170 (ff_hot) | 7.9 |
-| current | 1 | 1 | 1 | 280 | 154 (tt) | 2.6 |
-| drift | 12 | 5 to 6 | 68 | 280 | 48 (ff_hot) | 54.2 |
-| duty | 30 | 1 | 30 | 280 | 92 (ff_hot) | 32.7 |
-| jitter | 3 | 2 | 6 | 280 | 97 (tt) | 9.4 |
-| loops | 3 | 1 | 3 | - | 60 (ss_cold) | 2.2 |
-| model | 3 | 15 to 16 | 47 | 280 | 129 (ff_hot) | 98.2 |
-| model_bank | 3 | 2 | 6 | - | 2 (tt) | 0.1 |
-| range | 30 | 1 | 30 | 520 | 122 (ff_hot) | 55.6 |
-| startup | 3 | 1 | 3 | 606 | 131 (ff_hot) | 5.9 |
-| trim | 3 | 4 to 6 | 16 | 280 | 50 (ff_hot) | 12.8 |
-| all | | | | | | 281.6 |
+| bench | jobs | runs a job | runs | taken from a finished run | transient, us | mean run, s (slowest corner) | total, min |
+|---|---|---|---|---|---|---|---|
+| clock | 3 | 1 | 3 | 0 | 280 | 273 (ff_hot) | 10.4 |
+| current | 1 | 1 | 1 | 0 | 280 | 168 (tt) | 2.8 |
+| drift | 12 | 2 to 6 | 34 | 30 | 280 | 43 (ff_hot) | 23.1 |
+| duty | 30 | 1 | 30 | 0 | 280 | 113 (ff_hot) | 39.9 |
+| jitter | 3 | 2 | 6 | 0 | 280 | 109 (ss_cold) | 10.6 |
+| loops | 3 | 1 | 3 | 0 | - | 151 (ss_cold) | 5.3 |
+| model | 3 | 17 to 18 | 53 | 0 | 280 | 155 (ff_hot) | 130.6 |
+| model_bank | 3 | 2 | 6 | 0 | - | 1 (ss_cold) | 0.1 |
+| range | 30 | 1 | 30 | 0 | 520 | 146 (ff_hot) | 65.2 |
+| startup | 3 | 1 | 3 | 0 | 606 | 162 (ff_hot) | 7.7 |
+| trim | 3 | 4 to 6 | 16 | 0 | 280 | 54 (ff_hot) | 13.4 |
+| all | | | | | | | 309.0 |
 
 A command bench's runs count its operating-point and ac runs (bank, resonance) beside its
 transients, and a drift job's box run. The times count the time a run waited for a core, so the
 benches that ran beside the model bench (clock, current, duty, jitter, model) read high: the
-oscillator run's own cost is the drift bench's, about 48 s at ff_hot, against the 35 s aimed at. The
-logic bench (eight cases side by side, 3.1 min), the reset run (1 s) and the flow (4.9 min on four
-threads, global and detailed routing most of it) are not in the table.
+oscillator run's own cost is the drift bench's, about 43 s at ff_hot, against the 35 s aimed at. The
+logic bench (eight cases side by side), the reset run and the flow (on four threads, global and
+detailed routing most of it) are not in the table. The model bench, whose rows come late in the
+order, ran with only the jitter bench and then the flow beside it from 23 min on (the process list at
+23 and at 32 min), so its transients set the run's last ten minutes.
 
 The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
 are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was

@@ -527,6 +527,12 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Third clean-clone run (commit af7623a, switches at eight fingers): 32.4 min, 230 min of user CPU,
   every row met; the rows took 29.4 min and the faults 1.6 min, the flow 4.9 min. The miss of the
   30 min aimed at stands in `signoff/pending` with what the rest would take (README, run cost).
+- Fourth attempt: the drift bench's box points at a corner share its trim search (a deck with the same
+  input as a finished run of the same bench takes that run's files, `benches/macro.py`; benches share
+  no runs): 30 of its 64 runs taken. Clean clone of 9fac230, nothing else on the machine: 34.9 min and
+  230.5 min of user CPU, against 36.9 min and 267 min on ed9f3a2 (whose model bench had gained codes 52
+  and 58 and the bank at 64 codes); the rows took 31.4 min, the faults 1.6 min, and the model bench's
+  transients the last ten. Not met.
 
 ## start-up: CLK edges inside the hold
 - Failed: on 9dc0f83 at tt, CLK rose at 8.3 and 16.2 us and fell at 12.0 and 29.1 us after EN rose at
