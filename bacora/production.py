@@ -61,11 +61,12 @@ CODE_STOP = 405e-6
 CODE_STEP = 20e-9
 CODE_CYCLES = 20      # the last 200 us of the run at one code
 RUN_TIMEOUT_S = 1200
-# ngspice's Icarus bridge (ivlng.so) can stop for good in its start-up handshake: its set-up and the
-# Icarus thread each wait on a condition variable that the other has already signalled (seen under
-# a heavy load, both threads in pthread_cond_wait from Cosim_setup and run_vvp). A run that has used
-# under STALL_CPU_S of processor time after STALL_WALL_S is taken as stopped there, ended and run
-# again, at most STALL_TRIES times in all; a working run uses a share of a core from its start.
+# ngspice's Icarus bridge (ivlng.so) can stop for good in its start-up: gdb on such a run showed its
+# set-up (Cosim_setup) and the Icarus thread (run_vvp) both in pthread_cond_wait, seen when the
+# logic's file did not open (RUN_VVP below). A run that has used under STALL_CPU_S of processor time
+# after STALL_WALL_S is taken as stopped there, ended and run again, at most STALL_TRIES times in
+# all, so that such a stop costs a minute and not the bench's time-out; a working run uses a share
+# of a core from its start.
 STALL_WALL_S = 60
 STALL_CPU_S = 0.5
 STALL_TRIES = 3
