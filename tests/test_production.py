@@ -349,5 +349,5 @@ def test_model_at_reset_code_runs(tmp_path):
 def test_the_logic_is_named_in_lower_case():
     # ngspice lowercases a d_cosim model's arguments: a name with upper case would not open
     with pytest.raises(ProductionError, match="upper case"):
-        search_deck(tt(), "/tmp/Work/trim_search.vvp")
+        search_deck(tt(), "Work/trim_search.vvp")
     assert 'sim_args=["logic.vvp"]' in search_deck(tt(), "logic.vvp")

@@ -49,7 +49,7 @@ are schematics). In that run the logic bench gave no value: the clone's path had
 ngspice lowercased in the name of the compiled logic, so the logic never started; the runner now
 copies the logic into each run's folder under a lower-case name (`bacora/production.py`,
 doc/design_failures.md), and the logic_bench figure is from `signoff sim signoff/bacora.toml logic
---out /tmp/LogicUpper` on the commit that does so. Every other locked row is met, and the
+--out` into a scratch folder whose path has upper case, on the commit that does so. Every other locked row is met, and the
 project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
 line in the same run is `SIGNOFF PASS`.
 

@@ -562,21 +562,21 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   hold_offset_mv, rows clean_start, clock_high_time, clock_low_time and hold_offset).
 
 ## sim: the logic bench's Icarus logic not found in a path with upper case
-- Failed: in `.ci/run` on a clean clone of 25d2c88 (under /tmp/tmp.7sSBKA1Jw1), three of the logic
+- Failed: in `.ci/run` on a clean clone of 25d2c88 (under $TMPDIR/tmp.7sSBKA1Jw1), three of the logic
   bench's eight runs used no processor time from their start and the bench timed out after 20
-  minutes, so logic_bench gave no value; on a clean clone of f3da19b (under /tmp/tmp.6I22kA4v5F) all
+  minutes, so logic_bench gave no value; on a clean clone of f3da19b (under $TMPDIR/tmp.6I22kA4v5F) all
   eight ran to 100 ms with no logic in them ("the search did not settle"), and the planted fault
   aimed at logic_bench could catch nothing.
 - Cause: ngspice lowercases a d_cosim model's arguments, so sim_args named
-  /tmp/tmp.6i22ka4v5f/.../trim_search.vvp, which does not exist ("Unable to open input file",
-  "mismatched XSPICE/co-simulator input counts: 4/0"; a five-line deck in /tmp/CaseTest does the
+  $TMPDIR/tmp.6i22ka4v5f/.../trim_search.vvp, which does not exist ("Unable to open input file",
+  "mismatched XSPICE/co-simulator input counts: 4/0"; a five-line deck in a folder named CaseTest does the
   same). gdb on a stopped run of the first clone showed the main thread in pthread_cond_wait under
   ivlng's Cosim_setup and the Icarus thread in pthread_cond_wait under run_vvp: the bridge's
   start-up waiting on an Icarus that had not opened its input. The paths of the earlier clean-clone
   runs, whose logic bench passed, were not recorded.
 - Fix: `bacora/production.py` copies the compiled logic into each run's folder as logic.vvp and names
   it there, relative to the folder ngspice runs in; a name with upper case is refused
-  (tests/test_production.py). `signoff sim signoff/bacora.toml logic --out /tmp/LogicUpper`: 0
+  (tests/test_production.py). `signoff sim signoff/bacora.toml logic --out` into a scratch folder whose path has upper case: 0
   failures. Kept beside it: run_ngspice ends a run that has used under 0.5 s of processor time in its
   first 60 s, notes it in the run's log, and runs it again, at most three times in all before it
   fails (tests/test_cosim_stall.py with a stand-in ngspice), so that such a stop costs a minute and
