@@ -5,7 +5,8 @@ RESET_CODE = 36
 FIRST_CODES = (16, 48)
 
 
-def nearest_code(measure, target, found=None, first=FIRST_CODES, shape=None, start=RESET_CODE):
+def nearest_code(measure, target, found=None, first=FIRST_CODES, shape=None, start=RESET_CODE,
+                 together=None, around=(0, 1)):
     """The code whose frequency lies nearest the target, from few runs of measure(code).
 
     The banks fall by one step of R a code, so the period is nearly linear in the code: two runs
@@ -13,6 +14,11 @@ def nearest_code(measure, target, found=None, first=FIRST_CODES, shape=None, sta
     the banks' R(code), one run at start predicts the second code (the period taken as
     proportional to R), and the two runs predict the crossing. found holds the frequencies already
     known and gains the new ones.
+
+    together(codes), when given, measures several codes side by side and returns their
+    frequencies in order: the predicted code's offsets in around (the predicted code and the one
+    above it, which the walk always reads) are then measured at once before the walk, and the walk
+    measures whatever else it reads one code at a time. The code found is the same either way.
     """
     found = {} if found is None else found
     target = _positive(target, "target")
@@ -22,6 +28,13 @@ def nearest_code(measure, target, found=None, first=FIRST_CODES, shape=None, sta
             found[code] = _positive(measure(code), f"frequency at code {code}")
         return found[code]
 
+    def ahead(code):
+        wanted = sorted({code + step for step in around} - set(found))
+        wanted = [c for c in wanted if 0 <= c <= TOP_CODE]
+        if together is not None and len(wanted) > 1:
+            for c, hertz in zip(wanted, together(wanted)):
+                found[c] = _positive(hertz, f"frequency at code {c}")
+
     if shape is None:
         code = predicted_code(at, target, first)
     else:
@@ -29,6 +42,7 @@ def nearest_code(measure, target, found=None, first=FIRST_CODES, shape=None, sta
         scale = ohms[start] * at(start)
         second = min(ohms, key=lambda code: abs(scale / ohms[code] - target))
         code = start if second == start else predicted_code(at, target, tuple(sorted((start, second))))
+    ahead(code)
     while code > 0 and at(code) > target:
         code -= 1
     while code < TOP_CODE and at(code + 1) <= target:

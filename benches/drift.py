@@ -1,6 +1,7 @@
 import sys
 
-from macro import TARGET_HZ, TRIM_POINT, SimulationError, corner, error_pct, frequency, trimming
+from macro import (TARGET_HZ, TRIM_POINT, SimulationError, corner, error_pct, frequency, trimming,
+                   trimming_together)
 from bacora import MeasurementError
 from bacora.search import nearest_code
 from model import bank_shape
@@ -9,7 +10,8 @@ from model import bank_shape
 def main():
     temp, vdd = corner()
     try:
-        code, found = nearest_code(trimming, TARGET_HZ, shape=bank_shape(*TRIM_POINT))
+        # the predicted code and the one above it side by side (the walk reads both)
+        code, found = nearest_code(trimming, TARGET_HZ, shape=bank_shape(*TRIM_POINT), together=trimming_together)
         reference = found[code]
         point = frequency(code, temp, vdd, f"box_{code}")
     except (SimulationError, MeasurementError) as failure:

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -169,6 +170,12 @@ def frequency(code, temp, vdd, tag, netlist=None, fixture=None):
 def trimming(code):
     """The clock at the point where production trims, 27 C and 1.2 V."""
     return frequency(code, *TRIM_POINT, f"code_{code}")
+
+
+def trimming_together(codes):
+    """trimming at several codes side by side, one ngspice run (one thread) each, in order."""
+    with ThreadPoolExecutor(len(codes)) as pool:
+        return list(pool.map(trimming, codes))
 
 
 def production_search(temp, vdd, measure=None, found=None):

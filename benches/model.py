@@ -44,7 +44,9 @@ BEND_CODES = (52, 58)
 ALL_CODES = tuple(range(64))
 AMPLITUDE_MV = 100.0
 BANK_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-WORKERS = 5   # ngspice runs at once, one thread each: the ten fit and check runs in two rounds
+# ngspice runs at once, one thread each: the bank, both ac runs and every fit, check and bend run in one
+# round, so that the bench, whose rows come late in the configuration, leaves no core idle at its end
+WORKERS = 1 + len(AC_CODES) + len(SHIFT_CODES) + len(CHECK_CODES) + len(BEND_CODES)
 MODEL = os.path.join(ROOT, "model", "bacora.va")
 
 

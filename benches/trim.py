@@ -1,18 +1,21 @@
 import sys
 
-from macro import TARGET_HZ, TRIM_POINT, SimulationError, error_pct, trimming
+from macro import TARGET_HZ, TRIM_POINT, SimulationError, error_pct, trimming, trimming_together
 from bacora import MeasurementError
 from bacora.search import nearest_code
 from model import bank_shape
 
 
 def search():
-    code, found = nearest_code(trimming, TARGET_HZ, shape=bank_shape(*TRIM_POINT))
+    # the predicted code and both its neighbours side by side: the row reads both neighbours of the
+    # code found, and the walk seldom leaves them
+    code, found = nearest_code(trimming, TARGET_HZ, shape=bank_shape(*TRIM_POINT),
+                               together=trimming_together, around=(-1, 0, 1))
     if not 0 < code < 63:
         raise MeasurementError(f"the search ended at code {code}, an end code with no neighbour on one side")
-    for neighbour in (code - 1, code + 1):
-        if neighbour not in found:
-            found[neighbour] = trimming(neighbour)
+    missing = [neighbour for neighbour in (code - 1, code + 1) if neighbour not in found]
+    if missing:
+        found.update(zip(missing, trimming_together(missing)))
     return code, found
 
 

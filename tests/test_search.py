@@ -113,3 +113,47 @@ def test_takes_three_runs_when_the_banks_set_the_period():
 def test_rejects_a_bad_bank():
     with pytest.raises(MeasurementError, match="R at code"):
         nearest_code(bank(1.0), TARGET, shape=lambda code: 400.0 - 10.0 * code)
+
+
+class Batched(Counted):
+    """Counts runs, and keeps the codes measured side by side in each call of together."""
+
+    def __init__(self, hertz):
+        super().__init__(hertz)
+        self.batches = []
+
+    def together(self, codes):
+        self.batches.append(list(codes))
+        return [self(code) for code in codes]
+
+
+@pytest.mark.parametrize("ratio", [0.72, 0.85, 0.93, 1.0, 1.08, 1.2, 1.3])
+@pytest.mark.parametrize("bend", [0.0, 0.05])
+@pytest.mark.parametrize("around", [(0, 1), (-1, 0, 1)])
+def test_runs_side_by_side_find_the_same_code(ratio, bend, around):
+    hertz = bank(ratio, bend)
+    alone = Counted(hertz)
+    expected, _ = nearest_code(alone, TARGET, shape=resistance)
+    runs = Batched(hertz)
+    code, found = nearest_code(runs, TARGET, shape=resistance, together=runs.together, around=around)
+    assert code == expected == exhaustive(hertz)
+    assert len(runs.codes) == len(set(runs.codes)) == len(found)
+    assert len(runs.batches) <= 1
+    # at most one more run than the search alone, and the predicted code and the one above it at once
+    assert len(runs.codes) <= len(alone.codes) + len(around) - 1
+
+
+def test_the_predicted_code_and_the_one_above_run_at_once():
+    runs = Batched(bank(1.0))
+    code, _ = nearest_code(runs, TARGET, shape=resistance, together=runs.together)
+    assert runs.codes == [36, 39, 40]
+    assert runs.batches == []  # 39 was the second run already, so only 40 is left: one run, alone
+    assert code == 39
+
+
+def test_side_by_side_runs_from_the_first_codes():
+    runs = Batched(bank(0.85, 0.05))
+    code, _ = nearest_code(runs, TARGET, together=runs.together, around=(-1, 0, 1))
+    assert runs.codes[:2] == [16, 48]
+    assert len(runs.batches) == 1 and len(runs.batches[0]) >= 2
+    assert code == exhaustive(bank(0.85, 0.05))
