@@ -180,6 +180,19 @@ detailed routing most of it) are not in the table. The model bench, whose rows c
 order, ran with only the jitter bench and then the flow beside it from 23 min on (the process list at
 23 and at 32 min), so its transients set the run's last ten minutes.
 
+On another day's machine (8 cores of an AMD EPYC at 2.0 GHz with 8 MB of shared L3 cache), a clean
+clone of commit b268f77, whose circuit and benches are those of 9fac230, with an empty HOME and
+nothing else running, took 63.3 min and 431.6 min of user CPU, exit 0, with the same verdicts
+(`SIGNOFF PASS` for the drawn core; `SIGNOFF OPEN` for `signoff/bacora.toml`, 21 of 26 rows met, 4 of
+4 faults caught): each run costs about twice the CPU time there (a 280 us clock run alone, 99 s at tt).
+A count of the running processes every 10 s found 70 of its 510 core-minutes idle, most of them in
+the first 15 min, while the trim and drift searches ran one run at a time, and in the last 10 min.
+Since then (commit b18708b) the searches run the predicted code and its neighbours side by side and
+the model bench runs its first fifteen runs in one round; a drawn core with fewer fingers is the lever
+left (369 of the 540 transistors are the core's fingers, each extracted as a device; with those in
+parallel merged, a scratch copy of the clock run took 64.8 s in place of 99.3 s). The steps are in
+`doc/design_failures.md` ("sim: run cost").
+
 The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
 are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was
 compared with its release form on the same netlist (`make accuracy`, that is `signoff sim

@@ -533,6 +533,29 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   230.5 min of user CPU, against 36.9 min and 267 min on ed9f3a2 (whose model bench had gained codes 52
   and 58 and the bank at 64 codes); the rows took 31.4 min, the faults 1.6 min, and the model bench's
   transients the last ten. Not met.
+- The same commit's circuit on another day's machine (8 cores of an AMD EPYC at 2.0 GHz, 8 MB of
+  shared L3 cache): a clean clone of b268f77 (9fac230's circuit and benches), empty HOME, nothing else
+  running, took 63.3 min and 431.6 min of user CPU, exit 0 (SIGNOFF PASS for the drawn core, OPEN for
+  `signoff/bacora.toml` with 21 of 26 rows and 4 of 4 faults); a 280 us clock run alone costs 99 s at
+  tt there. A count of the running processes every 10 s found 70 of the run's 510 core-minutes idle:
+  21 in the first 5 min (set-up, the drawn core's checks), 20 from 5 to 15 min, while the trim
+  bench's three searches ran one run at a time and the drift bench's four box points at a corner
+  waited on their one shared search (five ngspice runs on eight cores), and 28 in the last 10 min
+  (the model bench's last runs alone, then the flow and the planted faults).
+- Fifth attempt (commit b18708b): the searches run the predicted code and its neighbours side by side
+  (the trim bench both neighbours, the drift bench the code and the one above it, which the walk
+  always reads), and the model bench its bank, ac, fit, check and bend runs in one round. The trim
+  bench at ff_hot (`signoff sim signoff/bacora.toml trim --corner ff_hot`) ran the same five codes
+  and found the same code 10 in three rounds in place of five; the model bench at tt printed the
+  same figures as the clean-clone run. Its clean-clone time is not recorded here.
+- What is left is the cost of a run, set by the transistors: the drawn core extracts each finger as a
+  device, and 369 of the netlist's 540 transistors are its fingers. In a scratch copy of the tt clock
+  run's netlist, the core's fingers that share all four nets and their size merged into one device
+  each (144 devices in place of 369, 315 transistors in all) ran in 64.8 s in place of 99.3 s, side by
+  side on one machine, at 100.847 against 100.867 kHz. A drawn core with fewer, wider fingers needs the
+  conveyors' mirrors, drawn as 1 um units for their ratios, and the bank switches (eight 5 um fingers;
+  four changed the range row's draws, two failed LU.b, entries above) drawn anew, and the range and
+  duty rows' seeds run again.
 
 ## start-up: CLK edges inside the hold
 - Failed: on 9dc0f83 at tt, CLK rose at 8.3 and 16.2 us and fell at 12.0 and 29.1 us after EN rose at
@@ -607,6 +630,21 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   within 0.84 mV (tt) and 2.36 mV (ss_cold). Built with 4/0.13 um, half the junction capacitance on
   V1 and V2 of the 8 um switch; the row stays pending. What would meet it: VG rising without the
   overshoot (vgnd's M2 sources without limit while its loop comes up), not a larger switch.
+- Why VG overshoots (scratch copies of the startup bench's deck at ss_cold on b268f77, 30 us, with
+  vgnd's inner nodes saved): vgnd's two nmos bias lines come up at different speeds after EN. NB
+  carries the gates of the eighteen sink units and the common-gate bias's copy, about 3.8 pF, and
+  rises at 50 nA (0.08 V at 12 us, 0.29 V at 25 us); NB2 carries only its diode and XNX, and is at
+  0.26 V by 12 us. So XNX pulls M2's gate down at 11.5 to 12.8 us while VCP, fed from NB, is still at
+  VDD and the common-gate device that would hold the gate up is off: M2 turns fully on and VG goes from
+  0.26 to 0.78 V in 0.8 us and on to 1.06 V at 15 us, then falls at the sink's current.
+- Tried in the scratch copy, not built: a cmim of 30 by 30 um (1.35 pF) on NB2, so that it rises with
+  NB. VG no longer overshoots (at most 0.53 V), but the loop now wakes after VI's ramp: VG sits at
+  0.27 V until 18 us and then steps to 0.52 V in about 1 us, |V2 - VG| at most 18.7 mV; with 45 by 45
+  um the step moves to 25 to 30 us, into the release, 24.3 mV. What would meet the row: NB up before
+  VI ramps (a start-up current into NB while it is low, or VI held until NB is up), so that VG follows
+  VI's ramp of about 0.1 V/us; a new device in vgnd draws every later device's mismatch anew, so its
+  run needs the range and duty rows' seeds again (entry "range: the untrimmed frequency's mismatch
+  spread").
 
 ## range: the untrimmed frequency's mismatch spread
 - Failed: the range row's samples spread more than the passives explain. On the clean-clone run of
