@@ -79,4 +79,16 @@ XPUC VCP EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: common-gate bias to v
 XPDI VI ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: M1's gate to vss; short: least leakage on VI
 XPDT DT ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: divider top to vss
 XPDM VM ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: divider tap to vss; short: least leakage on VM
+* start-up: M2's gate and M1's gate are held until the common-gate bias is up. NB, under the sink's
+* eighteen gates, rises long after NB2, and without the hold XNX pulled GATE down while VCP was still at
+* VDD and XPC off: M2 turned fully on and VG ran to VDD at 1 V/us, which V1 and V2 followed 26 mV late
+* through the start block's hold switches. OK rises once VCP draws current in a copy of XPCB; then VI
+* ramps at XPR's current and VG follows it
+XDS OK VCP VDD VDD sg13_lv_pmos w=0.5u l=20u ng=1  $ copy of XPCB: conducts once VCP is down, when XPC can hold GATE up
+XDL OK NB2 VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1  $ about 4 nA against it: OK rises once XPCB carries about a tenth of its 50 nA
+XDR OK ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ off: OK to vss, so every enable starts held; short: least leakage
+XDIP OKB OK VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1  $ inverter on the slow OK: small, little crowbar
+XDIN OKB OK VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1  $ inverter on the slow OK: small, little crowbar
+XDV VI OKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  $ holds M1's gate at vss until OK; short: least leakage on VI, as XPDI
+XDG GATE OK VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1  $ holds M2 off until OK, as XPU1
 .ends vgnd
