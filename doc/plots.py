@@ -94,7 +94,7 @@ def drift():
 
 def startup():
     path = os.path.join(run_folder("startup", "tt"), "startup.txt")
-    run = read_wrdata(path, ["clk", "v2", "v1", "x3", "n1", "x2", "vg"])
+    run = read_wrdata(path, ["clk", "v2", "v1", "x3", "n1", "x2", "vg", "hold"])
     keep = run["time"] < 200e-6
     time = run["time"][keep] * 1e6
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.0), dpi=100, sharex=True)

@@ -51,7 +51,9 @@ copies the logic into each run's folder under a lower-case name (`bacora/product
 doc/design_failures.md), and the logic_bench figure is from `signoff sim signoff/bacora.toml logic
 --out` into a scratch folder whose path has upper case, on the commit that does so. Every other locked row is met, and the
 project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
-line in the same run is `SIGNOFF PASS`.
+line in the same run is `SIGNOFF PASS`. Rows whose figure names another run come from it: since
+commit 37dd4bb the signal ground holds its output device off until its own bias is up, which changed
+the start-up, the loop's phase margin by 0.3 deg, and every mismatch draw after it (range, duty).
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
@@ -60,11 +62,11 @@ line in the same run is `SIGNOFF PASS`.
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
 | startup_time | at most 200 us | 131.5 us | ff_hot | met |
 | envelope_spread | at most 2% | 0.164% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 47.3 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 51.70% (range 48.45 to 51.70%) | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 47.0 deg (signal ground; `signoff sim signoff/bacora.toml loops` on 37dd4bb) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 46.77% (range 46.77 to 51.47%; `signoff sim signoff/bacora.toml range duty` on 37dd4bb) | ss_cold | met |
 | trim_error | -0.8 to 0.8% | -0.287% (code 10) | ff_hot | met (tt -0.018% at code 35, ss -0.247% at code 55) |
 | trim_neighbours | at least 0% | 0.190% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.67% | ss_cold | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +0.88% (sample 7; the same run) | ff_hot | met (ss_cold +1.98%) |
 | drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
 | model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.246% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
@@ -75,7 +77,7 @@ line in the same run is `SIGNOFF PASS`.
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
 | clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
 | clock_high_time, clock_low_time | at least 40% of the period | 49.4%, 48.6% | ff_hot, tt | met |
-| hold_offset: V2 against VG while held | at most 5 mV | 26.4 mV (at VG's power-up edge) | ss_cold | pending (tt 7.6 mV, ff_hot 0.75 mV) |
+| hold_offset: V2 against VG while held | at most 5 mV | 1.01 mV (`signoff sim signoff/bacora.toml startup` on 37dd4bb) | ss_cold | met (tt 0.84 mV, ff_hot 0.78 mV) |
 | trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.084% (code 47) | ss_cold | pending (tt 0.950%, ff_hot 0.931%) |
 | trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
 | model_bend: model at codes 52 and 58 | -1 to 1% | -2.42% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |

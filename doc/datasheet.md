@@ -85,11 +85,11 @@ line in the same run is `SIGNOFF PASS`.
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
 | startup_time | at most 200 us | 131.5 us | ff_hot | met |
 | envelope_spread | at most 2% | 0.164% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 47.3 deg (signal ground) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 51.70% (range 48.45 to 51.70%) | ff_hot | met |
+| loop_phase_margin | at least 45 deg | 47.0 deg (signal ground; `signoff sim signoff/bacora.toml loops` on 37dd4bb) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 46.77% (range 46.77 to 51.47%; `signoff sim signoff/bacora.toml range duty` on 37dd4bb) | ss_cold | met |
 | trim_error | -0.8 to 0.8% | -0.287% (code 10) | ff_hot | met (tt -0.018% at code 35, ss -0.247% at code 55) |
 | trim_neighbours | at least 0% | 0.190% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.67% | ss_cold | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +0.88% (sample 7; the same run) | ff_hot | met (ss_cold +1.98%) |
 | drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
 | model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.246% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
@@ -100,7 +100,7 @@ line in the same run is `SIGNOFF PASS`.
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
 | clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
 | clock_high_time, clock_low_time | at least 40% of the period | 49.4%, 48.6% | ff_hot, tt | met |
-| hold_offset: V2 against VG while held | at most 5 mV | 26.4 mV (at VG's power-up edge) | ss_cold | pending (tt 7.6 mV, ff_hot 0.75 mV) |
+| hold_offset: V2 against VG while held | at most 5 mV | 1.01 mV (`signoff sim signoff/bacora.toml startup` on 37dd4bb) | ss_cold | met (tt 0.84 mV, ff_hot 0.78 mV) |
 | trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.084% (code 47) | ss_cold | pending (tt 0.950%, ff_hot 0.931%) |
 | trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
 | model_bend: model at codes 52 and 58 | -1 to 1% | -2.42% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
@@ -167,23 +167,28 @@ From the same run (clock, current and startup rows, extracted core, reset code 3
 
 | corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude | CLK edges before the first whole cycle | shortest CLK high | V2 against VG while held |
 |---|---|---|---|---|---|---|---|
-| tt | 100.87 kHz | 84.6 us | 0.022 to 0.030% | 108.7 mV | 0 | 49.9% | 7.6 mV |
-| ss_cold | 83.28 kHz | 86.4 us | 0.011 to 0.013% | 118.5 mV | 0 | 49.7% | 26.4 mV |
-| ff_hot | 120.78 kHz | 131.5 us | 0.16% | 109.6 mV | 0 | 49.4% | 0.75 mV |
+| tt | 100.87 kHz | 84.6 us | 0.031 to 0.032% | 108.7 mV | 0 | 49.9% | 0.84 mV |
+| ss_cold | 83.28 kHz | 86.4 us | 0.019 to 0.022% | 118.5 mV | 0 | 49.7% | 1.01 mV |
+| ff_hot | 120.78 kHz | 131.5 us | 0.17% | 109.7 mV | 0 | 49.4% | 0.78 mV |
 
-The two start-up figures at each corner are the first start and the restart after EN has been low for
-1 us; the start-up run ends 300 us after each enable, so at ff_hot the envelope's last ripple is still
+The start-up, envelope, amplitude, edge and hold figures are those of `signoff sim signoff/bacora.toml
+startup --corner tt,ss_cold,ff_hot` on commit 37dd4bb (extracted core), whose signal ground holds M2
+off until its common-gate bias is up; the clocks are the run's above. The two start-up figures at each
+corner are the first start and the restart after EN has been low for 1 us; the start-up run ends 300 us after each enable, so at ff_hot the envelope's last ripple is still
 in its spread. The comparator is held with CLK low until the start block releases the core, its latch
 leaving the hold on the OUT-low side, so no edge comes inside the hold. The release comes 29.8 us (tt),
-31.6 us (ss_cold) and 27.6 us (ff_hot) after EN rises, when the signal ground is down from its
-power-up overshoot, so the first CLK high is a whole one: no edge before the first whole cycle, and
-the shortest high and low are 48.6% of the period or more at every corner. V2 is held within 2.4 mV
-of VG once the signal ground has come up; the largest offset while held, in the table, comes at VG's
-power-up edge (about 1.1 V/us), where V1 and V2 lag VG through the hold switches (in
-`signoff/pending`). The supply current is 10.10 uA at tt with the oscillator running and 48.3 nA with
-EN low, before enable (same run). Duty over ten mismatch seeds at each corner (the duty row of the
-same run, extracted core): 49.02 to 51.15% at tt, 48.45 to 50.86% at ss_cold, 49.78 to 51.70% at
-ff_hot (limit 45 to 55%).
+31.6 us (ss_cold) and 27.6 us (ff_hot) after EN rises, when the signal ground is up from its
+ramp (within 13 mV of its final value at ss_cold, scratch runs of the same deck), so the first CLK high is a whole one: no edge before the first whole cycle, and the shortest
+high and low are 48.6% of the period or more at every corner. The signal ground holds its output
+device off, and its follower's gate at VSS, until its common-gate bias is up; then VG follows the
+follower's gate ramp (about 0.1 V/us) with no overshoot, and V1 and V2 stay within 1.01 mV of it
+through the hold switches. The supply current is 10.10 uA at tt with the oscillator running and 48.3 nA with
+EN low, before enable (the clock rows' run). Duty over ten mismatch seeds at each corner (`signoff sim
+signoff/bacora.toml range duty --corner tt,ss_cold,ff_hot` on commit 37dd4bb, extracted core, whose
+signal ground's start-up hold draws the seeds anew): 47.22 to 51.47% at tt, 46.77 to 51.40% at ss_cold,
+48.13 to 51.16% at ff_hot (limit 45 to 55%).
+
+V2 - VG and CLK at tt from that startup run (`doc/plots.py`, its startup plot):
 
 ![start-up](startup.png)
 

@@ -625,10 +625,10 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   131.5 us (ff_hot) against 200 us (`signoff sim signoff/bacora.toml startup --corner
   tt,ss_cold,ff_hot`, 4/0.13 um switches). With the 1/0.5 um switches and the new delay the edges were
   clean as well (0 early edges, shortest high 49.4%), and the hold offset 45 to 53 mV.
-- Still open, hold offset: with 8/0.13 um switches 3.6 mV at tt and 11.8 mV at ss_cold; with 4/0.13
+- Left open then, hold offset: with 8/0.13 um switches 3.6 mV at tt and 11.8 mV at ss_cold; with 4/0.13
   um 7.6 and 26.4 mV, and 0.75 mV at ff_hot. Each peak is at VG's power-up edge; after it, V2 stays
   within 0.84 mV (tt) and 2.36 mV (ss_cold). Built with 4/0.13 um, half the junction capacitance on
-  V1 and V2 of the 8 um switch; the row stays pending. What would meet it: VG rising without the
+  V1 and V2 of the 8 um switch; the row stayed pending. What would meet it: VG rising without the
   overshoot (vgnd's M2 sources without limit while its loop comes up), not a larger switch.
 - Why VG overshoots (scratch copies of the startup bench's deck at ss_cold on b268f77, 30 us, with
   vgnd's inner nodes saved): vgnd's two nmos bias lines come up at different speeds after EN. NB
@@ -640,11 +640,15 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Tried in the scratch copy, not built: a cmim of 30 by 30 um (1.35 pF) on NB2, so that it rises with
   NB. VG no longer overshoots (at most 0.53 V), but the loop now wakes after VI's ramp: VG sits at
   0.27 V until 18 us and then steps to 0.52 V in about 1 us, |V2 - VG| at most 18.7 mV; with 45 by 45
-  um the step moves to 25 to 30 us, into the release, 24.3 mV. What would meet the row: NB up before
-  VI ramps (a start-up current into NB while it is low, or VI held until NB is up), so that VG follows
-  VI's ramp of about 0.1 V/us; a new device in vgnd draws every later device's mismatch anew, so its
-  run needs the range and duty rows' seeds again (entry "range: the untrimmed frequency's mismatch
-  spread").
+  um the step moves to 25 to 30 us, into the release, 24.3 mV.
+- Fix (commit 37dd4bb): M2's gate held at VDD and M1's gate at VSS until the common-gate bias is up
+  (OK: a copy of XPCB on VCP against about 4 nA from NB2; seven small devices). Then VI ramps at XPR's
+  current, about 0.1 V/us, and VG follows it with no overshoot. `signoff sim signoff/bacora.toml
+  startup --corner tt,ss_cold,ff_hot` (extracted core): hold offset 0.84, 1.01 and 0.78 mV at both
+  enables, 0 early edges, shortest high 49.9, 49.7 and 49.4%, start-up 84.6, 86.4 and 131.5 us, as
+  before. At ss_cold VG is within 13 mV of its final value at the release (scratch run), and still
+  rising slowly. The new devices draw every later device's mismatch anew: the range and duty rows'
+  seeds were run again (below, "range: the untrimmed frequency's mismatch spread").
 
 ## range: the untrimmed frequency's mismatch spread
 - Failed: the range row's samples spread more than the passives explain. On the clean-clone run of
@@ -702,6 +706,14 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   does. Such a shift follows a threshold, for example a class-A branch reaching its bias at code 61
   (R3-1's peak currents), which the conveyors' offsets move; this was not measured.
 - Fix: open. The share to reduce is the conveyors' Z copy (XMC against XMO), at the high codes.
+- The signal ground's start-up hold (commit 37dd4bb, seven devices in vgnd, entry "start-up: the first
+  CLK high cut short") draws every later device's mismatch anew. Its range and duty rows' seeds, run
+  again (`signoff sim signoff/bacora.toml range duty --corner tt,ss_cold,ff_hot`, extracted core):
+  spare at least 10.21% at tt (mean 20.26%), 1.98% at ss_cold (mean 4.39%, sample 5) and 0.88% at
+  ff_hot (mean 5.36%, sample 7: f(2) 99.12 kHz, f(61) 123.73 kHz), against 14.00%, 2.67% and 3.38%
+  with the same seeds on b268f77: the row holds, and the new draws put one ff_hot sample within 0.9%
+  of it, as the margin of about 2.4 sigma at ff_hot lets a draw do. Duty in the same run: 47.22 to
+  51.47% at tt, 46.77 to 51.40% at ss_cold (sample 2), 48.13 to 51.16% at ff_hot.
 
 ## bias: the clock followed the reference current
 - Failed: with IREF at 0.8, 1.0 and 1.2 uA the clock at the reset code moved -3.76% and +2.03% at tt
