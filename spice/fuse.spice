@@ -32,8 +32,7 @@ X6 VPP PROG6 RD EN OF6 OR6 SRC VDD VSS fusebit blown={blown6} link={link}
 
 * shared reference: one isolation device of seven bits' width, then seven times the conductance of
 * 1000 ohm (high margin), with 1222 ohm more for the normal read (550) and 660 more for the low (300)
-XIR SRC RD RI VSS sg13_hv_nmos w=70u l=0.45u ng=7  $ seven of XMI
-XRC RI CLAMP RN VSS sg13_hv_nmos w=800u l=0.45u ng=80  $ the clamp's replica: the seven reference currents meet the clamp's resistance as the seven link currents do
+XRC SRC CLAMP RN VSS sg13_hv_nmos w=800u l=0.45u ng=80  $ the clamp's replica: the seven reference currents meet the clamp's resistance as the seven link currents do
 XRH RN VSS VSS rppd w=5u l=2.5u b=0  $ 1000/7 ohm
 XRN RN RNS VSS rppd w=5u l=2.87u b=0  $ 1222/7 ohm less the switch
 XSN RNS M0B VSS VSS sg13_hv_nmos w=400u l=0.45u ng=40  $ normal and low reads

@@ -17,17 +17,21 @@ XRU VPP PGB VSS rhigh w=0.5u l=70u b=0  $ PGB held at VPP unless PROG is high
 XLP PG PGB VPP VPP sg13_hv_pmos w=2u l=0.45u  $ PG to VPP
 XRD PG VSS VSS rhigh w=0.5u l=70u b=0  $ PG at VSS unless XLP is on
 
-* isolation: the drain sits at VPP through an intact link while another bit programs
-XMI D RD SF VSS sg13_hv_nmos w=10u l=0.45u  $ ISO
-
-* sense latch: both outputs precharged to VDD while EN is low. When RD rises the fuse side (SF,
-* through XMI and the link) and the reference side (SRC, shared) race down; the side with less
-* resistance falls first (OUTF for an intact link, OUTR for a blown one), and the cross-coupled
-* pair holds the result while EN stays high
-XN1 OUTF OUTR SF VSS sg13_hv_nmos w=8u l=1u  $ 1u
-XN2 OUTR OUTF SRC VSS sg13_hv_nmos w=8u l=1u  $ 1u
-XP1 OUTF OUTR VDD VDD sg13_hv_pmos w=1u l=2u  $ PL
-XP2 OUTR OUTF VDD VDD sg13_hv_pmos w=1u l=2u  $ PL
+* sense latch: both outputs precharged to VDD while EN is low. Each side pulls its output down
+* through an isolation device (XMI, XMR: opened by RD) and a cross-coupled nmos whose source sees
+* the link (D) or the shared reference (SRC); the isolation devices sit above the nmos, so the
+* nodes between (X, Y) rest at their source's level and no precharged charge is dumped when RD
+* rises. The side with less resistance falls first (OUTF for an intact link, OUTR for a blown one);
+* the pair holds the result while EN stays high. The drain D sits at VPP through an intact link
+* while another bit programs: XMI and XN1 are sg13_hv, and both are off then (RD low, X at VPP)
+XMI OUTF RD X VSS sg13_hv_nmos w=10u l=0.45u  $ isolation, fuse side
+XMR OUTR RD Y VSS sg13_hv_nmos w=10u l=0.45u  $ isolation, reference side: as XMI
+XN1 X OUTR D VSS sg13_hv_nmos w=8u l=1u  $ 8 um2: 2.5 mV of threshold sigma
+XN2 Y OUTF SRC VSS sg13_hv_nmos w=8u l=1u  $ as XN1
+XP1 OUTF OUTR VDD VDD sg13_hv_pmos w=1u l=4u  $ long: restores the losing side slowly, spreading its charge
+XP2 OUTR OUTF VDD VDD sg13_hv_pmos w=1u l=4u  $ as XP1
 XQ1 OUTF EN VDD VDD sg13_hv_pmos w=1u l=0.45u  $ precharge while EN is low
 XQ2 OUTR EN VDD VDD sg13_hv_pmos w=1u l=0.45u  $ precharge while EN is low
+XCF OUTF VSS cap_cmim w=8u l=8u  $ slows the race
+XCR OUTR VSS cap_cmim w=8u l=8u  $ slows the race
 .ends fusebit
