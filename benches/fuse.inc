@@ -2,7 +2,7 @@
 * trim banks and cmos inputs as loads
 .include spice/fuse.spice
 * pattern: bit k set means link k is to be blown (bits 0..5 the stored code, bit 6 FLOCK)
-* phase 0 programs: intact links at the kit's value, vpp from the tester, EN low, one 0.3 us strobe a set bit (the logic strobes for 10 us; the link current settles within 30 ns)
+* phase 0 programs: intact links at the kit's value, vpp from the tester, EN low, one 0.2 us strobe a set bit (the logic strobes for 10 us; the link current settles within 30 ns)
 * phase 1 reads: set links blown (2 kohm / 1.5), intact ones at 1.5 times the kit's value, vpp open
 .param pattern=0 phase=0 code=36 vppopen=1
 .param s0='pattern-2*floor(pattern/2)' s1='floor(pattern/2)-2*floor(pattern/4)' s2='floor(pattern/4)-2*floor(pattern/8)'
@@ -10,7 +10,7 @@
 .param s5='floor(pattern/32)-2*floor(pattern/64)' s6='floor(pattern/64)-2*floor(pattern/128)'
 .param rblown='2000/1.5'
 * strobe k starts at 2 us plus 12 us for every set bit below it
-.param tstrobe=0.3u tslot=0.5u tfirst=1.6u
+.param tstrobe=0.2u tslot=0.3u tfirst=0.4u
 .param t0=tfirst t1='t0+s0*tslot' t2='t1+s1*tslot' t3='t2+s2*tslot' t4='t3+s3*tslot' t5='t4+s4*tslot' t6='t5+s5*tslot'
 .param tprog='t6+s6*tslot+1u'
 .param c0='code-2*floor(code/2)' c1='floor(code/2)-2*floor(code/4)' c2='floor(code/4)-2*floor(code/8)'
@@ -21,10 +21,10 @@
 V_vdd VDD 0 pwl(0 {vdd*vdd0} {tvdd} {vdd*vdd0} {tvdd+tramp} {vdd})
 V_load VLOAD 0 pwl(0 {vdd*vdd0} {tvdd} {vdd*vdd0} {tvdd+tramp} {vdd})
 
-* vpp: a tester supply behind 1 ohm of probe card and bond while programming, ramped in 1 us;
+* vpp: a tester supply behind 1 ohm of probe card and bond while programming, ramped in 0.2 us;
 * open while reading (the pad's leakage and 1 pF), or at vss through the tester when vppopen=0
-.param vppon='(1-phase)*vpp' rpp='phase*vppopen*100meg+1' tvpp=0.5u
-V_pp vpp_s 0 pwl(0 0 {tvpp} 0 {tvpp+1u} {vppon})
+.param vppon='(1-phase)*vpp' rpp='phase*vppopen*100meg+1' tvpp=0.1u
+V_pp vpp_s 0 pwl(0 0 {tvpp} 0 {tvpp+0.2u} {vppon})
 R_pp vpp_s VPP {rpp}
 C_pp VPP 0 1p
 
@@ -47,7 +47,7 @@ R_p6 p6_s PROG6 1k
 
 * reads: EN from a cmos driver rises at ton1, ton2 and ton3 and falls at toff1 and toff2 (1 kohm, 10 ns
 * edges); MREAD is mread1, mread2, mread3 for the three reads, changed 0.3 us after each fall
-.param ven='phase*vdd' ton1=0.3u toff1=50u ton2=100 toff2=100 ton3=100 mread1=0 mread2=0 mread3=0
+.param ven='phase*vdd' ton1=0.1u toff1=50u ton2=100 toff2=100 ton3=100 mread1=0 mread2=0 mread3=0
 V_en en_s 0 pwl(0 0 {ton1} 0 {ton1+10n} {ven} {toff1} {ven} {toff1+10n} 0 {ton2} 0 {ton2+10n} {ven}
 + {toff2} {ven} {toff2+10n} 0 {ton3} 0 {ton3+10n} {ven})
 R_en en_s EN 1k

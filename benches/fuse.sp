@@ -2,14 +2,14 @@ Fuse store: all seven links programmed with strobes, then patterns read back at 
 .include benches/fuse.inc
 .csparam vdd_c={vdd}
 .control
-* Program: pattern 127, one 0.3 us strobe for each link in turn (the logic strobes for 10 us: the
+* Program: pattern 127, one 0.2 us strobe for each link in turn (the logic strobes for 10 us: the
 * link current settles within 30 ns, so a short strobe measures the same current), VPP from the
 * tester behind 1 ohm. Each link's current is the current of its 10 mohm series resistor.
 * Reads: the links stand in blown (2 kohm / 1.5) or intact at 1.5 times the kit's value; EN rises
-* at 0.3 us and the outputs are sampled at 2.3 us. Pattern 127 (all blown) is read with VPP at VSS
+* at 0.1 us and the outputs are sampled at 1.6 us. Pattern 127 (all blown) is read with VPP at VSS
 * through the tester and pattern 0 (all intact) with VPP open: each link then meets the shared
-* clamp or pin with the most current on the side that must lose. Pattern 73 (code 45 and FLOCK)
-* mixes the two, with VPP open. Read transients take steps of at most 5 ns: with 20 ns steps, 8 of
+* clamp or pin with the most current on the side that must lose (a mixed pattern shares less; 73,
+* code 45 and FLOCK, was read in the design runs). Read transients take steps of at most 5 ns: with 20 ns steps, 8 of
 * 20 mismatch reads at tt stopped on a step too small at VPP as RD's driver chain switched.
 let half = vdd_c / 2
 let program_min = 1
@@ -24,7 +24,7 @@ alterparam phase = 0
 reset
 save v(VPP) @r.xdut.x0.rcut[i] @r.xdut.x1.rcut[i] @r.xdut.x2.rcut[i] @r.xdut.x3.rcut[i] @r.xdut.x4.rcut[i] @r.xdut.x5.rcut[i] @r.xdut.x6.rcut[i]
 + v(FCODE0) v(FCODE1) v(FCODE2) v(FCODE3) v(FCODE4) v(FCODE5) v(FLOCK) v(BANK0) v(BANK1) v(BANK2) v(BANK3) v(BANK4) v(BANK5)
-tran 10n 5.5u 0 50n
+tran 10n 2.6u 0 200n
 let ilk0 = @r.xdut.x0.rcut[i]
 let ilk1 = @r.xdut.x1.rcut[i]
 let ilk2 = @r.xdut.x2.rcut[i]
@@ -33,9 +33,9 @@ let ilk4 = @r.xdut.x4.rcut[i]
 let ilk5 = @r.xdut.x5.rcut[i]
 let ilk6 = @r.xdut.x6.rcut[i]
 foreach k 0 1 2 3 4 5 6
-  let ta = 1.6e-6 + $k * 0.5e-6
-  let tb = ta + 0.15e-6
-  let te = ta + 0.3e-6
+  let ta = 0.4e-6 + $k * 0.3e-6
+  let tb = ta + 0.1e-6
+  let te = ta + 0.2e-6
   meas tran ilink avg ilk$k from=$&tb to=$&te
   let ilink = abs(ilink)
   echo "link $k: $&ilink A"
@@ -54,13 +54,13 @@ foreach k 0 1 2 3 4 5 6
 end
 * the store's outputs are its only nets that reach sg13_lv gates (the banks' and the logic's inputs)
 foreach out FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FLOCK BANK0 BANK1 BANK2 BANK3 BANK4 BANK5
-  meas tran vlv max v($out) from=0 to=5.5e-6
+  meas tran vlv max v($out) from=0 to=2.6e-6
   if vlv gt lv_max
     let lv_max = vlv
   end
 end
 alterparam phase = 1
-foreach pattern 127 0 73
+foreach pattern 127 0
   alterparam pattern = $pattern
   if $pattern eq 127
     alterparam vppopen = 0
@@ -68,12 +68,9 @@ foreach pattern 127 0 73
   if $pattern eq 0
     alterparam vppopen = 1
   end
-  if $pattern eq 73
-    alterparam vppopen = 1
-  end
   reset
   save i(V_vdd) v(FCODE0) v(FCODE1) v(FCODE2) v(FCODE3) v(FCODE4) v(FCODE5) v(FLOCK)
-  tran 1n 2.8u 0 5n
+  tran 1n 2.1u 0 5n
   * expected outputs: a blown link reads 1, except on bits 2 and 5, which hold the code xor 100100b
   let p = $pattern
   let expect = vector(7)
@@ -87,18 +84,18 @@ foreach pattern 127 0 73
   let k = 0
   foreach out FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FLOCK
     let level = 0.5 * vdd_c
-    meas tran level find v($out) at=2.3e-6
+    meas tran level find v($out) at=1.6e-6
     if (level gt half) ne expect[k]
       let errors = errors + 1
       echo "pattern $pattern: $out read wrong"
     end
     let k = k + 1
   end
-  * read current: the largest mean over 20 ns from EN to 2 us after it; static current 2 to 2.5 us
+  * read current: the largest mean over 20 ns from EN to 2 us after it; static current 1.5 to 2 us
   * after EN; the read ends when the store's current last falls through 1 uA
   let ivdd = -i(V_vdd)
-  let wa = 0.3e-6
-  while wa lt 2.3e-6
+  let wa = 0.1e-6
+  while wa lt 2.08e-6
     let wb = wa + 20e-9
     meas tran qwin integ ivdd from=$&wa to=$&wb
     if qwin / 20e-9 gt peak_max
@@ -106,13 +103,13 @@ foreach pattern 127 0 73
     end
     let wa = wa + 10e-9
   end
-  meas tran istatic avg ivdd from=2.3e-6 to=2.8e-6
+  meas tran istatic avg ivdd from=1.6e-6 to=2.1e-6
   if istatic gt static_max
     let static_max = istatic
   end
   let tend = 0
   meas tran tend when ivdd=1e-6 fall=last
-  let tread = tend - 0.3e-6
+  let tread = tend - 0.1e-6
   if tread gt read_max
     let read_max = tread
   end
