@@ -24,7 +24,7 @@ alterparam phase = 0
 reset
 save v(VPP) @r.xdut.x0.rcut[i] @r.xdut.x1.rcut[i] @r.xdut.x2.rcut[i] @r.xdut.x3.rcut[i] @r.xdut.x4.rcut[i] @r.xdut.x5.rcut[i] @r.xdut.x6.rcut[i]
 + v(FCODE0) v(FCODE1) v(FCODE2) v(FCODE3) v(FCODE4) v(FCODE5) v(FLOCK) v(BANK0) v(BANK1) v(BANK2) v(BANK3) v(BANK4) v(BANK5)
-tran 10n 2.6u 0 200n
+tran 10n 2.6u 0 50n
 let ilk0 = @r.xdut.x0.rcut[i]
 let ilk1 = @r.xdut.x1.rcut[i]
 let ilk2 = @r.xdut.x2.rcut[i]

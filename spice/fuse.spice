@@ -12,6 +12,7 @@ XCLN CLAMP ENB VSS VSS sg13_hv_nmos w=2u l=0.45u  $ opens the clamp at once when
 XMCL VPP CLAMP VSS VSS sg13_hv_nmos w=800u l=0.45u ng=80  $ VPP clamp
 XDR CLAMP DLY VSS rhigh w=0.5u l=300u b=0  $ lag: RD waits until the clamp's gate is near VDD
 XDC DLY VSS cap_cmim w=11.5u l=11.5u  $ with XDR
+XDZ DLY ENB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ empties the lag when EN falls, so RD falls at once and the precharge meets no open path
 XRBP RDB DLY VDD VDD sg13_hv_pmos w=4u l=0.45u  $ threshold near vdd - 0.3 V: the clamp is well on; drives XRD
 XRBN RDB DLY VSS VSS sg13_hv_nmos w=0.3u l=5u  $ as XRBP
 XR1P RD1 RDB VDD VDD sg13_hv_pmos w=1u l=0.45u  $ gain stage
