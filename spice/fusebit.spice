@@ -32,6 +32,6 @@ XP1 OUTF OUTR VDD VDD sg13_hv_pmos w=1u l=4u  $ long: restores the losing side s
 XP2 OUTR OUTF VDD VDD sg13_hv_pmos w=1u l=4u  $ as XP1
 XQ1 OUTF EN VDD VDD sg13_hv_pmos w=1u l=0.45u  $ precharge while EN is low
 XQ2 OUTR EN VDD VDD sg13_hv_pmos w=1u l=0.45u  $ precharge while EN is low
-XCF OUTF VSS cap_cmim w=8u l=8u  $ slows the race
-XCR OUTR VSS cap_cmim w=8u l=8u  $ slows the race
+XCF OUTF VSS cap_cmim w=12u l=12u  $ 216 fF: the race outlasts RD's edge (at 96 fF ss_cold seed 10 read an intact link blown)
+XCR OUTR VSS cap_cmim w=12u l=12u  $ 216 fF: the race outlasts RD's edge (at 96 fF ss_cold seed 10 read an intact link blown)
 .ends fusebit
