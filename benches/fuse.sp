@@ -9,8 +9,9 @@ Fuse store: all seven links programmed with strobes, then patterns read back at 
 * at 0.1 us and the outputs are sampled at 1.6 us. Pattern 127 (all blown) is read with VPP at VSS
 * through the tester and pattern 0 (all intact) with VPP open: each link then meets the shared
 * clamp or pin with the most current on the side that must lose (a mixed pattern shares less; 73,
-* code 45 and FLOCK, was read in the design runs). Read transients take steps of at most 3 ns: with 5 ns steps 2 of 50 mismatch runs, and with 20 ns 8 of
-* 20 reads at tt, stopped on a step too small at VPP as RD's driver chain switched.
+* code 45 and FLOCK, was read in the design runs). Read transients take steps of at most 3 ns:
+* with 5 ns steps 2 of 50 mismatch runs, and with 20 ns steps 8 of 20 reads at tt, stopped on a
+* step too small at VPP as RD's driver chain switched.
 let half = vdd_c / 2
 let program_min = 1
 let other_max = 0

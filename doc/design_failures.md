@@ -831,3 +831,15 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   each moved which seeds stopped but none stopped it (2 to 9 of 20).
 - Cause: not found; it comes with the chain's fast edges while the steps are long.
 - Fix: read transients take steps of at most 5 ns: 0 of 20 stopped.
+
+## fuse store, compact cut: one intact link read blown at ss_cold, and stops at 5 ns steps
+- Failed: `signoff sim signoff/bacora_fuse.toml fuse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+  --samples 10 -j 4` on 53916b7 (schematic): ss_cold sample 10 read bit 4 of pattern 0 (intact,
+  VPP open) blown, and ff_hot sample 9 and sf_cold sample 7 stopped on a step too small at VPP
+  with read steps of at most 5 ns (the same row on a50d2cd, one device fewer and so other draws,
+  read every bit right).
+- Cause: the intact read at ss_cold is the narrowest: the race must end after RD's edge; and the
+  step failure of the note above, less often.
+- Fix: 216 fF instead of 96 fF on each latch output (seed 10 read right; ten ss_cold seeds of the
+  scratch read deck read right, ff_hot's largest 20 ns mean 44.1 uA), and read steps of at most
+  3 ns (both stopped runs then completed, 14.6 and 16.1 s of one core).
