@@ -99,3 +99,41 @@ highest voltage while programming on the store's outputs, its only nets that rea
 the store itself has no sg13_lv device), read_us (EN to the last time the store's VDD current falls
 through 1 uA), read_peak_ua (the largest mean of the store's VDD current over 20 ns from EN to 2 us
 after it) and static_na (the store's VDD current 1.5 to 2 us after EN).
+
+## Figures
+
+Schematic, commit cf11664, `signoff sim signoff/bacora_fuse.toml fuse --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 10 -j 4` (runs launched after the bench's comment was
+rewrapped, 12e2efc, read the same deck but for comments). The row fuse_pattern is met on the
+schematic: 50 values from 0 to 0, no run stopped. Ranges over the ten seeds:
+
+| figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| errors (two patterns, 14 bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| program_ma | at least 12 at ss_cold | 17.54 to 17.69 | 15.41 to 15.52 | 18.00 to 18.18 | 16.15 to 16.27 | 17.45 to 17.61 |
+| other_link_ma | at most 0.1 | 3.5e-4 to 3.6e-4 | 2.8e-4 to 2.9e-4 | 3.5e-4 to 3.6e-4 | 3.6e-4 to 3.7e-4 | 2.8e-4 to 2.9e-4 |
+| lv_net_max_v | at most 1.32 | 2.3e-5 | 1.8e-5 | 3.4e-5 | 2.3e-5 | 2.4e-5 |
+| read_us | at most 2 | 0.74 to 0.76 | 1.19 to 1.25 | 0.60 to 0.62 | 0.93 to 0.96 | 0.69 to 0.70 |
+| read_peak_ua | at most 50 | 24.9 to 31.9 | 14.4 to 14.5 | 40.3 to 44.1 | 14.3 to 15.6 | 37.9 to 41.0 |
+| static_na | at most 20 at ff_hot | 7.1 to 8.0 | 51.5 to 95.8 | 3.5 to 3.7 | 20.3 to 23.0 | 3.3 to 3.6 |
+
+static_na at the cold corners is the clamp's gate still charging through its weak pmos 1.5 to 2 us
+after EN (the specification's limit is at ff_hot, where it is 3.7 nA at most); lv_net_max_v is the
+highest voltage on the store's outputs while programming: the store has no sg13_lv device.
+
+Cost: one run at ss_cold (sample 1 of that row) takes 15.3 s of one core (`ngspice -b run.sp`
+in its run folder, pinned to one core); the row's 50 runs took 3.7 min on four cores, 14.2 min of
+user CPU.
+
+A margin check at tt without mismatch (a scratch deck of the bench's drivers, not committed): all
+intact links (1.5 times) read intact at MREAD 10 (300 ohm) and 01 (1000 ohm), all blown links
+(1333 ohm) read blown at both. The thresholds themselves were not measured.
+
+Not met or not run:
+- The device count: 136 against about 120 (above).
+- The design checks were not run on this cut: VPP open at power-up, VPP raised before VDD, EN
+  dropped during a read, the margin reads with mismatch, the highest voltage on any sg13_lv gate of
+  the macro at ff_hot while programming. No planted fault is configured for this bench yet.
+- The clamp does not look at PROG (above); the outputs are low while EN is low, where the logic's
+  comment has the store hold them until the next rising EN (fuse_prog samples them with EN high).
+- The store is not in bacora_top, and has no layout.
