@@ -1,25 +1,24 @@
 .subckt fuse VPP PROG0 PROG1 PROG2 PROG3 PROG4 PROG5 PROG6 FSEL MREAD0 MREAD1 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 FCODE0 FCODE1 FCODE2 FCODE3 FCODE4 FCODE5 FLOCK VDD VSS blown0=0 blown1=0 blown2=0 blown3=0 blown4=0 blown5=0 blown6=0 link=1
 * blown0..6 and link pass each bit's stand-in link state down (benches only, see fusebit)
 
-* enable and read timing: while EN is low the latches' outputs are held at VSS and their header
-* is off. When EN rises a weak pmos charges the VPP clamp's gate; once that gate crosses the
-* threshold of XRB, RD opens the isolation devices, and one inverter later the header starts the
-* race with a sharp edge
-XEIP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.45u  $ input inverter, drives the fourteen resets
-XEIN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ input inverter, drives the fourteen resets
+* enable and read timing: while EN is low the latches are precharged and the clamp is off. When
+* EN rises a weak pmos charges the VPP clamp's gate (and its replica's); once that gate is near VDD,
+* the lag XDR-XDC crosses the threshold of XRB and three inverters raise RD with a sharp edge
+XEIP ENB EN VDD VDD sg13_hv_pmos w=1u l=0.45u  $ input inverter
+XEIN ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u  $ input inverter
 XCLP CLAMP ENB VDD VDD sg13_hv_pmos w=1.2u l=1u  $ weak: spreads the clamp gate's charge over a few hundred ns
 XCLN CLAMP ENB VSS VSS sg13_hv_nmos w=2u l=0.45u  $ opens the clamp at once when EN falls
 XMCL VPP CLAMP VSS VSS sg13_hv_nmos w=800u l=0.45u ng=80  $ VPP clamp
 XDR CLAMP DLY VSS rhigh w=0.5u l=300u b=0  $ lag: RD waits until the clamp's gate is near VDD
 XDC DLY VSS cap_cmim w=11.5u l=11.5u  $ with XDR
 XDZ DLY ENB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ empties the lag when EN falls, so RD falls at once and the precharge meets no open path
-XRBP RDB DLY VDD VDD sg13_hv_pmos w=4u l=0.45u  $ threshold near vdd - 0.3 V: the clamp is well on; drives XRD
+XRBP RDB DLY VDD VDD sg13_hv_pmos w=4u l=0.45u  $ weak pull-down: a high threshold, so RD waits for the lag; drives XR1
 XRBN RDB DLY VSS VSS sg13_hv_nmos w=0.3u l=5u  $ as XRBP
 XR1P RD1 RDB VDD VDD sg13_hv_pmos w=1u l=0.45u  $ gain stage
 XR1N RD1 RDB VSS VSS sg13_hv_nmos w=0.5u l=0.45u  $ gain stage
 XR2P RDB2 RD1 VDD VDD sg13_hv_pmos w=3u l=0.45u  $ gain stage
 XR2N RDB2 RD1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u  $ gain stage
-XRDP RD RDB2 VDD VDD sg13_hv_pmos w=20u l=0.45u  $ drives the eight isolation gates: a sharp edge
+XRDP RD RDB2 VDD VDD sg13_hv_pmos w=20u l=0.45u  $ drives the fourteen isolation gates: a sharp edge
 XRDN RD RDB2 VSS VSS sg13_hv_nmos w=4u l=0.45u  $ closes them when EN falls
 
 * seven bits, read together; the reference sides share SRC
@@ -31,8 +30,9 @@ X4 VPP PROG4 RD EN OF4 OR4 SRC VDD VSS fusebit blown={blown4} link={link}
 X5 VPP PROG5 RD EN OF5 OR5 SRC VDD VSS fusebit blown={blown5} link={link}
 X6 VPP PROG6 RD EN OF6 OR6 SRC VDD VSS fusebit blown={blown6} link={link}
 
-* shared reference: one isolation device of seven bits' width, then seven times the conductance of
-* 1000 ohm (high margin), with 1222 ohm more for the normal read (550) and 660 more for the low (300)
+* shared reference: the seven reference sides meet at SRC, then the clamp's replica, then seven
+* times the conductance of 1000 ohm (high margin), with a 1222 ohm branch in parallel for the normal
+* read (550 ohm) and a 660 ohm branch more for the low margin (300 ohm), each scaled by seven
 XRC SRC CLAMP RN VSS sg13_hv_nmos w=800u l=0.45u ng=80  $ the clamp's replica: the seven reference currents meet the clamp's resistance as the seven link currents do
 XRH RN VSS VSS rppd w=5u l=2.5u b=0  $ 1000/7 ohm
 XRN RN RNS VSS rppd w=5u l=2.87u b=0  $ 1222/7 ohm less the switch

@@ -11,7 +11,7 @@ RBLOWN VPP D {blown > 0 ? blown : 1e12}
 
 * program device, its gate at VPP through a resistive level shifter: no latch that could settle on
 * while VDD is down, since PROG cannot rise above VDD
-XMP D PG VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8  $ PG_W
+XMP D PG VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8  $ gate at VPP: 15.4 mA through the link at ss_cold and VPP 2.375 V (fuse bench)
 XLN PGB PROG VSS VSS sg13_hv_nmos w=1u l=0.45u  $ 26 uA at ss_cold against the 12 uA of XRU
 XRU VPP PGB VSS rhigh w=0.5u l=70u b=0  $ PGB held at VPP unless PROG is high
 XLP PG PGB VPP VPP sg13_hv_pmos w=2u l=0.45u  $ PG to VPP
