@@ -101,6 +101,17 @@ banks of the extracted core at the model's fit and check codes. With EN low the 
 tt, from the same run's transient before enable (`current.idle_na`), and its operating point
 converges without ngspice's transient fallback at every corner (the run notes none).
 
+The fuse-backed code store is built as a block of its own, not yet in the macro: seven one-time-programmable
+links (the kit's rsil), each with an sg13_hv program device, a resistive level shifter and a sense latch
+that races the link against a shared rppd reference at each rising EN (`spice/fuse.spice`,
+`spice/fusebit.spice`, 136 sg13_hv transistors, schematic). Its configuration,
+`signoff/bacora_fuse.toml`, judges the locked row fuse_pattern (bits read wrong after a pattern is
+written and read back, ten seeds; signoff runs it at tt, as the lock names no corners for it); at the
+five corners, `signoff sim signoff/bacora_fuse.toml fuse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
+--samples 10` on commit cf11664 read all 50 runs right. `doc/fuse.md` has its ports, circuit, bench and
+figures; what it lacks (the macro's ports, its design checks, a planted fault, the programming logic)
+is on the pending list.
+
 The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (221 devices, 22
 ports) and the core's clock; its last line in the same run is `SIGNOFF PASS`. Its area is 182,561 um2
 (the GDS's bounding box, as that configuration reports it; reported only). The project's layout
@@ -233,7 +244,7 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | command | what it does |
 |---|---|
 | `make setup typical` | installs the Python tools, draws the core, then runs the whole circuit at typical: clock frequency, supply current and start-up |
-| `make setup test` | the project's tests: the unit tests, the LU.b and wide-metal measures of the drawn core, `signoff run` on `signoff/bacora_core.toml` and `signoff/bacora.toml`, and the pending list |
+| `make setup test` | the project's tests: the unit tests, the LU.b and wide-metal measures of the drawn core, `signoff run` on `signoff/bacora_core.toml`, `signoff/bacora.toml` and `signoff/bacora_fuse.toml`, and the pending list |
 | `make layout` | draws the core into `build/layout/core.gds` (`layout/core.tcl`, with the bent resistors from the kit's PCells) |
 | `make plot` | `doc/core_layout.png` from the drawn core |
 | `make checks` | the design checks that no row holds: conveyor cell, banks, growth from 1 mV, the oscillation condition against Mp's reach, comparator, start and bias blocks |
@@ -268,5 +279,5 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | `rtl/`, `tb/` | `trim_search.sv`, the trim search; its Icarus benches (`reset_tb.sv`, `trim_search_tb.sv`) and the d_cosim wrapper |
 | `flow/` | `config.mk` and `constraint.sdc` for the stock OpenROAD flow |
 | `tests/` | unit tests of the measurement and search code and of the layout measures; `tests/cases/` holds hand-written inputs, `tests/faults/` the planted faults |
-| `signoff/` | `bacora.toml` (kind models, every row), `bacora_core.toml` (kind analog, the drawn core), the locked limits and the pending list |
+| `signoff/` | `bacora.toml` (kind models, every row), `bacora_core.toml` (kind analog, the drawn core), `bacora_fuse.toml` (kind models, the fuse store's row), the locked limits and the pending list |
 | `doc/` | the datasheet, the design review, the design failure notes, the crossings record, and the plots with their generator `plots.py` |
