@@ -204,7 +204,12 @@ Since then (commit b18708b) the searches run the predicted code and its neighbou
 the model bench runs its first fifteen runs in one round; a drawn core with fewer fingers is the lever
 left (369 of the 540 transistors are the core's fingers, each extracted as a device; with those in
 parallel merged, a scratch copy of the clock run took 64.8 s in place of 99.3 s). The steps are in
-`doc/design_failures.md` ("sim: run cost").
+`doc/design_failures.md` ("sim: run cost"). On the same machine a clean clone of commit f92c754 (the
+fifth attempt, the signal ground's start-up hold and the fuse store's configuration), empty HOME,
+nothing else running, took 61.5 min and 404.2 min of user CPU, exit 0: `SIGNOFF PASS` for the drawn
+core, `SIGNOFF OPEN` for `signoff/bacora.toml` (22 of 26 rows met, the 4 open ones on the pending
+list, 4 of 4 faults caught) and `SIGNOFF PASS` for `signoff/bacora_fuse.toml`. The commit after it
+changes only this paragraph and the pending list's wording; its own run is the last one made.
 
 The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
 are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was
