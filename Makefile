@@ -2,7 +2,7 @@ CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
 .PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
-	model logic reset flow production params plots classa drift_codes yield mismatch iref
+	model logic reset flow production params plots classa drift_codes yield mismatch iref parts
 
 all: test
 
@@ -45,6 +45,11 @@ classa: layout
 # the drift over the box at codes 2, 36 and 61 at each sign-off corner (outside CI)
 drift_codes: layout
 	signoff sim benches/design.toml drift_codes --corner tt,ss_cold,ff_hot
+
+# eight fixed samples at ss and ff: each trimmed at 27 C and 1.2 V and held over the box, and the
+# range's binding end where the clock is slowest (ss, 1.08 V) and fastest (ff, 0 C, 1.32 V) (outside CI)
+parts: layout
+	signoff sim benches/design.toml parts_drift parts_range
 
 # range and duty over fixed seeds at the extreme corners: mean, sigma and the margin to each limit in
 # sigma; a sample whose run gave no value counts as a failure (outside CI)

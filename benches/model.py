@@ -97,6 +97,9 @@ def resonance(code, temp, vdd, netlist):
 .param vdd={vdd}
 {fixture}
 I_probe 0 xdut.v2 dc 0 ac 1
+* the enabled circuit also balances with the signal ground's start-up hold still set (VG near a
+* quarter of VDD): the solver is steered to the running state, which the transient start reaches
+.nodeset v(xdut.vg)={vdd / 2}
 .control
 op
 ac dec 4000 40k 250k

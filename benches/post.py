@@ -72,6 +72,8 @@ def trim_range():
     f_high = measure.clock_frequency(run["time"][after], run["clk"][after], supply(), CYCLES)
     say("freq_code2_khz", f_low / 1e3)
     say("freq_code61_khz", f_high / 1e3)
+    say("bottom_spare_pct", (100e3 - f_low) / 100e3 * 100)
+    say("top_spare_pct", (f_high - 100e3) / 100e3 * 100)
     say("spare_pct", min(100e3 - f_low, f_high - 100e3) / 100e3 * 100)
 
 

@@ -5,7 +5,7 @@ set n_r3b 8
 set r_unit 98.2
 set n_c1 13
 set n_c2 14
-set c_unit 12.10
+set c_unit 11.95
 # rows of c1 and c2 units, common centroid
 set c_pattern {C1 C2 C2 C1}
 
@@ -469,10 +469,10 @@ foreach k {5 4 3 2 1 0} {
     lappend nmos [n N[expr {$k + 1}] G$k $low 40 0.5 8] [n H$k T$k VSS 0.5 0.13] [n G$k H$k VSS 0.5 0.13]
     lappend pmos [p H$k T$k VDD 1 0.13] [p G$k H$k VDD 1 0.13]
 }
-lappend nmos [turn [bent A NH rppd 34.51 11]] [turn [bent NH N6 rhigh 25.5 0]]
+lappend nmos [turn [bent A NH rppd 26.52 11]] [turn [bent NH N6 rhigh 40.74 0]]
 set long {}
 set short {}
-foreach k {5 4 3 2 1 0} l {264.60 132.30 66.15 33.08 16.54 8.27} {
+foreach k {5 4 3 2 1 0} l {296.13 148.07 74.04 37.02 18.52 9.26} {
     set r [turn [rppd N[expr {$k + 1}] [expr {$k ? "N$k" : "B"}] $l]]
     if {$k == 5} {lappend long $r} else {lappend short $r}
 }

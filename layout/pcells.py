@@ -8,8 +8,8 @@ import pya
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
     ("rppd", "0.5u", "43.6u", 1),
-    ("rppd", "0.5u", "34.51u", 11),
-    ("rhigh", "0.5u", "25.5u", 0),
+    ("rppd", "0.5u", "26.52u", 11),
+    ("rhigh", "0.5u", "40.74u", 0),
 ]
 
 base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")

@@ -37,35 +37,35 @@ XR3B_7 R3B_N6 R3B_N7 VSS rppd w=0.5u l=98.2u b=0
 XR3B_8 R3B_N7 VG VSS rppd w=0.5u l=98.2u b=0
 * r3 = 1.3 r4 starts it where the conveyors lag least; mp takes r3b down as the amplitude grows
 
-* integrating capacitors from one 12.10 um cmim unit, 0.22 pF each
+* integrating capacitors from one 11.95 um cmim unit, 0.214 pF each
 * the lead resistors cancel the conveyors' lag: omega rc c equals rc / r at the oscillation, so the lead tracks the code
 XRC1 V1 P1 VSS rppd w=0.5u l=43.6u b=1  $ 45 kohm lead: the measured lag over 2 omega c, with the drawn core's node capacitance
 XRC2 V2 P2 VSS rppd w=0.5u l=43.6u b=1  $ as XRC1
-XC1_1 P1 VSS cap_cmim w=12.10u l=12.10u  $ c1: thirteen units, 3.2 pF with the kick capacitor's 0.3 pF on V1
-XC1_2 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_3 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_4 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_5 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_6 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_7 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_8 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_9 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_10 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_11 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_12 P1 VSS cap_cmim w=12.10u l=12.10u
-XC1_13 P1 VSS cap_cmim w=12.10u l=12.10u
-XC2_1 P2 VSS cap_cmim w=12.10u l=12.10u  $ c2: fourteen units, 3.1 pF: codes 2 and 61 both past 100 kHz at ff_hot and ss_cold with mismatch, with the drawn core's wiring
-XC2_2 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_3 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_4 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_5 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_6 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_7 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_8 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_9 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_10 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_11 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_12 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_13 P2 VSS cap_cmim w=12.10u l=12.10u
-XC2_14 P2 VSS cap_cmim w=12.10u l=12.10u
+XC1_1 P1 VSS cap_cmim w=11.95u l=11.95u  $ c1: thirteen units, 3.1 pF with the kick capacitor's 0.3 pF on V1
+XC1_2 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_3 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_4 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_5 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_6 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_7 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_8 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_9 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_10 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_11 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_12 P1 VSS cap_cmim w=11.95u l=11.95u
+XC1_13 P1 VSS cap_cmim w=11.95u l=11.95u
+XC2_1 P2 VSS cap_cmim w=11.95u l=11.95u  $ c2: fourteen units, 3.0 pF: codes 2 and 61 both past 100 kHz with mismatch at 0 and 85 C and 1.08 and 1.32 V, with the drawn core's wiring
+XC2_2 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_3 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_4 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_5 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_6 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_7 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_8 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_9 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_10 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_11 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_12 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_13 P2 VSS cap_cmim w=11.95u l=11.95u
+XC2_14 P2 VSS cap_cmim w=11.95u l=11.95u
 .ends core

@@ -1,18 +1,18 @@
 .subckt rbank A B T0 T1 T2 T3 T4 T5 VDD VSS
-* fixed part at the signal end, 301 kohm: the conveyors compress the span at the high codes, so the
-* step is 4.2 kohm, 1.40% of R at code 63 and 0.74% at code 0, for frequency steps near 0.9%
-* (0.96% from code 55 to 56 at ss_cold, 0 C and 1.08 V, where the bit-3 carry meets the compression)
-XRF A NH VSS rppd w=0.5u l=34.51u b=11  $ 217 kohm
-XRH NH N6 VSS rhigh w=0.5u l=25.5u b=0  $ 84 kohm of rhigh, a fifth of R at code 36: its -2300 ppm/K takes up most of the conveyors' drift
+* fixed part at the signal end, 298 kohm: the step is 4.7 kohm, 1.58% of R at code 63 and 0.79% at
+* code 0, so that codes 2 and 61 reach past 100 kHz with mismatch at the box's corners, not only at
+* 27 C and 1.2 V; the conveyors compress the span at the high codes
+XRF A NH VSS rppd w=0.5u l=26.52u b=11  $ 166 kohm
+XRH NH N6 VSS rhigh w=0.5u l=40.74u b=0  $ 132 kohm of rhigh, a third of R at code 36: its -2300 ppm/K takes up the drift of the conveyors and the amplitude loop at 85 C and 1.08 V
 * 0.5 um wide: least distributed capacitance at the conveyor's X node
 
-* binary segments at the vg end, each its weight of 4.2 kohm plus one switch's typical 144 ohm
-XR5 N6 N5 VSS rppd w=0.5u l=264.60u  $ 32 steps plus a switch
-XR4 N5 N4 VSS rppd w=0.5u l=132.30u  $ 16 steps plus a switch
-XR3 N4 N3 VSS rppd w=0.5u l=66.15u  $ 8 steps plus a switch
-XR2 N3 N2 VSS rppd w=0.5u l=33.08u  $ 4 steps plus a switch
-XR1 N2 N1 VSS rppd w=0.5u l=16.54u  $ 2 steps plus a switch
-XR0 N1 B VSS rppd w=0.5u l=8.27u  $ 1 step plus a switch
+* binary segments at the vg end, each its weight of 4.7 kohm plus one switch's typical 144 ohm
+XR5 N6 N5 VSS rppd w=0.5u l=296.13u  $ 32 steps plus a switch
+XR4 N5 N4 VSS rppd w=0.5u l=148.07u  $ 16 steps plus a switch
+XR3 N4 N3 VSS rppd w=0.5u l=74.04u  $ 8 steps plus a switch
+XR2 N3 N2 VSS rppd w=0.5u l=37.02u  $ 4 steps plus a switch
+XR1 N2 N1 VSS rppd w=0.5u l=18.52u  $ 2 steps plus a switch
+XR0 N1 B VSS rppd w=0.5u l=9.26u  $ 1 step plus a switch
 
 * shunt switches: channel near vg gets vdd/2 of drive, 260 ohm at ss_cold
 XS5 N6 G5 N5 VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ 260 ohm at ss_cold
