@@ -38,6 +38,5 @@ XMCL G G VG VSS sg13_lv_nmos w=1u l=1u
 
 * amplitude device across r3b, n-well at vg
 XMP T3 G MS VG sg13_lv_pmos w=24u l=2u  $ wide: at ss and 85 C it holds with G 0.2 V below vg, and G's ripple is smaller
-XRS MS VG VSS rppd w=0.5u l=38.76u b=4
-* 100 kohm in series bounds mp's reach and flattens its exponential control
+XRS MS VG VSS rppd w=0.5u l=9.69u b=4  $ 25 kohm: bounds mp's reach, and leaves it enough to hold at code 61 at ss, 85 C and 1.08 V
 .ends ampctl
