@@ -286,3 +286,8 @@ work beyond it; its findings are covered as below as each part is built.
        with their release forms. Not met: the README gives the time and what the rest would take.
      - The README's run cost (a clean-clone run with its commit, and ``benches/run_cost.py``),
        ``accuracy`` (make accuracy, outside CI)
+   * - R3-D7
+     - serious
+     - Mismatched parts at the box's corners: drift -4.16%, f(61) 91.7 kHz at ss, 85 C, 1.08 V.
+     - Mp's series resistor 25 kohm, rhigh a third of R(36), 4.7 kohm step, 11.95 um C unit.
+     - ``make parts``

@@ -12,7 +12,7 @@ generators, and every sign-off bench simulates its extraction.
 Two additions to the reference's circuit set the frequency by the passives. An rppd lead resistor in
 series with C1 and with C2 cancels the conveyors' lag: its lead, omega Rc C, equals Rc / R at the
 oscillation, so it tracks the code and the passive corners as the lag does. A series rhigh section of a
-fifth of R at the reset code in both banks takes up, with its -2300 ppm/K, most of the drift that the
+third of R at the reset code in both banks takes up, with its -2300 ppm/K, the drift that the
 conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Block diagram
@@ -28,7 +28,7 @@ conveyors and the amplitude loop add between 0 and 85 C.
                        ^ CC3.Z
     V2 ----> CC3.Y ;  CC3.X = X3 --- R4 --- VG
     X3 ----> CC2.Y ;  CC2.X = X2 --- R2 bank --- VG ;  CC2.Z ----> V1
-    V1 --- Rc --- C1 --- VSS    V2 --- Rc --- C2 --- VSS    V2 --- R3a --- T3 --- R3b --- VG ;  Mp + 100k from T3 to VG
+    V1 --- Rc --- C1 --- VSS    V2 --- Rc --- C2 --- VSS    V2 --- R3a --- T3 --- R3b --- VG ;  Mp + 25k from T3 to VG
     ampctl: |V2 - VG| and |X3 - VG| --> integrator --> gate of Mp        comp: V2 against VG --> CLK
 ```
 
@@ -42,64 +42,80 @@ conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 25d2c88 with an empty HOME (`signoff run
-signoff/bacora.toml` inside it; the tables it leaves in `build/signoff/bacora/spec`), the core being the
-extracted layout in every bench (the bias, signal ground, amplitude loop, start block and comparator
-are schematics). In that run the logic bench gave no value: the clone's path had upper case, which
-ngspice lowercased in the name of the compiled logic, so the logic never started; the runner now
-copies the logic into each run's folder under a lower-case name (`bacora/production.py`,
-doc/design_failures.md), and the logic_bench figure is from `signoff sim signoff/bacora.toml logic
---out` into a scratch folder whose path has upper case, on the commit that does so. Every other locked row is met, and the
-project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
-line in the same run is `SIGNOFF PASS`. Rows whose figure names another run come from it: since
-commit 37dd4bb the signal ground holds its output device off until its own bias is up, which changed
-the start-up, the loop's phase margin by 0.3 deg, and every mismatch draw after it (range, duty).
+Figures from `signoff run signoff/bacora.toml` on a working copy of commit 8171176 before its
+model bench's nodeset (below), with an empty build folder (the tables it leaves in
+`build/signoff/bacora/spec`), the core being the extracted layout in every bench (the bias, signal
+ground, amplitude loop, start block and comparator are schematics). In that run the model bench's ac
+run at ss_cold, code 0, found a second balance of the enabled circuit, with the signal ground's
+start-up hold still set, and gave no value; 8171176 steers that operating point to the running state
+with a nodeset on VG, so the model rows (model_freq, model_code, trim_step, trim_monotonic,
+model_bend, amplitude_codes) are from `signoff sim signoff/bacora.toml model --corner
+tt,ss_cold,ff_hot` on 8171176 (`make params`). Commit e690828 has the circuits and benches of
+8171176 but for the amploop bench's longer run at code 2. Every locked row is met, and the project's
+rows that the core misses stand in `signoff/pending`. `signoff run signoff/bacora_core.toml` on
+8171176's drawn core ends in `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 100.87 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.28 kHz (120.78 kHz at ff_hot) | ss_cold | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 100.21 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 80.67 kHz (123.73 kHz at ff_hot) | ss_cold | met |
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
-| startup_time | at most 200 us | 131.5 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.164% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 47.0 deg (signal ground; `signoff sim signoff/bacora.toml loops` on 37dd4bb) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 46.77% (range 46.77 to 51.47%; `signoff sim signoff/bacora.toml range duty` on 37dd4bb) | ss_cold | met |
-| trim_error | -0.8 to 0.8% | -0.287% (code 10) | ff_hot | met (tt -0.018% at code 35, ss -0.247% at code 55) |
-| trim_neighbours | at least 0% | 0.190% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +0.88% (sample 7; the same run) | ff_hot | met (ss_cold +1.98%) |
-| drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
-| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.246% | ff_hot | met |
+| startup_time | at most 200 us | 112.8 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.116% | ss_cold | met |
+| loop_phase_margin | at least 45 deg | 47.1 deg (signal ground, code 36) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 46.88% (range 46.88 to 51.50%) | ss_cold | met |
+| trim_error | -0.8 to 0.8% | +0.235% (code 55) | ss_cold | met (tt +0.207% at code 36, ff +0.113% at code 12) |
+| trim_neighbours | at least 0% | 0.572% | tt | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.91% (sample 1) | ff_hot | met (ss_cold +3.16%, sample 7) |
+| drift | -4 to 4% | -1.74% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.87% at 85 C, 1.08 V, ss_cold -1.34% at 0 C, 1.08 V) |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.239% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
-| model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
+| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| model_bank (the project's own row) | -0.25 to 0.25% | -0.150% | ff_hot | met |
 | clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
-| clock_high_time, clock_low_time | at least 40% of the period | 49.4%, 48.6% | ff_hot, tt | met |
-| hold_offset: V2 against VG while held | at most 5 mV | 1.01 mV (`signoff sim signoff/bacora.toml startup` on 37dd4bb) | ss_cold | met (tt 0.84 mV, ff_hot 0.78 mV) |
-| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.084% (code 47) | ss_cold | pending (tt 0.950%, ff_hot 0.931%) |
-| trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
-| model_bend: model at codes 52 and 58 | -1 to 1% | -2.42% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
-| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.8% (code 61) | ff_hot | pending (tt +19.6%, ss_cold +34.4%) |
+| clock_high_time, clock_low_time | at least 40% of the period | 49.3%, 48.3% | ss_cold | met |
+| hold_offset: V2 against VG while held | at most 5 mV | 1.04 mV | ss_cold | met (tt 0.93 mV, ff_hot 0.82 mV) |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -0.415% | ff_hot | met (tt -0.14%, ss_cold -0.05%) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.204% (code 55) | ss_cold | pending (tt 1.102%, ff_hot 1.064%) |
+| trim_monotonic: smallest step | at least 0% | -0.776% (code 62) | ff_hot | pending (tt +0.75%, ss_cold +0.73%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +36.7% (code 61) | ff_hot | pending (tt +16.0%, ss_cold +26.3%) |
+
+The untrimmed_range and drift rows hold the three corner parts and the range row's ten seeds at 27 C
+and 1.2 V. Parts with mismatch away from that point are a design run outside CI, `make parts` (rows
+in `benches/design.toml`, eight fixed seeds at ss and at ff, extracted core): each sample trimmed at
+27 C and 1.2 V by the search and held over the box, and the range's binding end where the clock is
+slowest and fastest. On commit 8171176's circuit (`signoff sim benches/design.toml parts_drift
+parts_range`; parts_drift on a working copy of it before the model bench's nodeset, which that bench
+does not use):
+
+| row | limit | worst value | where | status |
+|---|---|---|---|---|
+| parts_drift: each sample trimmed at 27 C, 1.2 V and held over the box | -4 to 4% | -2.84% (sample 4, code 8) | ff, bcs, 85 C, 1.08 V | met (64 values, -2.84 to +1.50%) |
+| parts_range_top: f(61) above 100 kHz at ss, wcs, 1.08 V, 0 and 85 C | at least 0% | +1.80% (sample 7) | ss, 0 C | met (+2.57% at 85 C) |
+| parts_range_bottom: f(2) below 100 kHz at ff, bcs, 0 C, 1.32 V | at least 0% | +2.19% (sample 1) | ff | met |
 
 The model bench prints the steps of f(code) at its corner's own temperature and supply, from its
 transistor runs (codes 0, 2, 16, 32, 36, 48, 52, 56, 58, 60, 61, 63 and the searched codes) and the
 schematic bank's R at every code (`bacora/steps.py`: log f linear in log R between run codes, the bank
 carrying the carries). The class-A rule, the drift at codes 2, 36 and 61 and the clock's move with
-IREF are design runs outside CI (`make classa`, `make drift_codes`, `make iref`), as is `make yield`,
-whose range runs over 100 seeds give 2.69 sigma of spare at ss_cold and 2.36 sigma at ff_hot, where
-two seeds miss, and whose duty runs over 100 seeds give 3.98 sigma at ss_cold and 5.93 sigma at
-ff_hot (commit 25d2c88); their figures stand in `signoff/pending`. A trial core
+IREF are design runs outside CI (`make classa`, `make drift_codes`, `make iref`, each run on commit
+8171176), as is `make yield`, whose range runs over 100 seeds gave 2.69 sigma of spare at ss_cold and
+2.36 sigma at ff_hot, where two seeds missed, and whose duty runs over 100 seeds gave 3.98 sigma at
+ss_cold and 5.93 sigma at ff_hot (commit 25d2c88, the circuit before 8171176; not run since); their
+figures stand in `signoff/pending`. A trial core
 with R1 to R4 twice and C1, C2 half met the class-A rule, the hold, 0.85 to 0.86% steps and a drift
 within -1.82%, but one mismatch seed in ten stopped oscillating, and a trial bias for the conveyors
 held the clock within 0.38% over IREF but left the range and drift unproven: neither is landed
 (`doc/design_failures.md`).
 
 model_bank holds the model's trim bank, which the model takes from the schematic, against the drawn
-banks of the extracted core at the model's fit and check codes. With EN low the macro draws 48.3 nA at
+banks of the extracted core at the model's fit and check codes. With EN low the macro draws 48.4 nA at
 tt, from the same run's transient before enable (`current.idle_na`), and its operating point
-converges without ngspice's transient fallback at every corner (the run notes none).
+converges without ngspice's transient fallback at every corner without mismatch; of the mismatch
+runs, one (range, ss_cold, sample 6) fell back to it, as the run notes.
 
 The fuse-backed code store is built as a block of its own, not yet in the macro: seven one-time-programmable
 links (the kit's rsil), each with an sg13_hv program device, a resistive level shifter and a sense latch
@@ -113,7 +129,7 @@ figures; what it lacks (the macro's ports, its design checks, a planted fault, t
 is on the pending list.
 
 The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (221 devices, 22
-ports) and the core's clock; its last line in the same run is `SIGNOFF PASS`. Its area is 182,561 um2
+ports) and the core's clock; its last line on the drawn core of 8171176 is `SIGNOFF PASS`. Its area is 198,405 um2
 (the GDS's bounding box, as that configuration reports it; reported only). The project's layout
 measures of the drawn core, both in `make test`, find every part of N+ within 6.25 um of a substrate
 tie (LU.b, `make latchup`), and no space under the wide-metal limits (`make widemetal`): Metal5 is
@@ -128,18 +144,19 @@ applies each to a copy and requires its row to fail.
 
 Design checks that no row holds, from the schematic core unless said otherwise: the drift at code 36
 at tt by contributor (before the rhigh section: passives -0.83%, conveyors -2.12%, amplitude loop
--1.11%, switches and the rest -0.06% at 85 C; with a fifth of R as rhigh the total is -1.56% at 85 C
-and +0.50% at 0 C), and Vx/Vy of -0.974 at VG and -0.949 at -100 mV at tt (cell bench). The
-oscillation bench (`make checks`; `signoff sim signoff/bacora.toml oscillation --corner
-tt,ss_cold,ff_hot` on commit 6bf4da6, whose C1 and C2 are 1.7% smaller than on 18a55cd, extracted
-core) reads the R3/R4 at which the running core holds
-from V2 and T3, and Mp's reach with its gate tied to VSS: the condition is 1.07, 0.95 and 0.68 at codes
-0, 36 and 63 at tt, 1.10, 1.00 and 0.78 at ss_cold, and 1.03, 0.86 and 0.67 at ff_hot, against a
-reach of 0.66 to 0.67. Mp covers it with 22.6 to 38.8% to spare at codes 0 and 36, but with 2.2% at
-tt, 13.9% at ss_cold and 0.4% at ff_hot at code 63, where the amplitude is 128, 138 and 182 mV: at
-ff_hot the amplitude loop loses its hold above code 48 (model bench on 18a55cd, 157 mV at code 56). The amplitude
-loop's ripple at Mp's gate, 109 to 183 mV peak-to-peak in the runs of doc/design_failures.md, misses its
-5 mV target. These stand in `signoff/pending`; `doc/design_failures.md` records each failure, its cause
+-1.11%, switches and the rest -0.06% at 85 C; with a fifth of R as rhigh, the section before commit
+8171176, the total was -1.56% at 85 C and +0.50% at 0 C), and Vx/Vy of -0.974 at VG and -0.949 at
+-100 mV at tt (cell bench). The oscillation bench (`make checks`; `signoff sim signoff/bacora.toml
+oscillation amploop --corner tt,ss_cold,ff_hot` on 8171176's circuit, extracted core) reads the
+R3/R4 at which the running core holds from V2 and T3, and Mp's reach with its gate tied to VSS: at
+ff_hot the condition is 1.05, 0.86 and 0.56 at codes 0, 36 and 63 against a reach of 0.55, and V2
+is 145 mV at code 63; at tt and ss_cold it gives no figure, since with Mp behind 25 kohm the
+oscillation at code 0 dies within two cycles once the gate is tied. The amplitude loop's ripple at
+Mp's gate is 125, 98 and 74 mV peak-to-peak at codes 2, 36 and 61 at tt and 67, 52 and 41 mV at
+ff_hot (amploop bench, same run) against its 5 mV target; at ss_cold the bench gives no figure,
+since the core's cycles alternate at code 2 (105.8 and 114.8 mV every other cycle, and CLK's period
+16.49 and 16.60 us in a scratch run), which they do at ss's low and middle codes, where no ss part
+trims (`doc/design_failures.md`). These stand in `signoff/pending`; `doc/design_failures.md` records each failure, its cause
 and what was tried, `doc/crossings.md` the crossing runs, and `doc/design_review.rst` the review cases
 with the runs that cover them. The datasheet, `doc/datasheet.md`, gives the figures at each corner, the
 frequency before and after trim, the model against the transistors and the production procedure.
@@ -259,6 +276,7 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | `make classa` | each class-A branch's least current over a settled cycle against its mean (VG's source and fold, each conveyor's X stage, copy and Z mirror) at codes 2, 36 and 61, on the schematic core, outside CI |
 | `make drift_codes` | the drift over the box (0 and 85 C, 1.08 and 1.32 V) at codes 2, 36 and 61 at each sign-off corner, outside CI |
 | `make iref` | the clock at the reset code with IREF at 0.8, 1.0 and 1.2 uA at each sign-off corner, outside CI (`iref_parts` in `benches/design.toml` feeds one block's bias lines at a time from a second reference) |
+| `make parts` | eight fixed mismatch seeds at ss and at ff: each trimmed at 27 C and 1.2 V by the search and held over the box, and f(61) at ss, 1.08 V and f(2) at ff, 0 C, 1.32 V against 100 kHz (rows in `benches/design.toml`), outside CI |
 | `make yield` | the range and duty benches over 100 fixed seeds at ss_cold and ff_hot, with each row's mean, sigma and margin in sigma (`bacora/yield_stats.py`); `SAMPLES=` and `CORNERS=` change the run, outside CI |
 | `make mismatch` | each device group's share of a range run's frequency: the group's mismatch held at the kit's nominal while every other device keeps its draw of the same seed (`benches/mismatch_groups.py`), outside CI |
 | `make latchup`, `make widemetal` | the project's own layout measures on the drawn core: LU.b, and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |

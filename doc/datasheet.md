@@ -67,44 +67,46 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 25d2c88 with an empty HOME (`signoff run
-signoff/bacora.toml` inside it; the tables it leaves in `build/signoff/bacora/spec`), the core being the
-extracted layout in every bench (the bias, signal ground, amplitude loop, start block and comparator
-are schematics). In that run the logic bench gave no value: the clone's path had upper case, which
-ngspice lowercased in the name of the compiled logic, so the logic never started; the runner now
-copies the logic into each run's folder under a lower-case name (`bacora/production.py`,
-doc/design_failures.md), and the logic_bench figure is from `signoff sim signoff/bacora.toml logic
---out` into a scratch folder whose path has upper case, on the commit that does so. Every other locked row is met, and the
-project's rows that the core misses stand in `signoff/pending`. `signoff/bacora_core.toml`'s last
-line in the same run is `SIGNOFF PASS`.
+Figures from `signoff run signoff/bacora.toml` on a working copy of commit 8171176 before its
+model bench's nodeset (below), with an empty build folder (the tables it leaves in
+`build/signoff/bacora/spec`), the core being the extracted layout in every bench (the bias, signal
+ground, amplitude loop, start block and comparator are schematics). In that run the model bench's ac
+run at ss_cold, code 0, found a second balance of the enabled circuit, with the signal ground's
+start-up hold still set, and gave no value; 8171176 steers that operating point to the running state
+with a nodeset on VG, so the model rows (model_freq, model_code, trim_step, trim_monotonic,
+model_bend, amplitude_codes) are from `signoff sim signoff/bacora.toml model --corner
+tt,ss_cold,ff_hot` on 8171176 (`make params`). Commit e690828 has the circuits and benches of
+8171176 but for the amploop bench's longer run at code 2. Every locked row is met, and the project's
+rows that the core misses stand in `signoff/pending`. `signoff run signoff/bacora_core.toml` on
+8171176's drawn core ends in `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 100.87 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 83.28 kHz (120.78 kHz at ff_hot) | ss_cold | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 100.21 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 80.67 kHz (123.73 kHz at ff_hot) | ss_cold | met |
 | supply_current | at most 12 uA | 10.10 uA | tt | met |
-| startup_time | at most 200 us | 131.5 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.164% | ff_hot | met |
-| loop_phase_margin | at least 45 deg | 47.0 deg (signal ground; `signoff sim signoff/bacora.toml loops` on 37dd4bb) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 46.77% (range 46.77 to 51.47%; `signoff sim signoff/bacora.toml range duty` on 37dd4bb) | ss_cold | met |
-| trim_error | -0.8 to 0.8% | -0.287% (code 10) | ff_hot | met (tt -0.018% at code 35, ss -0.247% at code 55) |
-| trim_neighbours | at least 0% | 0.190% | ff_hot | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +0.88% (sample 7; the same run) | ff_hot | met (ss_cold +1.98%) |
-| drift | -4 to 4% | -2.99% (code 55) | ss_cold, 85 C, 1.08 V | met (tt -2.36%, ff_hot -2.71% at 85 C, 1.08 V) |
-| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.246% | ff_hot | met |
+| startup_time | at most 200 us | 112.8 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.116% | ss_cold | met |
+| loop_phase_margin | at least 45 deg | 47.1 deg (signal ground, code 36) | ff_hot | met |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 46.88% (range 46.88 to 51.50%) | ss_cold | met |
+| trim_error | -0.8 to 0.8% | +0.235% (code 55) | ss_cold | met (tt +0.207% at code 36, ff +0.113% at code 12) |
+| trim_neighbours | at least 0% | 0.572% | tt | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +2.91% (sample 1) | ff_hot | met (ss_cold +3.16%, sample 7) |
+| drift | -4 to 4% | -1.74% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.87% at 85 C, 1.08 V, ss_cold -1.34% at 0 C, 1.08 V) |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.239% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | tt | met (gates nothing) |
-| model_bank (the project's own row) | -0.25 to 0.25% | -0.116% | ff_hot | met |
+| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| model_bank (the project's own row) | -0.25 to 0.25% | -0.150% | ff_hot | met |
 | clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
-| clock_high_time, clock_low_time | at least 40% of the period | 49.4%, 48.6% | ff_hot, tt | met |
-| hold_offset: V2 against VG while held | at most 5 mV | 1.01 mV (`signoff sim signoff/bacora.toml startup` on 37dd4bb) | ss_cold | met (tt 0.84 mV, ff_hot 0.78 mV) |
-| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.084% (code 47) | ss_cold | pending (tt 0.950%, ff_hot 0.931%) |
-| trim_monotonic: smallest step | at least 0% | -0.629% (code 57) | ff_hot | pending |
-| model_bend: model at codes 52 and 58 | -1 to 1% | -2.42% | ff_hot | pending (tt -0.13%, ss_cold -0.14%) |
-| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +75.8% (code 61) | ff_hot | pending (tt +19.6%, ss_cold +34.4%) |
+| clock_high_time, clock_low_time | at least 40% of the period | 49.3%, 48.3% | ss_cold | met |
+| hold_offset: V2 against VG while held | at most 5 mV | 1.04 mV | ss_cold | met (tt 0.93 mV, ff_hot 0.82 mV) |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -0.415% | ff_hot | met (tt -0.14%, ss_cold -0.05%) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.204% (code 55) | ss_cold | pending (tt 1.102%, ff_hot 1.064%) |
+| trim_monotonic: smallest step | at least 0% | -0.776% (code 62) | ff_hot | pending (tt +0.75%, ss_cold +0.73%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +36.7% (code 61) | ff_hot | pending (tt +16.0%, ss_cold +26.3%) |
 
 Source of every figure above: the extracted core with the other blocks as schematics, except
 model_freq and model_code (the model against the extracted core) and the logic and flow rows (the
@@ -112,52 +114,56 @@ trim search's RTL and its routed netlist).
 
 ## Frequency before and after trim
 
-Before trim, at the reset code 36 (the clock row of the clean-clone CI run of commit af7623a,
-extracted core, no mismatch): 101.02 kHz (+1.02%) at tt, 83.41 kHz (-16.59%) at ss_cold and
-120.98 kHz (+20.98%) at ff_hot.
+Before trim, at the reset code 36 (the clock row of the run in Results, extracted core, no
+mismatch): 100.21 kHz (+0.21%) at tt, 80.67 kHz (-19.33%) at ss_cold and 123.73 kHz (+23.73%) at
+ff_hot.
 
 After trim, as the specification's trim rows take it: each process corner with its passives at 27 C
 and 1.2 V, the code nearest 100 kHz found on the transistors (a run at the reset code, a second code
 predicted from the bank's R(code), then a walk until the target lies between a code and its
-neighbour), then both neighbours of its code (the trim rows of the same CI run, extracted core, no
+neighbour), then both neighbours of its code (the trim rows of the same run, extracted core, no
 mismatch):
 
 | process, passives | trimmed code | frequency | trim_error (limit +-0.8%) | trim_neighbours (limit >= 0%) |
 |---|---|---|---|---|
-| tt, typical | 35 | 100.132 kHz | +0.132% | 0.599% |
-| ss, wcs | 55 | 99.895 kHz | -0.105% | 0.697% |
-| ff, bcs | 10 | 99.879 kHz | -0.121% | 0.522% |
+| tt, typical | 36 | 100.207 kHz | +0.207% | 0.572% |
+| ss, wcs | 55 | 100.235 kHz | +0.235% | 0.626% |
+| ff, bcs | 12 | 100.113 kHz | +0.113% | 0.594% |
 
-The frequency steps near the trimmed codes, from the model bench's running circuit on the same commit
-at the sign-off corners (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and 1.32 V), are 0.76 to 0.77% at
-ff_hot (codes 12 to 14), 0.87 to 0.88% at tt (codes 34 to 36) and 0.90 to 0.96% at ss_cold (codes 54
-to 56), before the changes of the CI run above, which moved the clock by under 0.03%. The step from
-code 55 to 56 at ss_cold exceeds the specification's 0.9%; the trim rows, at 27 C and 1.2 V, hold
-there, with trim_neighbours at 0.697% at ss.
+The steps beside the trimmed codes in the same runs are 0.99 and 1.00% at tt (codes 35 to 37),
+1.11 and 1.13% at ss (54 to 56) and 0.83 and 0.85% at ff (11 to 13). Over codes 0 to 63 the largest
+step at the sign-off corners is 1.10% at tt (code 47), 1.20% at ss_cold (code 55) and 1.06% at
+ff_hot (code 31) (model bench, Results), against the specification's 0.9%: the bank's step of 4.7
+kohm is sized so that codes 2 and 61 reach past 100 kHz with mismatch at the box's corners.
 
 The production procedure on the model at the sign-off corners themselves (0 C and 1.08 V for
-ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below: +0.88, -16.64 and +20.71% before trim,
-+0.03, -0.24 and +0.24% after.
+ss_cold, 85 C and 1.32 V for ff_hot) is in "Production procedure" below.
 
 ## Drift over temperature and supply
 
 The specification's drift row: the frequency at the code trimmed at 27 C and 1.2 V, at each corner of
 the box 0 and 85 C by 1.08 and 1.32 V, against the trimmed frequency (limit +-4%). From the drift
-row of the clean-clone CI run of commit af7623a, extracted core, no mismatch:
+row of the run in Results, extracted core, no mismatch:
 
 | process, passives | code | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt, typical | 35 | +0.15% | +1.04% | -2.36% | -1.39% |
-| ss, wcs | 55 | -0.07% | +1.22% | -3.00% | -1.54% |
-| ff, bcs | 10 | +0.51% | +1.24% | -2.71% | -1.93% |
+| tt, typical | 36 | -0.64% | +0.25% | -0.87% | +0.11% |
+| ss, wcs | 55 | -1.34% | -0.05% | -0.80% | +0.58% |
+| ff, bcs | 12 | +0.00% | +0.76% | -1.74% | -0.94% |
 
-The widest point is slow and hot at the low supply. There the supply moves the frequency by about 3%,
-through the core's headroom at the signal ground's level (doc/design_failures.md, "drift: the
-supply's share at ss and 85 C").
+Parts with mismatch, eight fixed seeds at ss and at ff, each trimmed at 27 C and 1.2 V by the same
+search and held over the box (`make parts`, the runs named in Results), drift from -2.84% (ff,
+sample 4, code 8, 85 C, 1.08 V) to +1.50% (ff, sample 4, 0 C, 1.32 V); the ss samples stay within
+-1.59% and +1.15%. The rhigh section, a third of R at code 36, cancels most of the conveyors' and
+the amplitude loop's fall at 85 C, so the widest points are fast and hot at the low supply and slow
+and cold at the low supply. The same run holds the trim range at the box: f(61) at ss with wcs
+passives and 1.08 V lies at least 1.80% above 100 kHz (0 C; 2.57% at 85 C), and f(2) at ff with bcs
+passives, 0 C and 1.32 V at least 2.19% below it.
 
 The clock at the reset code at tt (`signoff sim benches/design.toml drift_sweep --corner tt` on commit
-18a55cd, extracted core): 101.66, 101.03, 100.21 and 99.13 kHz at 0, 27, 55 and 85 C (1.2 V), that
-is +0.62% to -1.88% from 27 C; 100.56 and 101.47 kHz at 1.08 and 1.32 V (27 C), -0.47% and +0.44%.
+8171176's circuit, `make plots`, extracted core): 100.04, 100.21, 100.15 and 99.84 kHz at 0, 27, 55
+and 85 C (1.2 V), within -0.37% of its value at 27 C; 99.73 and 100.65 kHz at 1.08 and 1.32 V (27 C),
+-0.47% and +0.44%.
 
 ![drift](drift.png)
 
@@ -167,36 +173,32 @@ From the same run (clock, current and startup rows, extracted core, reset code 3
 
 | corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude | CLK edges before the first whole cycle | shortest CLK high | V2 against VG while held |
 |---|---|---|---|---|---|---|---|
-| tt | 100.87 kHz | 84.6 us | 0.031 to 0.032% | 108.7 mV | 0 | 49.9% | 0.84 mV |
-| ss_cold | 83.28 kHz | 86.4 us | 0.019 to 0.022% | 118.5 mV | 0 | 49.7% | 1.01 mV |
-| ff_hot | 120.78 kHz | 131.5 us | 0.17% | 109.7 mV | 0 | 49.4% | 0.78 mV |
+| tt | 100.21 kHz | 75.0 us | 0.013 to 0.028% | 107.4 mV | 0 | 49.7% | 0.93 mV |
+| ss_cold | 80.67 kHz | 88.1 us (75.7 us at the restart) | 0.11 to 0.12% | 116.3 mV | 0 | 49.3% | 1.04 mV |
+| ff_hot | 123.73 kHz | 112.8 us | 0.071 to 0.074% | 108.0 mV | 0 | 49.7% | 0.82 mV |
 
-The start-up, envelope, amplitude, edge and hold figures are those of `signoff sim signoff/bacora.toml
-startup --corner tt,ss_cold,ff_hot` on commit 37dd4bb (extracted core), whose signal ground holds M2
-off until its common-gate bias is up; the clocks are the run's above. The two start-up figures at each
-corner are the first start and the restart after EN has been low for 1 us; the start-up run ends 300 us after each enable, so at ff_hot the envelope's last ripple is still
-in its spread. The comparator is held with CLK low until the start block releases the core, its latch
-leaving the hold on the OUT-low side, so no edge comes inside the hold. The release comes 29.8 us (tt),
-31.6 us (ss_cold) and 27.6 us (ff_hot) after EN rises, when the signal ground is up from its
-ramp (within 13 mV of its final value at ss_cold, scratch runs of the same deck), so the first CLK high is a whole one: no edge before the first whole cycle, and the shortest
-high and low are 48.6% of the period or more at every corner. The signal ground holds its output
-device off, and its follower's gate at VSS, until its common-gate bias is up; then VG follows the
-follower's gate ramp (about 0.1 V/us) with no overshoot, and V1 and V2 stay within 1.01 mV of it
-through the hold switches. The supply current is 10.10 uA at tt with the oscillator running and 48.3 nA with
-EN low, before enable (the clock rows' run). Duty over ten mismatch seeds at each corner (`signoff sim
-signoff/bacora.toml range duty --corner tt,ss_cold,ff_hot` on commit 37dd4bb, extracted core, whose
-signal ground's start-up hold draws the seeds anew): 47.22 to 51.47% at tt, 46.77 to 51.40% at ss_cold,
-48.13 to 51.16% at ff_hot (limit 45 to 55%).
+The two start-up figures at each corner are the first start and the restart after EN has been low
+for 1 us; the start-up run ends 300 us after each enable. The comparator is held with CLK low until
+the start block releases the core, its latch leaving the hold on the OUT-low side, so no edge comes
+inside the hold. The release comes 29.8 us (tt), 31.6 us (ss_cold) and 27.6 us (ff_hot) after EN
+rises, when the signal ground is up from its ramp, so the first CLK high is a whole one: no edge
+before the first whole cycle, and the shortest high and low are 48.3% of the period or more at
+every corner. The signal ground holds its output device off, and its follower's gate at VSS, until
+its common-gate bias is up; then VG follows the follower's gate ramp (about 0.1 V/us) with no
+overshoot, and V1 and V2 stay within 1.04 mV of it through the hold switches. The supply current is
+10.10 uA at tt with the oscillator running and 48.4 nA with EN low, before enable (the current row's
+run). Duty over ten mismatch seeds at each corner (the duty row of the same run): 47.79 to 51.41% at
+tt, 46.88 to 50.36% at ss_cold, 48.54 to 51.50% at ff_hot (limit 45 to 55%).
 
-V2 - VG and CLK at tt from that startup run (`doc/plots.py`, its startup plot):
+V2 - VG and CLK at tt from the startup bench (`make plots` on 8171176's circuit, `doc/plots.py`):
 
 ![start-up](startup.png)
 
 ## Area
 
 The drawn core (three conveyors, C1, C2 with their lead resistors, R3, R4 and the R1 and R2 banks)
-is 182,561 um2 (the GDS's bounding box as the core configuration reports it in the clean-clone CI run
-of commit af7623a; reported only). The bias, signal ground,
+is 198,405 um2 (the GDS's bounding box as `signoff run signoff/bacora_core.toml` on commit 8171176
+reports it; reported only). The bias, signal ground,
 amplitude loop, start block and comparator are schematics and not drawn. The trim search through the
 stock OpenROAD flow (`signoff sim signoff/bacora.toml flow --corner tt` on commit 745fe40, whose RTL
 and flow files are those of 18a55cd; read from the flow's logs in that run folder): 9,438 um2 of cells after synthesis, 10,255 um2 of cells after
@@ -216,19 +218,20 @@ The running circuit departs from it by the large-signal shift, which the model t
 32, 48, 56, 60 and 63 and interpolates linearly in R.
 
 Fitted constants and the running circuit against the corrected expression (model bench, extracted
-core; `signoff sim signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on commit 18a55cd):
+core; `signoff sim signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on commit 8171176, `make
+params`):
 
 | corner | C1e | Rx | resonance code 0 | resonance code 63 | running code 0 | running code 63 | shift code 0 | shift code 63 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.506 pF | 50.6 kohm | 74.01 kHz | 130.13 kHz | 75.90 kHz | 126.65 kHz | +2.6% | -2.7% |
-| ss_cold | 3.836 pF | 44.3 kohm | 61.01 kHz | 106.14 kHz | 62.64 kHz | 106.54 kHz | +2.7% | +0.4% |
-| ff_hot | 3.157 pF | 67.6 kohm | 90.23 kHz | 158.74 kHz | 91.09 kHz | 128.62 kHz | +0.9% | -19.0% |
+| tt | 3.463 pF | 50.4 kohm | 71.22 kHz | 131.59 kHz | 73.41 kHz | 131.58 kHz | +3.1% | -0.0% |
+| ss_cold | 3.811 pF | 42.2 kohm | 57.63 kHz | 104.14 kHz | 59.54 kHz | 108.20 kHz | +3.3% | +3.9% |
+| ff_hot | 3.090 pF | 72.4 kohm | 88.76 kHz | 165.94 kHz | 90.01 kHz | 145.87 kHz | +1.4% | -12.1% |
 
-The large-signal shift is small and flat at the low and middle codes. At ff_hot it turns steeply
-negative above code 48: the amplitude loop runs out of reach there and V2's amplitude grows from
-116 mV at code 48 to 182 mV at code 63, so the clock peaks near code 56 (133.48 kHz) and falls to
-128.62 kHz at code 63. The trim search needs codes near 13 at that corner, far below the fold; the
-amplitude loop's reach at the top codes is an open item in `signoff/pending`.
+The large-signal shift is small and flat at the low and middle codes. At ff_hot it turns negative
+above code 56: V2's amplitude grows from 119.6 mV at code 56 to 146.0 mV at code 63, so the clock
+peaks near code 60 (148.97 kHz) and falls to 145.87 kHz at code 63. The trim search needs codes near
+13 at that corner, far below the fold; the fold stands in `signoff/pending` (trim_monotonic,
+amplitude_codes).
 
 ![frequency against code](freq_code.png)
 
@@ -246,9 +249,9 @@ table above):
 
 | corner | code 2 | code 36 | code 61 | model_freq (worst) | trim search code: model / transistors | model_code |
 |---|---|---|---|---|---|---|
-| tt | -0.005% | -0.134% | -0.049% | -0.134% | 35 / 35 | 0 |
-| ss_cold | +0.002% | -0.064% | -0.060% | -0.064% | 55 / 55 | 0 |
-| ff_hot | -0.008% | -0.252% | +0.030% | -0.252% | 13 / 13 | 0 |
+| tt | +0.009% | -0.090% | -0.040% | -0.114% | 36 / 36 | 0 |
+| ss_cold | -0.005% | -0.002% | -0.027% | -0.029% | 56 / 56 | 0 |
+| ff_hot | +0.002% | -0.239% | -0.111% | -0.239% | 13 / 13 | 0 |
 
 Limits: model_freq within 1%, model_code within 1 code.
 
@@ -266,36 +269,43 @@ ngspice (d_cosim) and the corner's fitted parameters from `model/params/CORNER.j
 code, the frequency and the error before and after trim. A missing model, an unknown corner, a broken
 parameter file or a search that does not end stop it with an error and no figure.
 
-`make production` on commit 18a55cd (the model, with the parameters of `model/params/` fitted by the
-runs above; Icarus in ngspice through d_cosim):
+`make production` on commit e690828 with the parameters of `model/params/` that the model bench
+fitted on 8171176's circuit (`make params`, the runs above; Icarus in ngspice through d_cosim):
 
 | corner | reset code 36 | error | trimmed code | count | trimmed | error | search |
 |---|---|---|---|---|---|---|---|
-| tt | 100.883 kHz | +0.88% | 35 | 1024 | 100.034 kHz | +0.03% | 73.16 ms |
-| ss_cold | 83.361 kHz | -16.64% | 55 | 1021 | 99.763 kHz | -0.24% | 73.24 ms |
-| ff_hot | 120.712 kHz | +20.71% | 13 | 1026 | 100.236 kHz | +0.24% | 62.75 ms |
+| tt | 100.108 kHz | +0.11% | 36 | 1025 | 100.108 kHz | +0.11% | 73.16 ms |
+| ss_cold | 80.671 kHz | -19.33% | 56 | 1024 | 100.080 kHz | +0.08% | 62.84 ms |
+| ff_hot | 123.421 kHz | +23.42% | 13 | 1024 | 100.025 kHz | +0.02% | 73.16 ms |
 
 These corners are the sign-off corners of the model (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and
 1.32 V); the trim rows of the specification trim at 27 C and 1.2 V (Results).
 
 ## Every code
 
-The rows hold at the codes that parts trim to, but the released core runs out at the high codes.
-The class-A branches' least current over a settled cycle (`make classa`, schematic core, commit
-ec6f89e) is at least half its mean at code 2 at tt and ss_cold only: at code 61 it falls to 22.9% at
-tt, 26.5% at ss_cold and 0.19% at ff_hot, where the amplitude loop loses its hold above code 48 and
-V2 reaches 175.9 mV at code 61. The untrimmed drift over the box (`make drift_codes`, same commit,
-extracted core) is within -2.64% at code 2 and -3.36% at code 36 at every corner, but -11.7% at tt,
--4.85% at ss_cold and +6.91% at ff_hot at code 61. The clock at the reset code moves -3.94% and
-+2.10% at tt, -2.42% and +1.25% at ss_cold and -6.52% and +3.50% at ff_hot for IREF at 0.8 and 1.2 uA
-(`make iref`, same commit, extracted core), since every current of the conveyors comes from IREF. Over 100 fixed mismatch seeds (`make yield`'s range runs on commit ec7a755, the
-circuit of ec6f89e, extracted core) the untrimmed range's spare is 4.61% on average with a sigma of
-1.72% at ss_cold (2.69 sigma, least 0.34%) and 5.32% with 2.26% at ff_hot (2.36 sigma), where seeds
-53 and 65 miss it (-3.37% and -0.67%, their f(61) compressed to 134.3 and 131.1 kHz). The duty over
-100 seeds (its runs of `make yield` on commit 25d2c88, extracted core) is 50.02% on average with a
-sigma of 1.25 points at ss_cold (3.98 sigma from 55%, least 46.85%) and 50.70% with 0.72 at ff_hot
-(5.93 sigma). Trial designs that met the class-A rule and the reference's 1% are described in
-doc/design_failures.md; they are not in this release.
+The drift and range rows hold at the codes that the corner parts trim to (36, 55 and 12), and, for
+eight fixed mismatch seeds at ss and at ff, at the codes that those parts trim to and at the range's
+ends over the box (`make parts`, "Drift over temperature and supply"). At the top codes the core
+still runs short of the class-A rule and, at ff_hot, of the amplitude loop's reach. At ss, at the
+low and middle codes where no ss part trims, the core's cycles alternate: at code 2, 0 C and 1.08 V
+V2's amplitude is 105.8 and 114.8 mV every other cycle and CLK's period 16.49 and 16.60 us (0.35%
+rms; scratch run of the extracted core, no mismatch); it is steady at code 36 at ss and at codes 2
+to 16 at tt and ff (doc/design_failures.md). The class-A
+branches' least current over a settled cycle (`make classa` on commit 8171176, schematic core) is
+at least half its mean at code 2 at every corner, 45.1%, 47.0% and 35.4% at code 36 (tt, ss_cold,
+ff_hot) and 25.3%, 30.5% and 0.91% at code 61. The untrimmed drift over the box (`make drift_codes`,
+same commit, extracted core) is within -2.09% and +1.30% at codes 2 and 36 at every corner, -3.86%
+at code 61 at tt and -10.27% at code 61 at ff_hot (85 C, 1.08 V), where V2 reaches 136.7 mV at 85 C
+and 1.32 V already (model bench). The clock at the reset code moves -3.29% and +1.81% at tt, -2.05%
+and +1.21% at ss_cold and -6.02% and +3.30% at ff_hot for IREF at 0.8 and 1.2 uA (`make iref`, same
+commit, extracted core), since every current of the conveyors comes from IREF. Over 100 fixed
+mismatch seeds, on the circuit before commit 8171176 and not run since (`make yield`'s range runs
+on commit ec7a755, extracted core), the untrimmed range's spare was 4.61% on average with a sigma of
+1.72% at ss_cold (2.69 sigma) and 5.32% with 2.26% at ff_hot (2.36 sigma), where seeds 53 and 65
+missed it; the duty over 100 seeds (commit 25d2c88) was 50.02% on average with a sigma of 1.25
+points at ss_cold (3.98 sigma from 55%) and 50.70% with 0.72 at ff_hot (5.93 sigma). Trial designs
+that met the class-A rule and the reference's 1% are described in doc/design_failures.md; they are
+not in this release.
 
 ## Open items
 

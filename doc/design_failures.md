@@ -893,3 +893,69 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Fix: 216 fF instead of 96 fF on each latch output (seed 10 read right; ten ss_cold seeds of the
   scratch read deck read right, ff_hot's largest 20 ns mean 44.1 uA), and read steps of at most
   3 ns (both stopped runs then completed, 14.6 and 16.1 s of one core).
+
+## range and drift: parts with mismatch at the box's corners
+- Failed: the drift and range rows held the three corner parts without mismatch, trimmed to codes
+  35, 55 and 10, and the range at 27 C and 1.2 V. `make parts` (`signoff sim benches/design.toml
+  parts_drift parts_range` on commit 2a4e8a1, eight fixed seeds at ss and at ff, extracted core): ss
+  sample 2, trimmed to code 56, drifted -4.16% at 85 C and 1.08 V; f(61) at ss with wcs passives and
+  1.08 V was 91.69 to 100.16 kHz at 85 C, seven samples under 100 kHz (-8.31% at sample 2), and
+  100.94 kHz at least at 0 C; f(2) at ff with bcs passives, 0 C and 1.32 V reached 101.54 kHz
+  (sample 7, -1.54%).
+- Cause: at ss, 85 C and 1.08 V mp, behind 100 kohm, ran out of reach at the top codes, V2 grew to
+  150 to 180 mV and f(code) folded (sample 5: 96.65 kHz at code 58 and 98.10 kHz at code 61, 152
+  mV). The rhigh section, a fifth of R at code 36, left -2.6 to -4.2% at 85 C and 1.08 V. The
+  span held 100 kHz at 27 C and 1.2 V only, while fast parts' f(2) rises about 2.5% from there to 0
+  C and 1.32 V.
+- Scratch runs (ss, wcs, sample 5, code 61, 85 C, 1.08 V, extracted netlist edited by hand): mp at
+  72 um with its replica at 36 um gave 81.2 kHz and 235 mV, worse, since its gate capacitance on T3
+  lags R3's path; the series resistor at 50 kohm 100.48 kHz and 140 mV, at 25 kohm 101.33 kHz and
+  138 mV, without it 102.16 kHz and 137 mV. At 25 kohm f(2) at ff rose about 1% (99.12 to 100.11
+  kHz, sample 7, 27 C, 1.2 V), so the span had to widen as well. The clock moves little with the
+  amplitude itself: at tt, codes 2 and 36, it rose 1.1% from 66 to 104 mV and stayed within 0.1%
+  up to 156 mV (detector pull-down at 0.80, 0.88 and 0.94 of the tails).
+- Attempt 1: the series resistor at 25 kohm; the rhigh section at 132 kohm, a third of R at code
+  36; the fixed part 298 kohm and the step 4.7 kohm (1.58% of R at code 63). `make parts` on a
+  working copy: drift -2.79 to +1.46%, f(2) at ff, 0 C and 1.32 V at least 4.07% under 100 kHz, but
+  f(61) at ss, 0 C and 1.08 V 99.86 kHz for sample 7 (-0.14%): the larger rhigh section moves the
+  cold end down.
+- Attempt 2, built (commit 8171176): C1 and C2 from an 11.95 um cmim unit in place of 12.10 um,
+  which moves the clock up about 2%. `make parts`: drift -2.84 to +1.50% over the 64 box points;
+  f(61) at ss and 1.08 V at least 1.80% above 100 kHz (sample 7, 0 C; 2.57% at 85 C); f(2) at ff,
+  0 C and 1.32 V at least 2.19% below it (sample 1). `signoff run signoff/bacora.toml` met every
+  locked row, and model_bend too (-0.42% at ff_hot), since the fold at ff_hot moved above code 60.
+- Failed with it: the amploop bench (`signoff sim signoff/bacora.toml amploop --corner ss_cold`)
+  found V2's cycles alternating at code 2 at ss_cold, 105.8 and 114.8 mV every other cycle to the
+  end of its 400 us run; a scratch run of the same point gave peaks of 121.6 and 114.6 mV, troughs of
+  -114.9 and -89.8 mV and CLK periods of 16.49 and 16.60 us: a period-two oscillation of the core,
+  which the released circuit does not show on the same deck. Scratch runs with no mismatch (extracted core unless said): at ss it is there at codes 0 to
+  16 at 0 C and 1.08 V and at code 2 at 27 C and 1.2 V, not at code 36; at tt and ff, 0 C, codes 2
+  to 16, it is not. It comes with mp's reach, not with its gate's filtering: the ripple capacitor
+  three and six times larger left it as it was, the zero resistor halved made it larger, 50 kohm
+  gave 113.8 and 107.9 mV, 100 kohm with R3's tap one unit nearer V2 (reach 0.56 of R4) 102.3 and
+  115.4 mV (schematic core), and with 100 kohm as released it decays.
+- Attempt 3 (commit 7d4c08c): the series resistor back at 100 kohm with attempt 2's banks and
+  capacitors. The alternation decays, and every locked row is met (`signoff run`, 22 of 26 rows),
+  but `make parts` gave f(61) at ss, 85 C and 1.08 V 6.51% under 100 kHz (sample 4; samples 1 and 2
+  -5.19 and -5.71%), the fold at the top codes again; drift -2.74 to +1.44%, f(2) at ff, 0 C and
+  1.32 V at least 2.34% under 100 kHz. At ff_hot the clock again folds above code 52 (model_bend
+  -2.45%, V2 186.7 mV at code 61).
+- Trial, not built: a capacitor from mp's gate to T3 as large as the gate's to VDD (1 pF each), so
+  that the gate follows half of T3's swing and mp's conductance holds over the cycle, with 25 kohm:
+  no alternation at ss_cold, code 2 (116.4 mV every cycle), but the clock 2.8% lower at tt, code
+  36, and at ss, 85 C and 1.08 V, code 61, the envelope wobbling between 131 and 142 mV through a
+  500 us run (sample 1).
+- Built: attempt 2 (commit e690828, 8171176's circuit). The rows of the specification hold at the
+  codes that parts trim to; the alternation at ss's low and middle codes, where no ss part trims
+  (52 to 58 in `make parts`), stands in `signoff/pending` (core-alternation). A mp whose conductance
+  holds over the cycle without the bootstrap's wobble is the work left.
+- Cost: the steps of f(code) grew with the span, to 1.10% at tt, 1.20% at ss_cold and 1.06% at
+  ff_hot (trim_step, pending), and the drawn core from 182,561 to 198,405 um2. The fold at ff_hot
+  is smaller but not gone: V2 is 136.7 mV at code 61 and f falls 0.78% from code 62 to 63
+  (trim_monotonic, pending).
+- Also seen: the model bench's ac run at ss_cold, code 0, converged to a second balance of the
+  enabled circuit, with the signal ground's start-up hold still set, VG at 0.263 V and the core held,
+  so the impedance at V2 never turned real. The earlier netlists converged to the running state on
+  the same deck. The deck now sets a nodeset of VDD/2 on VG. The start from EN (startup bench)
+  reaches the running state at every corner; whether that balance can hold a part at power-up was
+  not analysed.
