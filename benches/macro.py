@@ -91,12 +91,34 @@ def _deck_key(deck, init, folder):
     return hashlib.sha256((init + "\n" + text_key(deck, True, folder)).encode()).hexdigest()
 
 
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)([0-9.]+)([un])\b", re.M | re.I)
+
+
+def _failed(result, text):
+    return result.returncode != 0 or re.search(r"^\s*Error", text, re.M)
+
+
 def _ngspice(folder):
+    """Run the folder's deck. ngspice's step control can stop a transient on 'Timestep too small'
+    at one instant of one run (the model bench at ss_cold, code 52, 36.6 us, node IREF), where
+    the same deck with a largest step of nine tenths runs through: such a run is made once more so,
+    and both logs are kept, the first under run.log.first; any other failure, or a second stop, fails."""
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(text)
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.M):
+    deck = open(os.path.join(folder, "run.sp")).read()
+    if _failed(result, text) and "Timestep too small" in text and TRAN.search(deck):
+        os.replace(os.path.join(folder, "run.log"), os.path.join(folder, "run.log.first"))
+        shorter = TRAN.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * 0.9:g}{m.group(3)}", deck)
+        with open(os.path.join(folder, "run.sp"), "w") as out:
+            out.write(shorter)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        with open(os.path.join(folder, "run.log"), "w") as log:
+            log.write(text + "\n[bench] the first run stopped on 'Timestep too small' (run.log.first); "
+                      "this is the same deck with the largest step at nine tenths\n")
+    if _failed(result, text):
         raise SimulationError(f"ngspice failed in {folder}")
     return text
 

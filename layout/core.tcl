@@ -448,7 +448,7 @@ lappend nmos [n NB NB NBS 1 6] [n NBS NBS VSS 1 6] [n VCP NBS VSS 0.5 6] [n SA1 
 lappend nmos {*}[pattern 0110 [n D Y SA1 1 2] [n O VG SA2 1 2]]
 lappend nmos {*}[pattern 0110 [n D XS SB1 1 2] [n O VG SB2 1 2]]
 lappend nmos [n SB1 NBS VSS 1 6] [n SB2 NBS VSS 1 6] [n X NB XN 6 6 6] [n XN NBS VSS 6 6 6]
-lappend nmos [list cap [device cap_cmim w 10.5 l 10.5] {O VDD}]
+lappend nmos [list cap [device cap_cmim w 10.5 l 10.5] {O CZ}]
 set mirror [list {tap {} {VSS p}}]
 lappend mirror {*}[pattern 011001100110 [n CS CS VSS 1 6] [n ZS CS VSS 1 6]]
 lappend mirror {*}[pattern 011001100110 [n C C CS 1 6] [n Z C ZS 1 6]]
@@ -458,7 +458,7 @@ lappend pmos {*}[pattern 011001 [p XO O VDD 0.9 4.5] [p CO O VDD 0.9 4.5]]
 lappend pmos {*}[pattern 011001 [p X VCP XO 2 3] [p C VCP CO 2 3]]
 lappend pmos [p Z IB VDD 6 6 6]
 set rows [list $nmos $mirror $pmos]
-lappend rows [list [turn [bent SA1 SA2 rhigh 180 1]]] [list [turn [bent SB1 SB2 rhigh 180 1]]]
+lappend rows [list [turn [bent SA1 SA2 rhigh 180 1]]] [list [turn [bent SB1 SB2 rhigh 180 1]]] [list [turn [bent CZ VDD rhigh 128.4 1]]]
 dict set cells iccii_n [build_cell iccii_n $rows {Y X XS Z VG IB EN VDD VSS}]
 
 # trim bank: the switch of bit k shunts the segment between N(k+1) and Nk, with N0 at B

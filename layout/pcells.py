@@ -7,6 +7,7 @@ import pya
 # that fails Rhi.a, so every bent resistor comes from them
 BENT = [
     ("rhigh", "0.5u", "180u", 1),
+    ("rhigh", "0.5u", "128.4u", 1),
     ("rppd", "0.5u", "43.6u", 1),
     ("rppd", "0.5u", "26.52u", 11),
     ("rhigh", "0.5u", "40.74u", 0),

@@ -32,8 +32,9 @@ XRB SB1 SB2 VSS rhigh w=0.5u l=180u b=1  $ 1 Mohm
 * mirror load: one finger of the output device at a third of its current, so D and O sit together; its mismatch is divided by the degenerated gm
 XML1 D D VDD VDD sg13_lv_pmos w=0.9u l=4.5u  $ 200 nA
 XML2 O D VDD VDD sg13_lv_pmos w=0.9u l=4.5u  $ as XML1
-XCO O VDD cap_cmim w=10.5u l=10.5u  $ dominant pole at O
-* 165 fF with the output devices' gates sets the X loop crossing near 1.3 MHz: 45 deg at X3 with its loads at ff_hot
+XCO O CZ cap_cmim w=10.5u l=10.5u  $ dominant pole at O
+* 165 fF with the output devices' gates sets the X loop crossing near 1 MHz
+XRZ CZ VDD VSS rhigh w=0.5u l=128.4u b=1  $ about 830 kohm: zero near 1.2 MHz against the X node's pole, which falls to the crossing with R1's 0.6 Mohm at code 0 and CC3's Z devices on N1: 47.9 deg at ff_hot
 
 * class-a output at x, cascoded so that the copy sees the same vds
 XMO XO O VDD VDD sg13_lv_pmos w=2.7u l=4.5u ng=3  $ 600 nA, three fingers of 0.9/4.5

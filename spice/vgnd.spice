@@ -69,10 +69,10 @@ XNS17 NSS NB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XNSC VG NB NSS VSS sg13_lv_nmos w=25u l=1u ng=1  $ one shared top: a quarter of the units' W/L ratio, small drain at VG
 * compensation
 XCX GATE CXR cap_cmim w=5u l=5u  $ about 38 fF at M2's gate: sets Zout at 100 kHz, which grows with it
-XRX CXR VDD VSS rhigh w=0.5u l=400u b=0  $ about 1.1 Mohm: zero near 4 MHz, lead against the pole of VG's load
+XRX CXR VDD VSS rhigh w=0.5u l=600u b=0  $ about 1.9 Mohm: zero near 2.2 MHz, lead against the pole of VG's load
 XCI VI VSS cap_cmim w=16u l=16u  $ about 0.4 pF, six times M1's gate: VI stays put near the crossover; larger slows the start
-XCD VG CD cap_cmim w=73u l=73u  $ decoupling, about 8 pF: with XRD it is resistive at the crossover
-XRD CD VSS VSS rppd w=0.5u l=45u b=0  $ about 24 kohm: damps VG above 1 MHz; carries no dc
+XCD VG CD cap_cmim w=150u l=150u  $ decoupling, about 34 pF: seven times the up to 4.5 pF that the trim switches hang on VG at code 63, so that with XRD, VG stays resistive about the crossover at every code
+XRD CD VSS VSS rppd w=0.5u l=22.5u b=0  $ about 12 kohm: damps VG above 0.4 MHz, and with the switches' 4.5 pF its pole stays near 3 MHz; carries no dc
 * disabled: VCP to vdd opens the path from GATE's pull-up through XPC and M1 into VG (90 nA at
 * ff_hot); M1's gate and the divider to vss
 XPUC VCP EN VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1  $ off: common-gate bias to vdd; narrow, long: least leakage
