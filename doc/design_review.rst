@@ -171,9 +171,10 @@ is covered as below.
      - serious
      - With EN low, and in the loops bench with EN high, the operating point converged only through
        ngspice's transient fallback, and the CC1 loop gave no crossing at ss_cold.
-     - The loops bench keeps the start block in its hold state, which has one operating point. With
-       EN low, VG is pulled to VSS, each conveyor's O to VDD, and the blocks' bias lines, latch loads,
-       divider and stack nodes to a rail, so the operating point converges by gmin stepping.
+     - The loops bench starts the solver at the running state with a 10 Gohm shunt at every node,
+       and fails a case whose VG or hold is wrong. With EN low, VG is pulled to VSS, each conveyor's
+       O to VDD, and the blocks' bias lines, latch loads, divider and stack nodes to a rail, so the
+       operating point converges by gmin stepping.
      - ``loops`` (every corner); every oscillator run (signoff notes a transient fallback);
        ``current`` (idle_na, EN low, from the transient)
    * - R2-6
@@ -291,3 +292,9 @@ work beyond it; its findings are covered as below as each part is built.
      - Mismatched parts at the box's corners: drift -4.16%, f(61) 91.7 kHz at ss, 85 C, 1.08 V.
      - Mp's series resistor 25 kohm, rhigh a third of R(36), 4.7 kohm step, 11.95 um C unit.
      - ``make parts``
+   * - R3-D8
+     - serious
+     - Away from code 36 margins fell below 45 deg: trim switches load VG (34.0 deg), R1's bank
+       moves CC1's X pole (40.3 deg).
+     - 34 pF, 12 kohm decoupling; a zero at each O.
+     - ``loops`` (five codes, held, released)

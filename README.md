@@ -42,46 +42,44 @@ conveyors and the amplitude loop add between 0 and 85 C.
 
 ## Results
 
-Figures from `signoff run signoff/bacora.toml` on a working copy of commit 8171176 before its
-model bench's nodeset (below), with an empty build folder (the tables it leaves in
-`build/signoff/bacora/spec`), the core being the extracted layout in every bench (the bias, signal
-ground, amplitude loop, start block and comparator are schematics). In that run the model bench's ac
-run at ss_cold, code 0, found a second balance of the enabled circuit, with the signal ground's
-start-up hold still set, and gave no value; 8171176 steers that operating point to the running state
-with a nodeset on VG, so the model rows (model_freq, model_code, trim_step, trim_monotonic,
-model_bend, amplitude_codes) are from `signoff sim signoff/bacora.toml model --corner
-tt,ss_cold,ff_hot` on 8171176 (`make params`). Commit e690828 has the circuits and benches of
-8171176 but for the amploop bench's longer run at code 2. Every locked row is met, and the project's
-rows that the core misses stand in `signoff/pending`. `signoff run signoff/bacora_core.toml` on
-8171176's drawn core ends in `SIGNOFF PASS`.
+Figures from `signoff run signoff/bacora.toml` on a working copy of commit b94b119 before its model
+bench's retry of a stopped transient and its comment edits, with an empty build folder (the tables it
+leaves in `build/signoff/bacora/spec`), the core being the extracted layout in every bench (the bias,
+signal ground, amplitude loop, start block and comparator are schematics). In that run the model
+bench's transient at ss_cold, code 52, stopped on 'Timestep too small', so the model rows (model_freq,
+model_code, trim_step, trim_monotonic, model_bend, amplitude_codes) are from `signoff sim
+signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on b94b119 (`make params`), where that run was
+made again with a largest step of 0.09 us. Every locked row is met, and the project's rows that the
+core misses stand in `signoff/pending`. `signoff run signoff/bacora_core.toml` on b94b119's drawn
+core ends in `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 100.21 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 80.67 kHz (123.73 kHz at ff_hot) | ss_cold | met |
-| supply_current | at most 12 uA | 10.10 uA | tt | met |
-| startup_time | at most 200 us | 112.8 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.116% | ss_cold | met |
-| loop_phase_margin | at least 45 deg | 47.1 deg (signal ground, code 36) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 46.88% (range 46.88 to 51.50%) | ss_cold | met |
-| trim_error | -0.8 to 0.8% | +0.235% (code 55) | ss_cold | met (tt +0.207% at code 36, ff +0.113% at code 12) |
-| trim_neighbours | at least 0% | 0.572% | tt | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.91% (sample 1) | ff_hot | met (ss_cold +3.16%, sample 7) |
-| drift | -4 to 4% | -1.74% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.87% at 85 C, 1.08 V, ss_cold -1.34% at 0 C, 1.08 V) |
-| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.239% | ff_hot | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 99.78 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 80.27 kHz (123.36 kHz at ff_hot) | ss_cold | met |
+| supply_current | at most 12 uA | 10.11 uA | tt | met |
+| startup_time | at most 200 us | 104.8 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.149% | ss_cold | met |
+| loop_phase_margin: four loops, codes 0, 10, 36, 55, 63, held and released | at least 45 deg | 47.9 deg (CC1's X loop, code 0, released) | ff_hot | met (tt 49.8 deg, ss_cold 51.6 deg; signal ground at least 55.2 deg) |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 52.99% (range 47.64 to 52.99%) | tt | met |
+| trim_error | -0.8 to 0.8% | -0.500% (code 55) | ss_cold | met (tt -0.218% at code 36, ff -0.087% at code 12) |
+| trim_neighbours | at least 0% | 0.130% | ss_cold | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +1.56% (sample 3) | ss_cold | met (ff_hot +3.38%, sample 5) |
+| drift | -4 to 4% | -1.73% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.83% at 85 C, 1.08 V, ss_cold -1.41% at 0 C, 1.08 V) |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.272% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| jitter (stretch) | at most 0.1% | 0.0662% (an estimate from .noise) | tt | met (gates nothing) |
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.150% | ff_hot | met |
 | clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
-| clock_high_time, clock_low_time | at least 40% of the period | 49.3%, 48.3% | ss_cold | met |
-| hold_offset: V2 against VG while held | at most 5 mV | 1.04 mV | ss_cold | met (tt 0.93 mV, ff_hot 0.82 mV) |
-| model_bend: model at codes 52 and 58 | -1 to 1% | -0.415% | ff_hot | met (tt -0.14%, ss_cold -0.05%) |
-| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.204% (code 55) | ss_cold | pending (tt 1.102%, ff_hot 1.064%) |
-| trim_monotonic: smallest step | at least 0% | -0.776% (code 62) | ff_hot | pending (tt +0.75%, ss_cold +0.73%) |
-| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +36.7% (code 61) | ff_hot | pending (tt +16.0%, ss_cold +26.3%) |
+| clock_high_time, clock_low_time | at least 40% of the period | 49.3% (ss_cold), 48.4% (tt) | ss_cold, tt | met |
+| hold_offset: V2 against VG while held | at most 5 mV | 2.40 mV | ss_cold | met (tt 1.03 mV, ff_hot 0.55 mV) |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -0.378% | ff_hot | met (tt -0.12%, ss_cold -0.06%) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.191% (code 55) | ss_cold | pending (tt 1.091%, ff_hot 1.058%) |
+| trim_monotonic: smallest step | at least 0% | -1.132% (code 62) | ff_hot | pending (tt +0.75%, ss_cold +0.73%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +34.8% (code 61) | ff_hot | pending (tt +15.6%, ss_cold +25.3%) |
 
 The untrimmed_range and drift rows hold the three corner parts and the range row's ten seeds at 27 C
 and 1.2 V. Parts with mismatch away from that point are a design run outside CI, `make parts` (rows
@@ -89,7 +87,8 @@ in `benches/design.toml`, eight fixed seeds at ss and at ff, extracted core): ea
 27 C and 1.2 V by the search and held over the box, and the range's binding end where the clock is
 slowest and fastest. On commit 8171176's circuit (`signoff sim benches/design.toml parts_drift
 parts_range`; parts_drift on a working copy of it before the model bench's nodeset, which that bench
-does not use):
+does not use); not run on b94b119's circuit, whose signal ground and conveyors' compensation moved the
+clock at the reset code 0.4% lower:
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
@@ -102,7 +101,7 @@ transistor runs (codes 0, 2, 16, 32, 36, 48, 52, 56, 58, 60, 61, 63 and the sear
 schematic bank's R at every code (`bacora/steps.py`: log f linear in log R between run codes, the bank
 carrying the carries). The class-A rule, the drift at codes 2, 36 and 61 and the clock's move with
 IREF are design runs outside CI (`make classa`, `make drift_codes`, `make iref`, each run on commit
-8171176), as is `make yield`, whose range runs over 100 seeds gave 2.69 sigma of spare at ss_cold and
+8171176 and not since b94b119's compensation), as is `make yield`, whose range runs over 100 seeds gave 2.69 sigma of spare at ss_cold and
 2.36 sigma at ff_hot, where two seeds missed, and whose duty runs over 100 seeds gave 3.98 sigma at
 ss_cold and 5.93 sigma at ff_hot (commit 25d2c88, the circuit before 8171176; not run since); their
 figures stand in `signoff/pending`. A trial core
@@ -128,8 +127,8 @@ five corners, `signoff sim signoff/bacora_fuse.toml fuse --corner tt,ss_cold,ff_
 figures; what it lacks (the macro's ports, its design checks, a planted fault, the programming logic)
 is on the pending list.
 
-The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (221 devices, 22
-ports) and the core's clock; its last line on the drawn core of 8171176 is `SIGNOFF PASS`. Its area is 198,405 um2
+The drawn core's own configuration, `signoff/bacora_core.toml`, checks its DRC, LVS (224 devices, 22
+ports) and the core's clock; its last line on the drawn core of b94b119 is `SIGNOFF PASS`. Its area is 204,455 um2
 (the GDS's bounding box, as that configuration reports it; reported only). The project's layout
 measures of the drawn core, both in `make test`, find every part of N+ within 6.25 um of a substrate
 tie (LU.b, `make latchup`), and no space under the wide-metal limits (`make widemetal`): Metal5 is
@@ -206,7 +205,9 @@ transients, and a drift job's box run. The times count the time a run waited for
 benches that ran beside the model bench (clock, current, duty, jitter, model) read high: the
 oscillator run's own cost is the drift bench's, about 43 s at ff_hot, against the 35 s aimed at. The
 logic bench (eight cases side by side), the reset run and the flow (on four threads, global and
-detailed routing most of it) are not in the table. The model bench, whose rows come late in the
+detailed routing most of it) are not in the table. Since b94b119 the loops bench runs its four loops at five codes, held and
+released, by two ac runs each: 8.1 min and 18.4 min of user CPU for its three corners side by side on a
+working copy of b94b119 (`signoff sim signoff/bacora.toml loops --corner tt,ss_cold,ff_hot`). The model bench, whose rows come late in the
 order, ran with only the jitter bench and then the flow beside it from 23 min on (the process list at
 23 and at 32 min), so its transients set the run's last ten minutes.
 

@@ -67,46 +67,44 @@ The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold
 
 ## Results
 
-Figures from `signoff run signoff/bacora.toml` on a working copy of commit 8171176 before its
-model bench's nodeset (below), with an empty build folder (the tables it leaves in
-`build/signoff/bacora/spec`), the core being the extracted layout in every bench (the bias, signal
-ground, amplitude loop, start block and comparator are schematics). In that run the model bench's ac
-run at ss_cold, code 0, found a second balance of the enabled circuit, with the signal ground's
-start-up hold still set, and gave no value; 8171176 steers that operating point to the running state
-with a nodeset on VG, so the model rows (model_freq, model_code, trim_step, trim_monotonic,
-model_bend, amplitude_codes) are from `signoff sim signoff/bacora.toml model --corner
-tt,ss_cold,ff_hot` on 8171176 (`make params`). Commit e690828 has the circuits and benches of
-8171176 but for the amploop bench's longer run at code 2. Every locked row is met, and the project's
-rows that the core misses stand in `signoff/pending`. `signoff run signoff/bacora_core.toml` on
-8171176's drawn core ends in `SIGNOFF PASS`.
+Figures from `signoff run signoff/bacora.toml` on a working copy of commit b94b119 before its model
+bench's retry of a stopped transient and its comment edits, with an empty build folder (the tables it
+leaves in `build/signoff/bacora/spec`), the core being the extracted layout in every bench (the bias,
+signal ground, amplitude loop, start block and comparator are schematics). In that run the model
+bench's transient at ss_cold, code 52, stopped on 'Timestep too small', so the model rows (model_freq,
+model_code, trim_step, trim_monotonic, model_bend, amplitude_codes) are from `signoff sim
+signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on b94b119 (`make params`), where that run was
+made again with a largest step of 0.09 us. Every locked row is met, and the project's rows that the
+core misses stand in `signoff/pending`. `signoff run signoff/bacora_core.toml` on b94b119's drawn
+core ends in `SIGNOFF PASS`.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
-| clock_typ: clock at the reset code | 75 to 130 kHz | 100.21 kHz | tt | met |
-| clock_all: the same at every corner | 75 to 130 kHz | 80.67 kHz (123.73 kHz at ff_hot) | ss_cold | met |
-| supply_current | at most 12 uA | 10.10 uA | tt | met |
-| startup_time | at most 200 us | 112.8 us | ff_hot | met |
-| envelope_spread | at most 2% | 0.116% | ss_cold | met |
-| loop_phase_margin | at least 45 deg | 47.1 deg (signal ground, code 36) | ff_hot | met |
-| duty_cycle, 10 seeds a corner | 45 to 55% | 46.88% (range 46.88 to 51.50%) | ss_cold | met |
-| trim_error | -0.8 to 0.8% | +0.235% (code 55) | ss_cold | met (tt +0.207% at code 36, ff +0.113% at code 12) |
-| trim_neighbours | at least 0% | 0.572% | tt | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +2.91% (sample 1) | ff_hot | met (ss_cold +3.16%, sample 7) |
-| drift | -4 to 4% | -1.74% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.87% at 85 C, 1.08 V, ss_cold -1.34% at 0 C, 1.08 V) |
-| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.239% | ff_hot | met |
+| clock_typ: clock at the reset code | 75 to 130 kHz | 99.78 kHz | tt | met |
+| clock_all: the same at every corner | 75 to 130 kHz | 80.27 kHz (123.36 kHz at ff_hot) | ss_cold | met |
+| supply_current | at most 12 uA | 10.11 uA | tt | met |
+| startup_time | at most 200 us | 104.8 us | ff_hot | met |
+| envelope_spread | at most 2% | 0.149% | ss_cold | met |
+| loop_phase_margin: four loops, codes 0, 10, 36, 55, 63, held and released | at least 45 deg | 47.9 deg (CC1's X loop, code 0, released) | ff_hot | met (tt 49.8 deg, ss_cold 51.6 deg; signal ground at least 55.2 deg) |
+| duty_cycle, 10 seeds a corner | 45 to 55% | 52.99% (range 47.64 to 52.99%) | tt | met |
+| trim_error | -0.8 to 0.8% | -0.500% (code 55) | ss_cold | met (tt -0.218% at code 36, ff -0.087% at code 12) |
+| trim_neighbours | at least 0% | 0.130% | ss_cold | met |
+| untrimmed_range, 10 seeds a corner | at least 0% | +1.56% (sample 3) | ss_cold | met (ff_hot +3.38%, sample 5) |
+| drift | -4 to 4% | -1.73% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.83% at 85 C, 1.08 V, ss_cold -1.41% at 0 C, 1.08 V) |
+| model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.272% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
 | logic_bench | 0 failures | 0 | | met |
 | logic_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_slack | 0, at least 0 ns | 0, 0.117 ns | slow and fast, 5% derate | met |
-| jitter (stretch) | at most 0.1% | 0.0679% (an estimate from .noise) | ff_hot | met (gates nothing) |
+| jitter (stretch) | at most 0.1% | 0.0662% (an estimate from .noise) | tt | met (gates nothing) |
 | model_bank (the project's own row) | -0.25 to 0.25% | -0.150% | ff_hot | met |
 | clean_start: CLK edges before the first whole cycle | 0 | 0 at each enable | every corner | met |
-| clock_high_time, clock_low_time | at least 40% of the period | 49.3%, 48.3% | ss_cold | met |
-| hold_offset: V2 against VG while held | at most 5 mV | 1.04 mV | ss_cold | met (tt 0.93 mV, ff_hot 0.82 mV) |
-| model_bend: model at codes 52 and 58 | -1 to 1% | -0.415% | ff_hot | met (tt -0.14%, ss_cold -0.05%) |
-| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.204% (code 55) | ss_cold | pending (tt 1.102%, ff_hot 1.064%) |
-| trim_monotonic: smallest step | at least 0% | -0.776% (code 62) | ff_hot | pending (tt +0.75%, ss_cold +0.73%) |
-| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +36.7% (code 61) | ff_hot | pending (tt +16.0%, ss_cold +26.3%) |
+| clock_high_time, clock_low_time | at least 40% of the period | 49.3% (ss_cold), 48.4% (tt) | ss_cold, tt | met |
+| hold_offset: V2 against VG while held | at most 5 mV | 2.40 mV | ss_cold | met (tt 1.03 mV, ff_hot 0.55 mV) |
+| model_bend: model at codes 52 and 58 | -1 to 1% | -0.378% | ff_hot | met (tt -0.12%, ss_cold -0.06%) |
+| trim_step: largest step of f(code), 0 to 63 | at most 0.9% | 1.191% (code 55) | ss_cold | pending (tt 1.091%, ff_hot 1.058%) |
+| trim_monotonic: smallest step | at least 0% | -1.132% (code 62) | ff_hot | pending (tt +0.75%, ss_cold +0.73%) |
+| amplitude_codes: V2's amplitude over codes 2 to 61 | 100 mV +-15% | +34.8% (code 61) | ff_hot | pending (tt +15.6%, ss_cold +25.3%) |
 
 Source of every figure above: the extracted core with the other blocks as schematics, except
 model_freq and model_code (the model against the extracted core) and the logic and flow rows (the
@@ -115,7 +113,7 @@ trim search's RTL and its routed netlist).
 ## Frequency before and after trim
 
 Before trim, at the reset code 36 (the clock row of the run in Results, extracted core, no
-mismatch): 100.21 kHz (+0.21%) at tt, 80.67 kHz (-19.33%) at ss_cold and 123.73 kHz (+23.73%) at
+mismatch): 99.78 kHz (-0.22%) at tt, 80.27 kHz (-19.73%) at ss_cold and 123.36 kHz (+23.36%) at
 ff_hot.
 
 After trim, as the specification's trim rows take it: each process corner with its passives at 27 C
@@ -126,13 +124,13 @@ mismatch):
 
 | process, passives | trimmed code | frequency | trim_error (limit +-0.8%) | trim_neighbours (limit >= 0%) |
 |---|---|---|---|---|
-| tt, typical | 36 | 100.207 kHz | +0.207% | 0.572% |
-| ss, wcs | 55 | 100.235 kHz | +0.235% | 0.626% |
-| ff, bcs | 12 | 100.113 kHz | +0.113% | 0.594% |
+| tt, typical | 36 | 99.782 kHz | -0.218% | 0.556% |
+| ss, wcs | 55 | 99.500 kHz | -0.500% | 0.130% |
+| ff, bcs | 12 | 99.913 kHz | -0.087% | 0.669% |
 
-The steps beside the trimmed codes in the same runs are 0.99 and 1.00% at tt (codes 35 to 37),
-1.11 and 1.13% at ss (54 to 56) and 0.83 and 0.85% at ff (11 to 13). Over codes 0 to 63 the largest
-step at the sign-off corners is 1.10% at tt (code 47), 1.20% at ss_cold (code 55) and 1.06% at
+The steps beside the trimmed codes in the same runs are 0.98 and 0.99% at tt (codes 35 to 37),
+1.10 and 1.14% at ss (54 to 56) and 0.83 and 0.84% at ff (11 to 13). Over codes 0 to 63 the largest
+step at the sign-off corners is 1.09% at tt (code 47), 1.19% at ss_cold (code 55) and 1.06% at
 ff_hot (code 31) (model bench, Results), against the specification's 0.9%: the bank's step of 4.7
 kohm is sized so that codes 2 and 61 reach past 100 kHz with mismatch at the box's corners.
 
@@ -147,23 +145,24 @@ row of the run in Results, extracted core, no mismatch:
 
 | process, passives | code | 0 C, 1.08 V | 0 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|---|
-| tt, typical | 36 | -0.64% | +0.25% | -0.87% | +0.11% |
-| ss, wcs | 55 | -1.34% | -0.05% | -0.80% | +0.58% |
-| ff, bcs | 12 | +0.00% | +0.76% | -1.74% | -0.94% |
+| tt, typical | 36 | -0.66% | +0.23% | -0.83% | +0.16% |
+| ss, wcs | 55 | -1.41% | -0.12% | -0.61% | +0.76% |
+| ff, bcs | 12 | -0.01% | +0.75% | -1.73% | -0.93% |
 
 Parts with mismatch, eight fixed seeds at ss and at ff, each trimmed at 27 C and 1.2 V by the same
-search and held over the box (`make parts`, the runs named in Results), drift from -2.84% (ff,
+search and held over the box (`make parts`, the runs named in Results, on 8171176's circuit and not
+run on b94b119's), drift from -2.84% (ff,
 sample 4, code 8, 85 C, 1.08 V) to +1.50% (ff, sample 4, 0 C, 1.32 V); the ss samples stay within
 -1.59% and +1.15%. The rhigh section, a third of R at code 36, cancels most of the conveyors' and
 the amplitude loop's fall at 85 C, so the widest points are fast and hot at the low supply and slow
-and cold at the low supply. The same run holds the trim range at the box: f(61) at ss with wcs
+and cold at the low supply. The same runs hold the trim range at the box: f(61) at ss with wcs
 passives and 1.08 V lies at least 1.80% above 100 kHz (0 C; 2.57% at 85 C), and f(2) at ff with bcs
 passives, 0 C and 1.32 V at least 2.19% below it.
 
 The clock at the reset code at tt (`signoff sim benches/design.toml drift_sweep --corner tt` on commit
-8171176's circuit, `make plots`, extracted core): 100.04, 100.21, 100.15 and 99.84 kHz at 0, 27, 55
-and 85 C (1.2 V), within -0.37% of its value at 27 C; 99.73 and 100.65 kHz at 1.08 and 1.32 V (27 C),
--0.47% and +0.44%.
+b94b119's circuit, `make plots`, extracted core): 99.59, 99.78, 99.75 and 99.46 kHz at 0, 27, 55
+and 85 C (1.2 V), within -0.33% of its value at 27 C; 99.31 and 100.22 kHz at 1.08 and 1.32 V (27 C),
+-0.48% and +0.44%.
 
 ![drift](drift.png)
 
@@ -173,9 +172,9 @@ From the same run (clock, current and startup rows, extracted core, reset code 3
 
 | corner | clock | start-up (CLK at full swing, envelope settled) | envelope spread | V2 amplitude | CLK edges before the first whole cycle | shortest CLK high | V2 against VG while held |
 |---|---|---|---|---|---|---|---|
-| tt | 100.21 kHz | 75.0 us | 0.013 to 0.028% | 107.4 mV | 0 | 49.7% | 0.93 mV |
-| ss_cold | 80.67 kHz | 88.1 us (75.7 us at the restart) | 0.11 to 0.12% | 116.3 mV | 0 | 49.3% | 1.04 mV |
-| ff_hot | 123.73 kHz | 112.8 us | 0.071 to 0.074% | 108.0 mV | 0 | 49.7% | 0.82 mV |
+| tt | 99.78 kHz | 65.2 us | 0.024 to 0.035% | 107.2 mV | 0 | 49.6% | 1.03 mV |
+| ss_cold | 80.27 kHz | 63.5 us | 0.13 to 0.15% | 115.9 mV | 0 | 49.3% | 2.40 mV (1.19 mV at the restart) |
+| ff_hot | 123.36 kHz | 104.8 us | 0.033 to 0.052% | 107.8 mV | 0 | 49.7% | 0.55 mV |
 
 The two start-up figures at each corner are the first start and the restart after EN has been low
 for 1 us; the start-up run ends 300 us after each enable. The comparator is held with CLK low until
@@ -185,19 +184,19 @@ rises, when the signal ground is up from its ramp, so the first CLK high is a wh
 before the first whole cycle, and the shortest high and low are 48.3% of the period or more at
 every corner. The signal ground holds its output device off, and its follower's gate at VSS, until
 its common-gate bias is up; then VG follows the follower's gate ramp (about 0.1 V/us) with no
-overshoot, and V1 and V2 stay within 1.04 mV of it through the hold switches. The supply current is
-10.10 uA at tt with the oscillator running and 48.4 nA with EN low, before enable (the current row's
-run). Duty over ten mismatch seeds at each corner (the duty row of the same run): 47.79 to 51.41% at
-tt, 46.88 to 50.36% at ss_cold, 48.54 to 51.50% at ff_hot (limit 45 to 55%).
+overshoot, and V1 and V2 stay within 2.40 mV of it through the hold switches. The supply current is
+10.11 uA at tt with the oscillator running and 48.4 nA with EN low, before enable (the current row's
+run). Duty over ten mismatch seeds at each corner (the duty row of the same run): 47.91 to 52.99% at
+tt, 47.64 to 52.98% at ss_cold, 49.00 to 52.25% at ff_hot (limit 45 to 55%).
 
-V2 - VG and CLK at tt from the startup bench (`make plots` on 8171176's circuit, `doc/plots.py`):
+V2 - VG and CLK at tt from the startup bench (`make plots` on b94b119's circuit, `doc/plots.py`):
 
 ![start-up](startup.png)
 
 ## Area
 
 The drawn core (three conveyors, C1, C2 with their lead resistors, R3, R4 and the R1 and R2 banks)
-is 198,405 um2 (the GDS's bounding box as `signoff run signoff/bacora_core.toml` on commit 8171176
+is 204,455 um2 (the GDS's bounding box as `signoff run signoff/bacora_core.toml` on commit b94b119
 reports it; reported only). The bias, signal ground,
 amplitude loop, start block and comparator are schematics and not drawn. The trim search through the
 stock OpenROAD flow (`signoff sim signoff/bacora.toml flow --corner tt` on commit 745fe40, whose RTL
@@ -218,18 +217,18 @@ The running circuit departs from it by the large-signal shift, which the model t
 32, 48, 56, 60 and 63 and interpolates linearly in R.
 
 Fitted constants and the running circuit against the corrected expression (model bench, extracted
-core; `signoff sim signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on commit 8171176, `make
+core; `signoff sim signoff/bacora.toml model --corner tt,ss_cold,ff_hot` on commit b94b119, `make
 params`):
 
 | corner | C1e | Rx | resonance code 0 | resonance code 63 | running code 0 | running code 63 | shift code 0 | shift code 63 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.463 pF | 50.4 kohm | 71.22 kHz | 131.59 kHz | 73.41 kHz | 131.58 kHz | +3.1% | -0.0% |
-| ss_cold | 3.811 pF | 42.2 kohm | 57.63 kHz | 104.14 kHz | 59.54 kHz | 108.20 kHz | +3.3% | +3.9% |
-| ff_hot | 3.090 pF | 72.4 kohm | 88.76 kHz | 165.94 kHz | 90.01 kHz | 145.87 kHz | +1.4% | -12.1% |
+| tt | 3.448 pF | 54.0 kohm | 71.13 kHz | 130.81 kHz | 73.25 kHz | 131.07 kHz | +3.0% | +0.2% |
+| ss_cold | 3.792 pF | 46.8 kohm | 57.55 kHz | 103.46 kHz | 59.38 kHz | 107.36 kHz | +3.2% | +3.8% |
+| ff_hot | 3.081 pF | 74.7 kohm | 88.66 kHz | 165.18 kHz | 89.87 kHz | 145.03 kHz | +1.4% | -12.2% |
 
 The large-signal shift is small and flat at the low and middle codes. At ff_hot it turns negative
-above code 56: V2's amplitude grows from 119.6 mV at code 56 to 146.0 mV at code 63, so the clock
-peaks near code 60 (148.97 kHz) and falls to 145.87 kHz at code 63. The trim search needs codes near
+above code 56: V2's amplitude grows from 118.7 mV at code 56 to 147.0 mV at code 63, so the clock
+peaks near code 60 (149.32 kHz) and falls to 145.03 kHz at code 63. The trim search needs codes near
 13 at that corner, far below the fold; the fold stands in `signoff/pending` (trim_monotonic,
 amplitude_codes).
 
@@ -269,14 +268,14 @@ ngspice (d_cosim) and the corner's fitted parameters from `model/params/CORNER.j
 code, the frequency and the error before and after trim. A missing model, an unknown corner, a broken
 parameter file or a search that does not end stop it with an error and no figure.
 
-`make production` on commit e690828 with the parameters of `model/params/` that the model bench
-fitted on 8171176's circuit (`make params`, the runs above; Icarus in ngspice through d_cosim):
+`make production` on commit b94b119 with the parameters of `model/params/` that the model bench
+fitted on its circuit (`make params`, the runs above; Icarus in ngspice through d_cosim):
 
 | corner | reset code 36 | error | trimmed code | count | trimmed | error | search |
 |---|---|---|---|---|---|---|---|
-| tt | 100.108 kHz | +0.11% | 36 | 1025 | 100.108 kHz | +0.11% | 73.16 ms |
-| ss_cold | 80.671 kHz | -19.33% | 56 | 1024 | 100.080 kHz | +0.08% | 62.84 ms |
-| ff_hot | 123.421 kHz | +23.42% | 13 | 1024 | 100.025 kHz | +0.02% | 73.16 ms |
+| tt | 99.691 kHz | -0.31% | 36 | 1020 | 99.691 kHz | -0.31% | 62.79 ms |
+| ss_cold | 80.260 kHz | -19.74% | 57 | 1027 | 100.357 kHz | +0.36% | 62.83 ms |
+| ff_hot | 123.072 kHz | +23.07% | 13 | 1022 | 99.834 kHz | -0.17% | 73.15 ms |
 
 These corners are the sign-off corners of the model (ss_cold at 0 C and 1.08 V, ff_hot at 85 C and
 1.32 V); the trim rows of the specification trim at 27 C and 1.2 V (Results).
@@ -285,7 +284,10 @@ These corners are the sign-off corners of the model (ss_cold at 0 C and 1.08 V, 
 
 The drift and range rows hold at the codes that the corner parts trim to (36, 55 and 12), and, for
 eight fixed mismatch seeds at ss and at ff, at the codes that those parts trim to and at the range's
-ends over the box (`make parts`, "Drift over temperature and supply"). At the top codes the core
+ends over the box (`make parts`, "Drift over temperature and supply"). The figures of this section
+from 8171176's runs were not made again on b94b119's circuit, whose clock at the reset code is 0.4%
+lower. Each feedback loop holds at least 47.9 deg of phase margin at codes 0, 10, 36, 55 and 63,
+held and released, at every corner (loops row, Results). At the top codes the core
 still runs short of the class-A rule and, at ff_hot, of the amplitude loop's reach. At ss, at the
 low and middle codes where no ss part trims, the core's cycles alternate: at code 2, 0 C and 1.08 V
 V2's amplitude is 105.8 and 114.8 mV every other cycle and CLK's period 16.49 and 16.60 us (0.35%

@@ -959,3 +959,42 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
   the same deck. The deck now sets a nodeset of VDD/2 on VG. The start from EN (startup bench)
   reaches the running state at every corner; whether that balance can hold a part at power-up was
   not analysed.
+
+## loops: margins below 45 deg over the trim codes
+- Failed: the loops bench ran code 36 alone, with the start block holding V1 and V2 on VG, and took
+  the X loops by voltage injection alone. Over codes 0, 10, 36, 55 and 63, held and released, by
+  combined voltage and current injection (the bench of this change on the circuit before it, without
+  its shunt option, extracted core): the signal ground 34.0 deg at ff_hot, code 63, released (41.5
+  at tt, 43.8 at ss_cold); CC1's X loop 40.3 deg at ff_hot, code 0, released, and 43.0 deg at tt,
+  code 0, held; CC2 46.3 and CC3 46.8 deg at ff_hot.
+- Cause, signal ground: the trim switches' channels hang on VG. An ac current into the core's VG pin
+  (ff_hot, released) reads 1.8 pF at code 0, 2.7 pF at 36 and 4.5 pF at 63 about 1 MHz. With the
+  23 kohm decoupling resistor that is a pole at 1.6 MHz, at the crossing, and the 8 pF decoupling
+  capacitor was only 1.6 times the load, so VG was resistive over no band about the crossing.
+- Cause, X loops: R1's bank is 0.6 Mohm at code 0, which with the X node's devices and CC3's Z
+  devices on N1 puts the X node's pole near the crossing at 1 to 1.2 MHz.
+- Tried, signal ground (scratch decks on the extracted core): M2's gate capacitor 12 um (216 fF, the
+  crossing halved) gave at least 57.6 deg, but the buffer's output impedance at 100 kHz rose from
+  0.69 to 0.77 kohm to 2.4 to 2.7 kohm (the buffer alone with a current into VG), against the 1 kohm
+  of its budget: not kept. 24 pF and 12 kohm, with 2.6 Mohm at M2's gate: 50.7 deg.
+- Tried, X loops (ff_hot, code 0, released): O's capacitor 12 um alone 43.2 deg; a resistor in series
+  with O's capacitor: 44.1 deg at 0.24 Mohm, 48.4 at 0.83 Mohm, 47.2 at 1.19 Mohm, 44.7 at 1.55 Mohm.
+- Fix: the decoupling capacitor 150 um (34 pF) with 12 kohm (23 before), and M2's gate network's resistor at
+  1.9 Mohm (1.3 before); the buffer's output impedance at 100 kHz stays 0.69 to 0.78 kohm. In each conveyor, a
+  0.83 Mohm rhigh in series with O's capacitor, a zero near 1.2 MHz; the drawn core grew from 198,405
+  to 204,460 um2. Loops bench (extracted core): at least 47.9 deg at ff_hot (CC1, code 0,
+  released), 49.8 at tt, 51.6 at ss_cold; the signal ground at least 55.2 deg.
+- Cost: the clock at the reset code fell 0.4% (99.78 kHz at tt); hold_offset rose to 2.40 mV at
+  ss_cold (1.04 before), VG being larger to settle at the release; the fold at ff_hot's top codes
+  deepened, f falling 1.13% from code 62 to 63 (0.78% before; trim_monotonic, pending), while
+  trim_step (1.19% at ss_cold) and amplitude_codes (+34.8% at ff_hot) moved a little the other way
+  (model bench, make params on b94b119). The untrimmed range's least spare over the row's ten seeds
+  is +1.56% at ss_cold (sample 3; +3.16%, sample 7, before); not analysed further.
+- Also seen: released, the operating point at ss_cold fell to ngspice's 10 us transient fallback at
+  about a third of the codes, which ends with the signal ground's start-up latch unset (VG at 0.2 V);
+  tighter tolerances and nodesets alone moved the failures from code to code. The bench starts the
+  solver at the running state, adds ngspice's rshunt of 10 Gohm, checks that VG is within 20 mV of
+  VDD/2 and the hold in the state asked for, and prints -360 deg for a case that fails the check.
+- Also seen: the model bench's transient at ss_cold, code 52, stopped on 'Timestep too small' at
+  36.6 us (node IREF); the same deck with a largest step of 0.09 us runs through. benches/macro.py
+  now runs such a deck once more so, and keeps both logs.
