@@ -45,7 +45,8 @@ I_loop 0 GATE dc 0 ac 0
 * own, the comparator's latch sits on equal inputs, and the solver's fallback, a 10 us transient, ends
 * with the signal ground's start-up latch unset. It starts at the running state, and a 10 Gohm shunt at
 * every node (at most 0.13 nA, 0.1 nS against the femtofarads of each node at 1 kHz) makes the
-* balance found at every code and corner; the held state converges from here too
+* balance found at every code and corner; the held state converges from here too. A case whose ac
+* runs solved to another balance prints -360 deg
 .option rshunt=1e10
 .nodeset v(V1)={vdd / 2} v(V2)={vdd / 2} v(VG)={vdd / 2} v(GATE)={vdd / 2} v(xvgnd.VI)={vdd - 0.25}
 + v(xvgnd.OK)={vdd} v(xvgnd.OKB)=0 v(xstart.RAMP)={vdd} v(xstart.REL)={vdd} v(HOLD)=0
@@ -87,13 +88,6 @@ foreach state 0 1
     alter @V_trim4[dc] = level
     let level = b5 * $supply
     alter @V_trim5[dc] = level
-    * the operating point: the signal ground at mid-rail and the start block in the state asked for
-    op
-    let vg_error = abs(v(VG) - v(VDD) / 2)
-    let hold_error = abs(v(HOLD) - (1 - $state) * v(VDD))
-    let op_good = (vg_error lt 0.02) & (hold_error lt 0.1 * v(VDD))
-    set good = "$&op_good"
-    destroy $curplot
     foreach loop 1 2 3 4
       set lname = cc$loop
       if $loop = 4
@@ -126,6 +120,11 @@ foreach state 0 1
         let tv_run = -v(SHIFT) / v(GATE)
       end
       set vplot = $curplot
+      * each ac run solves its own operating point: it must have the signal ground running (M1 near
+      * its 50 nA a unit) and V1's hold switch on (held) or off (released)
+      let hold_sign = 1 - 2 * $state
+      let op_good = (@n.xvgnd.xm1a.nsg13_lv_nmos[ids] gt 1e-8) & (hold_sign * @n.xstart.xmh1n.nsg13_lv_nmos[vgs] gt 0.2)
+      set good = "$&op_good"
       alter @V_t1[acmag] = 0
       alter @V_t2[acmag] = 0
       alter @V_t3[acmag] = 0
@@ -156,6 +155,9 @@ foreach state 0 1
       if $loop = 4
         let iy = i(V_loop)
       end
+      let hold_sign = 1 - 2 * $state
+      let op_good = $good & (@n.xvgnd.xm1a.nsg13_lv_nmos[ids] gt 1e-8) & (hold_sign * @n.xstart.xmh1n.nsg13_lv_nmos[vgs] gt 0.2)
+      set good = "$&op_good"
       alter @I_t1[acmag] = 0
       alter @I_t2[acmag] = 0
       alter @I_t3[acmag] = 0

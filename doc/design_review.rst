@@ -172,9 +172,9 @@ is covered as below.
      - With EN low, and in the loops bench with EN high, the operating point converged only through
        ngspice's transient fallback, and the CC1 loop gave no crossing at ss_cold.
      - The loops bench starts the solver at the running state with a 10 Gohm shunt at every node,
-       and fails a case whose VG or hold is wrong. With EN low, VG is pulled to VSS, each conveyor's
-       O to VDD, and the blocks' bias lines, latch loads, divider and stack nodes to a rail, so the
-       operating point converges by gmin stepping.
+       and fails a case whose ac runs solved with the signal ground or hold wrong. With EN low, VG
+       is pulled to VSS, each conveyor's O to VDD, and the blocks' bias lines, latch loads, divider
+       and stack nodes to a rail, so the operating point converges by gmin stepping.
      - ``loops`` (every corner); every oscillator run (signoff notes a transient fallback);
        ``current`` (idle_na, EN low, from the transient)
    * - R2-6

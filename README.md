@@ -226,8 +226,13 @@ parallel merged, a scratch copy of the clock run took 64.8 s in place of 99.3 s)
 fifth attempt, the signal ground's start-up hold and the fuse store's configuration), empty HOME,
 nothing else running, took 61.5 min and 404.2 min of user CPU, exit 0: `SIGNOFF PASS` for the drawn
 core, `SIGNOFF OPEN` for `signoff/bacora.toml` (22 of 26 rows met, the 4 open ones on the pending
-list, 4 of 4 faults caught) and `SIGNOFF PASS` for `signoff/bacora_fuse.toml`. The commit after it
-changes only this paragraph and the pending list's wording; its own run is the last one made.
+list, 4 of 4 faults caught) and `SIGNOFF PASS` for `signoff/bacora_fuse.toml`. On this day's
+machine (8 cores), a clean clone of commit 7b35dc0 (the loops over five codes, held and released, and
+their compensation), empty HOME, nothing else running, took 42.8 min and 249.9 min of user CPU, with
+no make error: `SIGNOFF PASS` for the drawn core, `SIGNOFF OPEN` for `signoff/bacora.toml` (23 of 26
+rows met, the 3 open ones on the pending list, 4 of 4 faults caught) and `SIGNOFF PASS` for
+`signoff/bacora_fuse.toml`. The commit after it changes the loops bench's check of each ac run's
+operating point and these documents; its own run is the last one made.
 
 The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
 are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was

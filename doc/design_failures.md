@@ -993,8 +993,9 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Also seen: released, the operating point at ss_cold fell to ngspice's 10 us transient fallback at
   about a third of the codes, which ends with the signal ground's start-up latch unset (VG at 0.2 V);
   tighter tolerances and nodesets alone moved the failures from code to code. The bench starts the
-  solver at the running state, adds ngspice's rshunt of 10 Gohm, checks that VG is within 20 mV of
-  VDD/2 and the hold in the state asked for, and prints -360 deg for a case that fails the check.
+  solver at the running state, adds ngspice's rshunt of 10 Gohm, checks after each ac run that the
+  operating point that run solved has the signal ground running (M1's current) and V1's hold switch
+  in the state asked for, and prints -360 deg for a case that fails the check.
 - Also seen: the model bench's transient at ss_cold, code 52, stopped on 'Timestep too small' at
   36.6 us (node IREF); the same deck with a largest step of 0.09 us runs through. benches/macro.py
   now runs such a deck once more so, and keeps both logs.
