@@ -298,3 +298,9 @@ work beyond it; its findings are covered as below as each part is built.
        moves CC1's X pole (40.3 deg).
      - 34 pF, 12 kohm decoupling; a zero at each O.
      - ``loops`` (five codes, held, released)
+   * - R3-D9
+     - serious
+     - After VDD ramps up from 0 V, the fuse store's SRC floats while EN is low: bits flip above
+       the references; 1333 ohm links read intact at MREAD 01.
+     - Not mended; doc/fuse.md states it.
+     - None yet (signoff/pending, fuse-code-store)

@@ -123,7 +123,9 @@ that races the link against a shared rppd reference at each rising EN (`spice/fu
 `signoff/bacora_fuse.toml`, judges the locked row fuse_pattern (bits read wrong after a pattern is
 written and read back, ten seeds; signoff runs it at tt, as the lock names no corners for it); at the
 five corners, `signoff sim signoff/bacora_fuse.toml fuse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot
---samples 10` on commit cf11664 read all 50 runs right. `doc/fuse.md` has its ports, circuit, bench and
+--samples 10` on commit cf11664 read all 50 runs right,
+from a DC start with VDD present; after VDD ramps up from 0 V, pattern 127 with links of 2 kohm / 1.5
+reads wrong at ss_cold. `doc/fuse.md` has its ports, circuit, bench and
 figures; what it lacks (the macro's ports, its design checks, a planted fault, the programming logic)
 is on the pending list.
 

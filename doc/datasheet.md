@@ -58,9 +58,9 @@ start (a rising edge begins a search), osc_clk (CLK, through a two-flop synchron
 | supply VDD | 1.08 to 1.32 V |
 | temperature | 0 to 85 C |
 | process | sg13_lv devices, tt, ss and ff, with the kit's typical, bcs and wcs passives |
-| reference IREF | 1 uA |
+| reference IREF | 1 uA, constant over temperature and supply; the figures here are taken with it, and the clock follows IREF (Every code) |
 | CLK load | 20 fF |
-| trim reference clock | 1 MHz (at least) |
+| trim reference clock | 1 MHz, the trim search's REF_HZ (set at synthesis); the reference's error adds to the trimmed frequency's error |
 
 The sign-off corners are tt (tt devices, typical passives, 1.2 V, 27 C), ss_cold (ss, wcs passives,
 1.08 V, 0 C) and ff_hot (ff, bcs passives, 1.32 V, 85 C).

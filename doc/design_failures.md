@@ -999,3 +999,19 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Also seen: the model bench's transient at ss_cold, code 52, stopped on 'Timestep too small' at
   36.6 us (node IREF); the same deck with a largest step of 0.09 us runs through. benches/macro.py
   now runs such a deck once more so, and keeps both logs.
+
+## fuse store, compact cut: reads after VDD ramps up from 0 V
+- Failed: the bench (benches/fuse.inc, vdd0=1) starts each read from a DC operating point with VDD
+  present at time 0. With VDD ramped up from 0 V before EN rises (a scratch read deck of the bench's
+  drivers, schematic, not committed and not rerun for this note), at tt with link 0 alone swept a bit
+  flips at about 990 ohm (MREAD 00), 1300 ohm (01) and 790 ohm (10), against about 480, 750 and 300
+  ohm from a DC start; every link at 1333 ohm reads intact at MREAD 01 at tt; pattern 127 with links
+  of 2 kohm / 1.5 reads 5 and 6 bits of 7 wrong at ss_cold (two mismatch samples), none from a DC
+  start. EN rising 1 us or 19 us after the ramp, or from another driver, makes no difference.
+- Cause: SRC, the node where the seven reference sides meet, returns to VSS through the clamp's
+  replica, which is off while EN is low; so SRC floats, and after the ramp it sits about 0.2 V above
+  VSS when EN rises (0.004 V from a DC start). The reference side starts the race behind.
+- Also: MREAD 11 was written as 750 ohm; its switches give 1000 ohm in parallel with 660 ohm.
+- Not mended: doc/fuse.md and the README state that the thresholds, the margin reads and the row
+  fuse_pattern hold from a DC start only, and that the margin reads and pattern 127 fail after a
+  ramp from 0 V; the store's pending row lists it.

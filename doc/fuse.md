@@ -32,7 +32,7 @@ leaves them at their defaults.
 | VPP | supply | programming supply, 2.5 V +-5% while programming (EN low); open or at VSS otherwise |
 | PROG0..PROG6 | in | one-hot program strobes, CMOS; PROG6 is FLOCK's |
 | FSEL | in | 0: TRIM0..5 drive BANK0..5; 1: the fuses do |
-| MREAD0, MREAD1 | in | 00 normal (550 ohm), 01 high margin (1000 ohm), 10 low margin (300 ohm); 11 gives 750 ohm and is not used |
+| MREAD0, MREAD1 | in | the read's reference: 00 normal (550 ohm), 01 high margin (1000 ohm), 10 low margin (300 ohm); 11 is not used. The link resistance at which a bit flips is not the reference's, and after VDD ramps up from 0 V it lies well above it. |
 | EN | in | each rising edge starts a read; the outputs are valid from the end of the read while EN stays high |
 | TRIM0..TRIM5 | in | the trim pins |
 | BANK0..BANK5 | out | to the two trim banks' TRIM inputs |
@@ -105,7 +105,8 @@ after it) and static_na (the store's VDD current 1.5 to 2 us after EN).
 Schematic, commit cf11664, `signoff sim signoff/bacora_fuse.toml fuse --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 10 -j 4` (runs launched after the bench's comment was
 rewrapped, 12e2efc, read the same deck but for comments). The row fuse_pattern is met on the
-schematic: 50 values from 0 to 0, no run stopped. Ranges over the ten seeds:
+schematic, from a DC start with VDD present; after VDD ramps up from 0 V, pattern 127 with links of
+2 kohm / 1.5 reads wrong at ss_cold. 50 values from 0 to 0, no run stopped. Ranges over the ten seeds:
 
 | figure | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -127,7 +128,9 @@ user CPU.
 
 A margin check at tt without mismatch (a scratch deck of the bench's drivers, not committed): all
 intact links (1.5 times) read intact at MREAD 10 (300 ohm) and 01 (1000 ohm), all blown links
-(1333 ohm) read blown at both. The thresholds themselves were not measured.
+(1333 ohm) read blown at both. The thresholds themselves were not measured. These reads start with VDD present
+from time 0. After VDD ramps up from 0 V, links of 1333 ohm read intact at MREAD 01 at tt: the margin
+reads fail there, since SRC floats while EN is low.
 
 Not met or not run:
 - The device count: 136 against about 120 (above).
