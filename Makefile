@@ -2,7 +2,7 @@ CONFIG := signoff/bacora.toml
 PYTHON ?= python3
 
 .PHONY: all setup typical checks crossings budget accuracy unit layout plot latchup widemetal signoff pending test clean \
-	model logic reset flow production params plots classa drift_codes yield mismatch iref parts
+	model logic reset flow production params plots classa drift_codes yield mismatch iref parts range_top
 
 all: test
 
@@ -62,6 +62,16 @@ yield: layout
 	status=0; signoff sim $(CONFIG) range duty --corner $(CORNERS) --samples $(SAMPLES) || status=1; \
 	$(PYTHON) -m bacora.yield_stats $(YIELD_VALUES) --limits signoff/bacora.limits.toml \
 		--rows untrimmed_range,duty_cycle --corners $(CORNERS) --samples $(SAMPLES) || status=1; exit $$status
+
+# the range's top end, f(61) at ss with wcs passives and 1.08 V, at 0 and 85 C, over the yield run's 100
+# fixed samples: least spare and the samples under 100 kHz at each point (outside CI)
+RANGE_TOP_VALUES := build/signoff/design.sim.range_top/spec/values.csv
+
+range_top: layout
+	rm -f $(RANGE_TOP_VALUES)
+	status=0; signoff sim benches/design.toml range_top --corner ss_cold --samples 100 || status=1; \
+	$(PYTHON) -m bacora.yield_stats $(RANGE_TOP_VALUES) --limits benches/design.toml \
+		--rows range_top_tail --corners ss_cold --samples 100 || status=1; exit $$status
 
 # each device group's share of the frequency in range runs: the group's mismatch held at the kit's
 # nominal while every other device keeps its draw of the same seed (outside CI)

@@ -10,11 +10,11 @@ import tomllib
 from bacora.errors import MeasurementError
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(\S+)(?:\s+\S+=\S+)*\s+sample\s+(\d+)")
+WHERE = re.compile(r"(\S+(?:\s+\S+=\S+)*)\s+sample\s+(\d+)")
 
 
 def read_values(path):
-    """{(row, corner): {sample: value}} from a values.csv"""
+    """{(row, point): {sample: value}} from a values.csv; a point is the corner and any at values"""
     try:
         stream = open(path, newline="")
     except OSError as failure:
@@ -35,7 +35,7 @@ def read_values(path):
             value = math.nan
         if not found or not math.isfinite(value):
             raise MeasurementError(f"{path}:{number}: cannot read {','.join(line)!r}")
-        samples = table.setdefault((row, found.group(1)), {})
+        samples = table.setdefault((row, " ".join(found.group(1).split())), {})
         if int(found.group(2)) in samples:
             raise MeasurementError(f"{path}:{number}: sample {found.group(2)} twice")
         samples[int(found.group(2))] = value
@@ -63,9 +63,14 @@ def summary(values, samples, low, high):
         raise MeasurementError(f"sample {extra[0]} beyond the {samples} samples run")
     found = [values[sample] for sample in range(1, samples + 1) if sample in values]
     failed_runs = samples - len(found)
-    outside = sum((low is not None and value < low) or (high is not None and value > high) for value in found)
-    result = {"count": len(found), "failed_runs": failed_runs, "failures": failed_runs + outside,
-              "mean": math.nan, "sigma": math.nan, "margin_low": math.nan, "margin_high": math.nan}
+    outside = [sample for sample in sorted(values)
+               if (low is not None and values[sample] < low) or (high is not None and values[sample] > high)]
+    result = {"count": len(found), "failed_runs": failed_runs, "failures": failed_runs + len(outside),
+              "outside": outside, "mean": math.nan, "sigma": math.nan, "margin_low": math.nan,
+              "margin_high": math.nan, "least": None, "most": None}
+    if found:
+        result["least"] = min(values, key=values.get)
+        result["most"] = max(values, key=values.get)
     if len(found) >= 2:
         mean = sum(found) / len(found)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in found) / (len(found) - 1))
@@ -76,21 +81,35 @@ def summary(values, samples, low, high):
     return result
 
 
+def points(table, row, corner):
+    """the points of a row at a corner: the corner alone, or the corner with each of its at values"""
+    found = sorted(point for name, point in table if name == row and point.split()[0] == corner)
+    return found or [corner]
+
+
 def report(table, limits, corners, samples):
     lines, good = [], True
     for row, (low, high) in limits.items():
         for corner in corners:
-            result = summary(table.get((row, corner), {}), samples, low, high)
-            good &= result["failures"] == 0 and result["count"] >= 2
-            margins = []
-            if low is not None:
-                margins.append(f"{result['margin_low']:.2f} sigma above {low:g}")
-            if high is not None:
-                margins.append(f"{result['margin_high']:.2f} sigma below {high:g}")
-            lines.append(
-                f"{row} at {corner}: {result['count']} of {samples} samples, mean {result['mean']:.4g}, "
-                f"sigma {result['sigma']:.4g}, {', '.join(margins)}; {result['failures']} failures "
-                f"({result['failed_runs']} runs gave no value)")
+            for point in points(table, row, corner):
+                values = table.get((row, point), {})
+                result = summary(values, samples, low, high)
+                good &= result["failures"] == 0 and result["count"] >= 2
+                margins = []
+                if low is not None:
+                    margins.append(f"{result['margin_low']:.2f} sigma above {low:g}")
+                if high is not None:
+                    margins.append(f"{result['margin_high']:.2f} sigma below {high:g}")
+                extremes = ""
+                if result["count"]:
+                    extremes = (f", least {values[result['least']]:.4g} (sample {result['least']}), "
+                                f"most {values[result['most']]:.4g} (sample {result['most']})")
+                outside = ", ".join(f"{sample} ({values[sample]:.4g})" for sample in result["outside"])
+                lines.append(
+                    f"{row} at {point}: {result['count']} of {samples} samples, mean {result['mean']:.4g}, "
+                    f"sigma {result['sigma']:.4g}{extremes}, {', '.join(margins)}; {result['failures']} failures "
+                    f"({result['failed_runs']} runs gave no value)"
+                    + (f"; outside the limit: samples {outside}" if outside else ""))
     return lines, good
 
 

@@ -77,6 +77,15 @@ def trim_range():
     say("spare_pct", min(100e3 - f_low, f_high - 100e3) / 100e3 * 100)
 
 
+
+def range_top():
+    # code 61 from enable: the range's top end alone, for runs over many samples
+    run = record("range_top.txt", ["clk"])
+    f_high = measure.clock_frequency(run["time"], run["clk"], supply(), CYCLES)
+    say("freq_code61_khz", f_high / 1e3)
+    say("top_spare_pct", (f_high - 100e3) / 100e3 * 100)
+
+
 def growth():
     run = record("growth.txt", ["v2", "vg"])
     ground = measure.late_mean(run["time"], run["vg"])
@@ -176,6 +185,6 @@ def startup():
 
 
 if __name__ == "__main__":
-    {"clock": clock, "current": current, "duty": duty, "range": trim_range, "startup": startup,
+    {"clock": clock, "current": current, "duty": duty, "range": trim_range, "range_top": range_top, "startup": startup,
      "amploop": amplitude_loop, "oscillation": oscillation,
      "growth": growth, "iref": reference}[sys.argv[1]]()

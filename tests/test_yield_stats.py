@@ -19,7 +19,7 @@ def limits():
 
 
 def test_mean_sigma_and_margin():
-    result = yield_stats.summary(table()[("untrimmed_range", "ff_hot")], 3, 0, None)
+    result = yield_stats.summary(table()[("untrimmed_range", "ff_hot temp=27 vdd=1.2")], 3, 0, None)
     assert result["mean"] == pytest.approx(2.0)
     assert result["sigma"] == pytest.approx(1.0)  # sample sigma: the population's would be 0.816
     assert result["margin_low"] == pytest.approx(2.0)
@@ -40,7 +40,7 @@ def test_margins_to_both_limits_in_either_order():
 
 def test_failed_run_counts_as_failure():
     # ss_cold has no sample 2: its run gave no value; sample 3 is below the limit
-    result = yield_stats.summary(table()[("untrimmed_range", "ss_cold")], 3, 0, None)
+    result = yield_stats.summary(table()[("untrimmed_range", "ss_cold temp=27 vdd=1.2")], 3, 0, None)
     assert result["count"] == 2
     assert result["failed_runs"] == 1
     assert result["failures"] == 2
@@ -49,7 +49,7 @@ def test_failed_run_counts_as_failure():
 def test_report_fails_on_a_missing_sample():
     lines, good = yield_stats.report(table(), limits(), ["ff_hot"], 4)
     assert not good
-    assert "untrimmed_range at ff_hot: 3 of 4 samples" in lines[0]
+    assert "untrimmed_range at ff_hot temp=27 vdd=1.2: 3 of 4 samples" in lines[0]
     assert "1 runs gave no value" in lines[0]
     assert "duty_cycle at ff_hot: 4 of 4 samples" in lines[1]
     assert "0 failures" in lines[1]
@@ -90,3 +90,20 @@ def test_main_passes_only_a_clean_set():
     assert yield_stats.main(arguments) == 0
     arguments[-1] = "5"
     assert yield_stats.main(arguments) == 1
+
+
+def test_each_point_of_a_corner_stands_alone():
+    # the same samples at 0 and 85 C are two sets, each with its least value and its misses
+    values = yield_stats.read_values(CASES / "points.csv")
+    rows = yield_stats.read_limits(CASES / "limits.toml", ["range_top_tail"])
+    lines, good = yield_stats.report(values, rows, ["ss_cold"], 3)
+    assert not good
+    assert len(lines) == 2
+    assert lines[0].startswith("range_top_tail at ss_cold temp=0.0 vdd=1.08: 3 of 3 samples")
+    assert "least -1.25 (sample 2)" in lines[0]
+    assert "1 failures" in lines[0]
+    assert lines[0].endswith("outside the limit: samples 2 (-1.25)")
+    assert lines[1].startswith("range_top_tail at ss_cold temp=85.0 vdd=1.08: 3 of 3 samples")
+    assert "least 0.5 (sample 2)" in lines[1]
+    assert "0 failures" in lines[1]
+    assert "outside" not in lines[1]

@@ -12,3 +12,8 @@ max = 55
 [[spec]]
 name = "unbounded"
 figure = "range.freq_code2_khz"
+
+[[spec]]
+name = "range_top_tail"
+figure = "range_top.top_spare_pct"
+min = 0
