@@ -304,3 +304,9 @@ work beyond it; its findings are covered as below as each part is built.
        the references; 1333 ohm links read intact at MREAD 01.
      - Not mended; doc/fuse.md states it.
      - None yet (signoff/pending, fuse-code-store)
+   * - R3-D10
+     - minor
+     - At ss, 1.08 V a slow mismatch sample's f(61) falls under 100 kHz: 3 of 100 seeds, least -0.71%;
+       CI's ten seeds miss it.
+     - Not mended; listed pending.
+     - ``make range_top`` (100 seeds, 0 and 85 C)

@@ -64,7 +64,7 @@ core ends in `SIGNOFF PASS`.
 | duty_cycle, 10 seeds a corner | 45 to 55% | 52.99% (range 47.64 to 52.99%) | tt | met |
 | trim_error | -0.8 to 0.8% | -0.500% (code 55) | ss_cold | met (tt -0.218% at code 36, ff -0.087% at code 12) |
 | trim_neighbours | at least 0% | 0.130% | ss_cold | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +1.56% (sample 3) | ss_cold | met (ff_hot +3.38%, sample 5) |
+| untrimmed_range, 10 seeds a corner | at least 0% | +1.56% (sample 3) | ss_cold | met for these samples (ff_hot +3.38%, sample 5); a slow mismatch sample misses the top end at ss and 1.08 V (below; signoff/pending) |
 | drift | -4 to 4% | -1.73% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.83% at 85 C, 1.08 V, ss_cold -1.41% at 0 C, 1.08 V) |
 | model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.272% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
@@ -85,16 +85,19 @@ The untrimmed_range and drift rows hold the three corner parts and the range row
 and 1.2 V. Parts with mismatch away from that point are a design run outside CI, `make parts` (rows
 in `benches/design.toml`, eight fixed seeds at ss and at ff, extracted core): each sample trimmed at
 27 C and 1.2 V by the search and held over the box, and the range's binding end where the clock is
-slowest and fastest. On commit 8171176's circuit (`signoff sim benches/design.toml parts_drift
-parts_range`; parts_drift on a working copy of it before the model bench's nodeset, which that bench
-does not use); not run on b94b119's circuit, whose signal ground and conveyors' compensation moved the
-clock at the reset code 0.4% lower:
+slowest and fastest. parts_range on commit 7308875 (b94b119's circuit; `signoff sim
+benches/design.toml parts_range`); parts_drift on commit 8171176's circuit (a working copy of it
+before the model bench's nodeset, which that bench does not use), not run on b94b119's circuit,
+whose signal ground and conveyors' compensation moved the clock at the reset code 0.4% lower. The
+range's top end over the yield run's 100 fixed samples is `make range_top` (row range_top_tail, on
+commit 7308875):
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
 | parts_drift: each sample trimmed at 27 C, 1.2 V and held over the box | -4 to 4% | -2.84% (sample 4, code 8) | ff, bcs, 85 C, 1.08 V | met (64 values, -2.84 to +1.50%) |
-| parts_range_top: f(61) above 100 kHz at ss, wcs, 1.08 V, 0 and 85 C | at least 0% | +1.80% (sample 7) | ss, 0 C | met (+2.57% at 85 C) |
-| parts_range_bottom: f(2) below 100 kHz at ff, bcs, 0 C, 1.32 V | at least 0% | +2.19% (sample 1) | ff | met |
+| parts_range_top: f(61) above 100 kHz at ss, wcs, 1.08 V, 0 and 85 C | at least 0% | +0.75% (sample 3) | ss, 0 C | met for these samples (+0.92% at 85 C); a slow mismatch sample misses the top end at ss and 1.08 V (signoff/pending) |
+| parts_range_bottom: f(2) below 100 kHz at ff, bcs, 0 C, 1.32 V | at least 0% | +1.73% (sample 5) | ff | met |
+| range_top_tail: f(61) above 100 kHz at ss, wcs, 1.08 V, 0 and 85 C, 100 seeds | at least 0% | -0.71% (sample 91) | ss, 85 C | not met, pending: 3 of 200 values under 100 kHz (0 C: samples 39 and 78, least -0.62%, mean +4.46%, sigma 1.92; 85 C: mean +4.02%, sigma 1.55) |
 
 The model bench prints the steps of f(code) at its corner's own temperature and supply, from its
 transistor runs (codes 0, 2, 16, 32, 36, 48, 52, 56, 58, 60, 61, 63 and the searched codes) and the
@@ -229,12 +232,13 @@ fifth attempt, the signal ground's start-up hold and the fuse store's configurat
 nothing else running, took 61.5 min and 404.2 min of user CPU, exit 0: `SIGNOFF PASS` for the drawn
 core, `SIGNOFF OPEN` for `signoff/bacora.toml` (22 of 26 rows met, the 4 open ones on the pending
 list, 4 of 4 faults caught) and `SIGNOFF PASS` for `signoff/bacora_fuse.toml`. On this day's
-machine (8 cores), a clean clone of commit 7b35dc0 (the loops over five codes, held and released, and
-their compensation), empty HOME, nothing else running, took 42.8 min and 249.9 min of user CPU, with
-no make error: `SIGNOFF PASS` for the drawn core, `SIGNOFF OPEN` for `signoff/bacora.toml` (23 of 26
-rows met, the 3 open ones on the pending list, 4 of 4 faults caught) and `SIGNOFF PASS` for
-`signoff/bacora_fuse.toml`. The commit after it changes the loops bench's check of each ac run's
-operating point and these documents; its own run is the last one made.
+machine (8 cores), a clean clone of commit d8e5352 (the loops over five codes, held and released, and
+their compensation), empty HOME, nothing else running, took 38.8 min and 239.0 min of user CPU, with
+no make error, 344 tests passed: `SIGNOFF PASS` for the drawn core, `SIGNOFF OPEN` for
+`signoff/bacora.toml` (23 of 26 rows met, the 3 open ones on the pending list, 4 of 4 faults caught)
+and `SIGNOFF PASS` for `signoff/bacora_fuse.toml` (42.8 min and 249.9 min on 7b35dc0, the same
+circuit and benches but for the loops bench's operating-point check). The commits after it change
+documents, the statistics script and design runs outside CI; their own run is the last one made.
 
 The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
 are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was
@@ -285,6 +289,7 @@ netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the stock OpenROA
 | `make drift_codes` | the drift over the box (0 and 85 C, 1.08 and 1.32 V) at codes 2, 36 and 61 at each sign-off corner, outside CI |
 | `make iref` | the clock at the reset code with IREF at 0.8, 1.0 and 1.2 uA at each sign-off corner, outside CI (`iref_parts` in `benches/design.toml` feeds one block's bias lines at a time from a second reference) |
 | `make parts` | eight fixed mismatch seeds at ss and at ff: each trimmed at 27 C and 1.2 V by the search and held over the box, and f(61) at ss, 1.08 V and f(2) at ff, 0 C, 1.32 V against 100 kHz (rows in `benches/design.toml`), outside CI |
+| `make range_top` | f(61) at ss, wcs, 1.08 V, 0 and 85 C over the yield run's 100 fixed seeds (row range_top_tail in `benches/design.toml`), with each point's mean, sigma, least spare and the samples under 100 kHz, outside CI (about 35 min on 8 cores) |
 | `make yield` | the range and duty benches over 100 fixed seeds at ss_cold and ff_hot, with each row's mean, sigma and margin in sigma (`bacora/yield_stats.py`); `SAMPLES=` and `CORNERS=` change the run, outside CI |
 | `make mismatch` | each device group's share of a range run's frequency: the group's mismatch held at the kit's nominal while every other device keeps its draw of the same seed (`benches/mismatch_groups.py`), outside CI |
 | `make latchup`, `make widemetal` | the project's own layout measures on the drawn core: LU.b, and the space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |

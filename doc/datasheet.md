@@ -89,7 +89,7 @@ core ends in `SIGNOFF PASS`.
 | duty_cycle, 10 seeds a corner | 45 to 55% | 52.99% (range 47.64 to 52.99%) | tt | met |
 | trim_error | -0.8 to 0.8% | -0.500% (code 55) | ss_cold | met (tt -0.218% at code 36, ff -0.087% at code 12) |
 | trim_neighbours | at least 0% | 0.130% | ss_cold | met |
-| untrimmed_range, 10 seeds a corner | at least 0% | +1.56% (sample 3) | ss_cold | met (ff_hot +3.38%, sample 5) |
+| untrimmed_range, 10 seeds a corner | at least 0% | +1.56% (sample 3) | ss_cold | met for these samples (ff_hot +3.38%, sample 5); a slow mismatch sample misses the top end at ss and 1.08 V (Drift over temperature and supply; signoff/pending) |
 | drift | -4 to 4% | -1.73% (code 12) | ff_hot, 85 C, 1.08 V | met (tt -0.83% at 85 C, 1.08 V, ss_cold -1.41% at 0 C, 1.08 V) |
 | model_freq (codes 2, 36, 61 and the searched codes) | -1 to 1% | -0.272% | ff_hot | met |
 | model_code | -1 to 1 code | 0 | every corner | met |
@@ -155,9 +155,14 @@ run on b94b119's), drift from -2.84% (ff,
 sample 4, code 8, 85 C, 1.08 V) to +1.50% (ff, sample 4, 0 C, 1.32 V); the ss samples stay within
 -1.59% and +1.15%. The rhigh section, a third of R at code 36, cancels most of the conveyors' and
 the amplitude loop's fall at 85 C, so the widest points are fast and hot at the low supply and slow
-and cold at the low supply. The same runs hold the trim range at the box: f(61) at ss with wcs
-passives and 1.08 V lies at least 1.80% above 100 kHz (0 C; 2.57% at 85 C), and f(2) at ff with bcs
-passives, 0 C and 1.32 V at least 2.19% below it.
+and cold at the low supply. The trim range at the box, for the same eight seeds on b94b119's circuit
+(`signoff sim benches/design.toml parts_range` on commit 7308875, extracted core): f(61) at ss with
+wcs passives and 1.08 V lies at least 0.75% above 100 kHz (0 C; 0.92% at 85 C), and f(2) at ff with
+bcs passives, 0 C and 1.32 V at least 1.73% below it: met for these samples; a slow mismatch sample
+misses the top end at ss and 1.08 V (signoff/pending). Over the yield run's 100 fixed seeds (`make
+range_top` on commit 7308875, extracted core) f(61) there is on average 4.46% above 100 kHz with a
+sigma of 1.92 points at 0 C and 4.02% with 1.55 at 85 C; samples 39 and 78 at 0 C (-0.47% and
+-0.62%) and sample 91 at 85 C (-0.71%) lie under 100 kHz.
 
 The clock at the reset code at tt (`signoff sim benches/design.toml drift_sweep --corner tt` on commit
 b94b119's circuit, `make plots`, extracted core): 99.59, 99.78, 99.75 and 99.46 kHz at 0, 27, 55
@@ -284,7 +289,9 @@ These corners are the sign-off corners of the model (ss_cold at 0 C and 1.08 V, 
 
 The drift and range rows hold at the codes that the corner parts trim to (36, 55 and 12), and, for
 eight fixed mismatch seeds at ss and at ff, at the codes that those parts trim to and at the range's
-ends over the box (`make parts`, "Drift over temperature and supply"). The figures of this section
+ends over the box (`make parts`, "Drift over temperature and supply"): met for these samples; a slow
+mismatch sample misses the top end at ss and 1.08 V (3 of 100 fixed seeds at 0 and 85 C, least
+-0.71%, `make range_top`; signoff/pending). The figures of this section
 from 8171176's runs were not made again on b94b119's circuit, whose clock at the reset code is 0.4%
 lower. Each feedback loop holds at least 47.9 deg of phase margin at codes 0, 10, 36, 55 and 63,
 held and released, at every corner (loops row, Results). At the top codes the core

@@ -1015,3 +1015,30 @@ named bench, by `signoff sim signoff/bacora.toml BENCH --corner CORNER` unless i
 - Not mended: doc/fuse.md and the README state that the thresholds, the margin reads and the row
   fuse_pattern hold from a DC start only, and that the margin reads and pattern 127 fail after a
   ramp from 0 V; the store's pending row lists it.
+
+## range: a slow mismatch sample under 100 kHz at the top end at ss and 1.08 V
+- Failed: the whole macro on transistors (core extracted, IREF 1 uA with 1 pF on its pin, EN and
+  TRIM from the kit's sg13g2_buf_1, 20 fF on CLK; scratch decks, not committed and not rerun for
+  this note), eight fixed samples
+  of their own, ss devices, wcs passives, code 61: at 0 C and 1.08 V 98.88 to 108.69 kHz, the slowest
+  sample 1.12% under 100 kHz (99.90 kHz on the circuit before commit 8171176), and the same sample
+  -0.69% at 85 C and 1.08 V, +0.95% at 27 C and 1.2 V. It is slow at every code and at ff too (f(2)
+  88.53 kHz at ff, bcs, 0 C, 1.32 V against 93.12 kHz without mismatch).
+- Cause: the top end's mean spare at ss and 1.08 V, about 4 to 4.5%, is only 2.3 to 2.6 times the
+  sigma of f with mismatch; the shift of such a sample lies in what sets f at every code (the
+  conveyors' draws, entry "range: the untrimmed frequency's mismatch spread" above), not in the top
+  codes' headroom.
+  The larger rhigh section of attempt 1 above lowered the cold end. The project's fixed samples (ten
+  in CI's range row, eight in make parts) hold none this slow; the 100-seed yield run, the one that
+  reaches that tail, had not been run on the circuit since 8171176.
+- Now shown: `make range_top` (row range_top_tail of benches/design.toml; benches/range_top.sp, code
+  61 from enable, whose f(61) agrees with benches/range.sp's within 0.009 points over samples 1 to
+  8), commit 7308875, b94b119's circuit, extracted core: at 0 C mean +4.46%, sigma 1.92, samples 39
+  (-0.47%) and 78 (-0.62%) under 100 kHz; at 85 C mean +4.02%, sigma 1.55, sample 91 (-0.71%) under.
+  3 of 200 values; about 35 min on 8 cores. parts_range on the same commit: least +0.75% (sample 3,
+  0 C), +0.92% at 85 C, f(2) at ff at least 1.73% under 100 kHz.
+- Not mended, no circuit change tried in this entry: three attempts at the range are recorded above.
+  A wider span (a larger bank step) raises the largest step of f(code) in proportion (trim_step,
+  pending); a smaller spread needs larger conveyor copy devices, whose gates are most of O's
+  capacitance, the X loops' compensation. The row stands in signoff/pending (range-top-tail) with the
+  figures above.
