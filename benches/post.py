@@ -77,7 +77,6 @@ def trim_range():
     say("spare_pct", min(100e3 - f_low, f_high - 100e3) / 100e3 * 100)
 
 
-
 def range_top():
     # code 61 from enable: the range's top end alone, for runs over many samples
     run = record("range_top.txt", ["clk"])
@@ -185,6 +184,6 @@ def startup():
 
 
 if __name__ == "__main__":
-    {"clock": clock, "current": current, "duty": duty, "range": trim_range, "range_top": range_top, "startup": startup,
-     "amploop": amplitude_loop, "oscillation": oscillation,
+    {"clock": clock, "current": current, "duty": duty, "range": trim_range, "range_top": range_top,
+     "startup": startup, "amploop": amplitude_loop, "oscillation": oscillation,
      "growth": growth, "iref": reference}[sys.argv[1]]()
