@@ -167,14 +167,20 @@ foreach state 0 1
       let gain = (tv * ti - 1) / (tv + ti + 2)
       let magnitude = mag(gain)
       let margin = 180 + cph(gain) * 180 / pi
-      * a failed meas keeps the value set here, and so does a wrong operating point: both fail the row
+      * a failed meas keeps the value set here, and so does a wrong operating point: both print -360
+      * and fail the row; the turn is taken off a margin that was found only
       let crossing = 0
+      let raw_margin = -1000
       let pm = -360
       if $good = 1
         meas ac crossing when magnitude=1 fall=last
-        meas ac pm find margin at=crossing
-        * the oscillator's own resonance can wind the phase by a turn below the crossing
-        let pm = pm - 360 * floor((pm + 180) / 360)
+        if crossing gt 0
+          meas ac raw_margin find margin at=crossing
+        end
+        if raw_margin gt -1000
+          * the oscillator's own resonance can wind the phase by a turn below the crossing
+          let pm = raw_margin - 360 * floor((raw_margin + 180) / 360)
+        end
       end
       let crossing_mhz = crossing / 1e6
       echo "pm_{$lname}_{$sname}_$code = $&pm"
@@ -199,9 +205,15 @@ alter @V_trim3[dc] = 0
 alter @V_trim4[dc] = 0
 alter @V_trim5[dc] = $supply
 op
-let offset = (v(VG) - v(VDD) / 2) * 1e3
-let m1_margin = (v(xvgnd.F) - v(VG) - @n.xvgnd.xm1a.nsg13_lv_nmos[vdss]) * 1e3
-echo "vg_offset_mv = $&offset"
-echo "m1_margin_mv = $&m1_margin"
+* printed only from the running, held state: a fallback that ends elsewhere prints no figure
+let op_good = (@n.xvgnd.xm1a.nsg13_lv_nmos[ids] gt 1e-8) & (@n.xstart.xmh1n.nsg13_lv_nmos[vgs] gt 0.2)
+if op_good
+  let offset = (v(VG) - v(VDD) / 2) * 1e3
+  let m1_margin = (v(xvgnd.F) - v(VG) - @n.xvgnd.xm1a.nsg13_lv_nmos[vdss]) * 1e3
+  echo "vg_offset_mv = $&offset"
+  echo "m1_margin_mv = $&m1_margin"
+else
+  echo "the signal ground's headroom: the operating point is not the running, held state"
+end
 .endc
 .end

@@ -1,8 +1,7 @@
 """bacora.production.run_ngspice: a run stopped in the Icarus bridge's start-up is run again."""
-import os
-import stat
 
 import pytest
+from conftest import stand_in
 
 from bacora import production
 
@@ -21,12 +20,7 @@ echo "No. of Data Rows : 1"
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     def make(stalls):
-        bin_dir = tmp_path / "bin"
-        bin_dir.mkdir(exist_ok=True)
-        tool = bin_dir / "ngspice"
-        tool.write_text(FAKE.format(counter=tmp_path / "calls", stalls=stalls))
-        tool.chmod(tool.stat().st_mode | stat.S_IXUSR)
-        monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+        stand_in(tmp_path, monkeypatch, "ngspice", FAKE.format(counter=tmp_path / "calls", stalls=stalls))
         monkeypatch.setattr(production, "STALL_WALL_S", 1.5)
         return tmp_path / "calls"
     return make
