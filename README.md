@@ -232,13 +232,13 @@ fifth attempt, the signal ground's start-up hold and the fuse store's configurat
 nothing else running, took 61.5 min and 404.2 min of user CPU, exit 0: `SIGNOFF PASS` for the drawn
 core, `SIGNOFF OPEN` for `signoff/bacora.toml` (22 of 26 rows met, the 4 open ones on the pending
 list, 4 of 4 faults caught) and `SIGNOFF PASS` for `signoff/bacora_fuse.toml`. On this day's
-machine (8 cores), a clean clone of commit d8e5352 (the loops over five codes, held and released, and
-their compensation), empty HOME, nothing else running, took 38.8 min and 239.0 min of user CPU, with
-no make error, 344 tests passed: `SIGNOFF PASS` for the drawn core, `SIGNOFF OPEN` for
+machine (8 cores), a clean clone of commit 780322c (the loops over five codes, held and released,
+and their compensation), empty HOME, nothing else running, took 37.4 min and 234.0 min of user CPU,
+with no make error, 350 tests passed: `SIGNOFF PASS` for the drawn core, `SIGNOFF OPEN` for
 `signoff/bacora.toml` (23 of 26 rows met, the 3 open ones on the pending list, 4 of 4 faults caught)
-and `SIGNOFF PASS` for `signoff/bacora_fuse.toml` (42.8 min and 249.9 min on 7b35dc0, the same
-circuit and benches but for the loops bench's operating-point check). The commits after it change
-documents, the statistics script and design runs outside CI; their own run is the last one made.
+and `SIGNOFF PASS` for `signoff/bacora_fuse.toml` (38.8 min and 239.0 min on d8e5352, 42.8 min and
+249.9 min on 7b35dc0, the same circuit). The commit after it changes only this paragraph and the
+pending list's ci-time row; its own run is the last one made.
 
 The release (f5cedfc) took 80 min. The changes, and the three clean-clone runs that recorded them,
 are in `doc/design_failures.md` ("sim: run cost"). Every run whose options or length changed was
